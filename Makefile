@@ -1,0 +1,22 @@
+# dolmen-slice build and checks
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+-include mk/*.mk
+
+.PHONY: all tables test clean
+
+all: tables
+
+tables: build/tables/.done
+build/tables/.done: dolmen/sweep.py dolmen/kit.py
+	$(PYTHON) -m dolmen.sweep build/tables
+	touch $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

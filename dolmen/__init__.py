@@ -1,0 +1,1 @@
+"""dolmen-slice design and measurement library."""
