@@ -4,11 +4,11 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
--include mk/*.mk
-
 .PHONY: all tables test clean
 
 all: tables
+
+-include mk/*.mk
 
 tables: build/tables/.done
 build/tables/.done: dolmen/sweep.py dolmen/kit.py
