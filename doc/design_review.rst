@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. They worked concrete cases by hand and with small
+ideal models, and reported only faults they could show. A second reading of the
+plan added two cases (R1 and R2). The table keeps each failing case, its
+severity, the fix and the bench or test that covers it. "Not run yet" means the
+covering bench or test does not exist or has not been run in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - serious
+     - Settling ignored slewing. A +0.7 V input with the DAC at VREFN moves
+       about 200 fC per side on each 250 fF Cs, and a class-A folded cascode
+       with a 1 uA tail slews for 200 ns to 400 ns, leaving 0.3% to 3% error at
+       the end of phi2 (0.1% allowed).
+     - ota1 has slew-rate enhancement (adaptive tail) sized from the worst
+       charge of 220 fC per side.
+     - int1_step at every corner (schematic until the layout exists)
+   * - D2
+     - serious
+     - beta assumed 50 fF at each virtual ground. An input pair sized for
+       offset adds 0.25 pF to 0.45 pF, so beta is near 0.6 and 7 tau alone
+       exceeds the phase at 70 C.
+     - beta is computed from the sized pair's gate capacitance, and gm is set
+       at 70 C so slewing plus 7 tau fits in 446 ns.
+     - ota1_loop prints beta and tau; int1_step at fast_hot
+   * - D3
+     - serious
+     - The glitch budget left out 1/beta. When the second-to-last slice leaves,
+       X keeps 0.71 sigma_os (Cint + Cs + Cp)/Cint, and the 2 mV row fails in
+       10% to 40% of mismatch draws.
+     - Each slice OTA has an auxiliary nulling pair on hold capacitors,
+       refreshed in the reset cycles.
+     - int1_glitch, 12 seeds at three corners (the nulling loop is idle in the
+       first cut, so this row is expected to miss until it is closed)
+   * - D4
+     - serious
+     - Full scale equalled the DAC reference, so +/-0.8 V is u = +/-1 where the
+       second-order loop is unbounded, and the code error near 0.8 V reaches
+       1% FS.
+     - A DAC-only capacitor Cd = 0.2 Cs (VCM in phi1) makes the effective
+       reference 0.96 V, so 0.8 V sits at 0.83 of it.
+     - adc_slow converts +0.79 V on transistors; tests/test_measure.py checks
+       the ideal loop at +0.79 V; the model's sweep over +/-0.8 V is not run
+       yet
+   * - D5
+     - serious
+     - x2 swung to +/-0.31 V per side near +/-0.7 V, and ota2's PMOS source and
+       cascode left saturation at slow_cold.
+     - a2 = 0.2 with D4's scaling keeps x2 within +/-0.19 V per side; ota2
+       keeps 60 dB over +/-0.3 V per side.
+     - adc_dc prints int2_peak_mv; the model's swing check is not run yet
+   * - D6
+     - serious
+     - speed and slicing were live levels, so a change mid-conversion rejoined
+       stale slices or changed M and the end test.
+     - Both pins are registered at the first reset cycle; slice enables fall
+       only within a conversion and rise only in reset.
+     - controller testbench (rtl/tb) toggling each pin at every cycle offset
+   * - D7
+     - serious
+     - The CPU budget capped the wrong run, so the transistor benches took over
+       45 minutes.
+     - One fast conversion is capped at 2.5 CPU minutes at slow_cold; the
+       conversions of adc_dc and adc_power run as parallel processes.
+     - make time-deck (10-cycle whole-circuit deck); the README keeps the CPU
+       tally
+   * - D8
+     - minor
+     - drdy strobed only when dout changed, so a host counting strobes lost a
+       sample on a repeated DC input.
+     - drdy pulses once per conversion when dout is loaded.
+     - controller testbench with constant bit streams
+   * - D9
+     - minor
+     - The 0.60 stretch ratio is below the ideal 0.605 that the noise rule
+       allows with full-current reset cycles.
+     - Recorded as expected to stay unmet unless disabled slices wake late in
+       the reset cycles.
+     - adc_power current_ratio (stretch row)
+   * - D10
+     - minor
+     - The 0.03% FS model agreement leaves room for only about 0.2 mV of offset
+       that the model does not carry.
+     - The model takes the first integrator's offset, settling error, noise and
+       glitch from block runs at the same corner.
+     - adc_dc agreement_pct (not run yet, the model is not built)
+   * - R1
+     - serious
+     - The offset nulling samples the OTA's wideband noise onto the hold
+       capacitors when it ends. That noise is a fixed offset for the whole
+       conversion, so CoI2 does not average it; with gm_aux = gm/8 and 1 pF per
+       side it is about 17 uV input referred, above the 15 uV row on its own,
+       and int1_noise does not include it.
+     - Not fixed yet. The nulling loop is idle in the first cut, so the term is
+       absent today; it must enter the noise budget and int1_noise, and size
+       the hold capacitors, before the nulling is closed.
+     - signoff/pending (nulling noise)
+   * - R2
+     - serious
+     - The reset cycle in which drdy pulses was not defined. A host that takes
+       drdy as "three reset cycles ahead" and changes channel late puts the
+       old channel into the first sample (weight 1.55% at M = 128, 25 mV for a
+       1.6 V step between channels). Read literally, drdy could also pulse
+       after rst_n alone.
+     - drdy pulses in the first reset cycle after a completed conversion, never
+       after rst_n alone. The input must be settled by the falling edge of
+       phi1 in the first integration cycle, R + 0.5 clock periods after drdy
+       rises (3.3 us fast, 12.9 us slow).
+     - controller testbench (drdy position and no drdy after reset)
