@@ -20,3 +20,8 @@ test:
 
 clean:
 	rm -rf build
+
+# CPU time of a 10-cycle whole-circuit deck at slow_cold
+.PHONY: time-deck
+time-deck: tables rtl
+	$(PYTHON) -m dolmen.timedeck slow_cold 10

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dolmen import measure
+from dolmen import kit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 1.05e6
@@ -186,14 +186,21 @@ def _edge_times(count):
     return first + np.arange(count) * PERIOD
 
 
+def spiceinit():
+    """The .spiceinit that signoff wrote for this run, else the kit's."""
+    for folder in Path(os.environ["SIGNOFF_DIR"]).parents:
+        candidate = folder / "spice" / ".spiceinit"
+        if candidate.exists():
+            return candidate
+    return kit.SPICEINIT
+
+
 def run_case(name, vin, speed, slicing, corner, workdir):
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "run.sp").write_text(deck(vin, speed, slicing, corner,
                                          os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    spiceinit = Path(os.environ["SIGNOFF_DIR"]).parents[2] / "spice" / ".spiceinit"
-    if spiceinit.exists():
-        (workdir / ".spiceinit").write_text(spiceinit.read_text())
+    (workdir / ".spiceinit").write_text(spiceinit().read_text())
     with open(workdir / "run.log", "w") as log:
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log,
                               stderr=subprocess.STDOUT, timeout=3600)
