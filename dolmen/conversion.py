@@ -192,7 +192,7 @@ def spiceinit():
         candidate = folder / "spice" / ".spiceinit"
         if candidate.exists():
             return candidate
-    return kit.SPICEINIT
+    return None
 
 
 def run_case(name, vin, speed, slicing, corner, workdir):
@@ -200,7 +200,8 @@ def run_case(name, vin, speed, slicing, corner, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "run.sp").write_text(deck(vin, speed, slicing, corner,
                                          os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    (workdir / ".spiceinit").write_text(spiceinit().read_text())
+    init = spiceinit()
+    (workdir / ".spiceinit").write_text(init.read_text() if init else kit.spiceinit_text())
     with open(workdir / "run.log", "w") as log:
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log,
                               stderr=subprocess.STDOUT, timeout=3600)

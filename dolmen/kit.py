@@ -1,7 +1,6 @@
 """Kit paths, corners and a plain ngspice runner for sizing sweeps."""
 
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -21,6 +20,14 @@ CORNERS = {
 }
 
 
+def spiceinit_text():
+    """ngspice start-up lines with the kit's compiled models named in full."""
+    osdi = KIT / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
 def header(corner):
     c = CORNERS[corner]
     lines = [
@@ -37,7 +44,7 @@ def run(deck, workdir, name="run", timeout=600):
     """Run one ngspice deck in batch mode; raise on any error or time-out."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, workdir / ".spiceinit")
+    (workdir / ".spiceinit").write_text(spiceinit_text())
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")

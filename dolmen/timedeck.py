@@ -27,7 +27,7 @@ def main(argv):
     text = conversion.deck(0.7, "fast", True, params, header, netlist)
     text = text.replace(f"tran 2n {conversion.stop_time('fast')}", f"tran 2n {count * conversion.PERIOD}")
     (work / "run.sp").write_text(text)
-    (work / ".spiceinit").write_text(kit.SPICEINIT.read_text())
+    (work / ".spiceinit").write_text(kit.spiceinit_text())
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(work / "run.log", "w") as log:
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)

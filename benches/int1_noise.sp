@@ -1,0 +1,126 @@
+int1_noise: input-referred noise of one slow conversion with all slices on
+* This is an estimate. ngspice has no periodic noise analysis, so the slice OTA noise comes
+* from .noise of one slice in its integration network (1 Hz to 1 kHz, referred to the OTA
+* gates), the four slices are averaged, and the result is referred to the input with the
+* noise gain (Cs+Cd)/Cs = 1.2. Sampled kT/C is added as (14/3)kT(Cs+Cd)/Cs^2 per cycle with
+* Cs = 1 pF per side in all, times the CoI2 penalty 4/(3M) at M = 512. The slice contains no
+* rppd resistor, so no resistor noise is missing from the figure.
+
+VDD1 vdd1 0 {vdd}
+VREFP refp 0 {vrefp}
+VREFN refn 0 {vrefn}
+VCM vcm 0 {vcm}
+IB ib 0 {ibias/4}
+
+* sampling and DAC capacitors, bottom plates on the references in phi2
+XCSP1 ctp cbp cap_cmim w=5.77u l=5.77u
+XCSP2 ctp cbp cap_cmim w=5.77u l=5.77u
+XCSP3 ctp cbp cap_cmim w=5.77u l=5.77u
+XCSP4 ctp cbp cap_cmim w=5.77u l=5.77u
+XCSP5 ctp cbp cap_cmim w=5.77u l=5.77u
+XCDP ctp cdp cap_cmim w=5.77u l=5.77u
+XCSN1 ctn cbn cap_cmim w=5.77u l=5.77u
+XCSN2 ctn cbn cap_cmim w=5.77u l=5.77u
+XCSN3 ctn cbn cap_cmim w=5.77u l=5.77u
+XCSN4 ctn cbn cap_cmim w=5.77u l=5.77u
+XCSN5 ctn cbn cap_cmim w=5.77u l=5.77u
+XCDN ctn cdn cap_cmim w=5.77u l=5.77u
+XRP1 cbp vdd1 refn 0 sg13_lv_nmos w=1u l=0.13u
+XRP2 cdp vdd1 refn 0 sg13_lv_nmos w=0.5u l=0.13u
+XRN1 cbn 0 refp vdd1 sg13_lv_pmos w=1u l=0.13u
+XRN2 cdn 0 refp vdd1 sg13_lv_pmos w=0.5u l=0.13u
+XS3PN ctp vdd1 vgp 0 sg13_lv_nmos w=2u l=0.5u
+XS3PP ctp 0 vgp vdd1 sg13_lv_pmos w=2u l=0.18u
+XS3NN ctn vdd1 vgn 0 sg13_lv_nmos w=2u l=0.5u
+XS3NP ctn 0 vgn vdd1 sg13_lv_pmos w=2u l=0.18u
+XCWVP vgp 0 cparasitic c=5f
+XCWVN vgn 0 cparasitic c=5f
+
+* integrating capacitors
+XCIP1 vgp on cap_cmim w=5.77u l=5.77u
+XCIP2 vgp on cap_cmim w=5.77u l=5.77u
+XCIP3 vgp on cap_cmim w=5.77u l=5.77u
+XCIP4 vgp on cap_cmim w=5.77u l=5.77u
+XCIP5 vgp on cap_cmim w=5.77u l=5.77u
+XCIP6 vgp on cap_cmim w=5.77u l=5.77u
+XCIP7 vgp on cap_cmim w=5.77u l=5.77u
+XCIP8 vgp on cap_cmim w=5.77u l=5.77u
+XCIP9 vgp on cap_cmim w=5.77u l=5.77u
+XCIP10 vgp on cap_cmim w=5.77u l=5.77u
+XCIP11 vgp on cap_cmim w=5.77u l=5.77u
+XCIP12 vgp on cap_cmim w=5.77u l=5.77u
+XCIP13 vgp on cap_cmim w=5.77u l=5.77u
+XCIP14 vgp on cap_cmim w=5.77u l=5.77u
+XCIP15 vgp on cap_cmim w=5.77u l=5.77u
+XCIP16 vgp on cap_cmim w=5.77u l=5.77u
+XCIP17 vgp on cap_cmim w=5.77u l=5.77u
+XCIP18 vgp on cap_cmim w=5.77u l=5.77u
+XCIP19 vgp on cap_cmim w=5.77u l=5.77u
+XCIP20 vgp on cap_cmim w=5.77u l=5.77u
+XCIN1 vgn op cap_cmim w=5.77u l=5.77u
+XCIN2 vgn op cap_cmim w=5.77u l=5.77u
+XCIN3 vgn op cap_cmim w=5.77u l=5.77u
+XCIN4 vgn op cap_cmim w=5.77u l=5.77u
+XCIN5 vgn op cap_cmim w=5.77u l=5.77u
+XCIN6 vgn op cap_cmim w=5.77u l=5.77u
+XCIN7 vgn op cap_cmim w=5.77u l=5.77u
+XCIN8 vgn op cap_cmim w=5.77u l=5.77u
+XCIN9 vgn op cap_cmim w=5.77u l=5.77u
+XCIN10 vgn op cap_cmim w=5.77u l=5.77u
+XCIN11 vgn op cap_cmim w=5.77u l=5.77u
+XCIN12 vgn op cap_cmim w=5.77u l=5.77u
+XCIN13 vgn op cap_cmim w=5.77u l=5.77u
+XCIN14 vgn op cap_cmim w=5.77u l=5.77u
+XCIN15 vgn op cap_cmim w=5.77u l=5.77u
+XCIN16 vgn op cap_cmim w=5.77u l=5.77u
+XCIN17 vgn op cap_cmim w=5.77u l=5.77u
+XCIN18 vgn op cap_cmim w=5.77u l=5.77u
+XCIN19 vgn op cap_cmim w=5.77u l=5.77u
+XCIN20 vgn op cap_cmim w=5.77u l=5.77u
+* The virtual grounds are closed through the reset switches. In operation they are refreshed
+* every cycle, and left floating in .noise they would integrate gate-leakage current noise
+* down to 1 Hz, which the sampled circuit never does.
+XRSPN on vdd1 vgp 0 sg13_lv_nmos w=1u l=0.5u
+XRSPP on 0 vgp vdd1 sg13_lv_pmos w=1u l=0.18u
+XRSNN op vdd1 vgn 0 sg13_lv_nmos w=1u l=0.5u
+XRSNP op 0 vgn vdd1 sg13_lv_pmos w=1u l=0.18u
+XCWOP on 0 cparasitic c=5f
+XCWON op 0 cparasitic c=5f
+
+* series switches and the X load, 150 fF per side alone or a quarter of it joined
+XSEPN on vdd1 xp 0 sg13_lv_nmos w=2u l=0.5u
+XSEPP on 0 xp vdd1 sg13_lv_pmos w=2u l=0.18u
+XSENN op vdd1 xn 0 sg13_lv_nmos w=2u l=0.5u
+XSENP op 0 xn vdd1 sg13_lv_pmos w=2u l=0.18u
+XCXP xp 0 cap_cmim w=10u l=10u
+XCXN xn 0 cap_cmim w=10u l=10u
+
+* noise input in series with the OTA gates
+VDP gp vgp dc 0 ac 0.5
+VDN gn vgn dc 0 ac -0.5
+EIN vin 0 gp gn 1
+XDUT gp gn op on op on vcm vcm vcm ib vdd1 0 vdd1 0 ota1
+
+* temperature for kT/C
+BTK tk 0 v=temper+273.15
+RTK tk 0 1meg
+
+.control
+set num_threads=1
+op
+let tkel = v(tk)
+set tkel = $&tkel
+noise v(on,op) VDP dec 20 1 1k
+setplot noise2
+let v_ota = inoise_total
+set v_ota = $&v_ota
+let v_ktc = sqrt(14/3*1.380649e-23*$tkel*1.2e-12/1e-24*4/(3*512))
+let v_in = sqrt((1.2*$v_ota/2)^2 + v_ktc^2)
+let noise_uv = v_in*1e6
+let ota_uv = $v_ota*1e6
+let ktc_uv = v_ktc*1e6
+echo "ota_slice_uv = $&ota_uv"
+echo "ktc_uv = $&ktc_uv"
+echo "noise_uv = $&noise_uv"
+.endc
+.end
