@@ -34,3 +34,89 @@ Clock generator over its current budget
 Sizes passed with a unit suffix inside a subcircuit
   In a sweep deck, ``w={wn}u`` inside a subcircuit dropped the suffix, so the
   devices were sized in metres. Sizes are now passed in metres.
+
+First integrator
+----------------
+
+Slice output common mode at 0.33 V, on the rail at slow_cold
+  The CMFB load mirror could not follow the input pair's tail current. The
+  sensed current now has its own diode and mirror.
+
+Slice outputs latched at 0 V in unity feedback
+  The recycling mirrors carry no current when the inputs sit low, and the
+  nulling pair on the boosted tail pulled the folding nodes down. A fixed share
+  of the folding current now keeps a start-up path, and the nulling pair feeds
+  the mirror diodes instead of the folding nodes.
+
+Disabled slice drew about 17 uA
+  Its folding nodes floated low and turned the slew sensors on. The sensors
+  now have a source switch driven by the enable.
+
+x1 moved 40 mV in every phi1
+  Cd's top plate sat on the virtual ground permanently, so its phi1 charge
+  came back each cycle. Cd's top plate is now switched together with Cs.
+
+Slow falling edge, then a 0.4 V common-mode undershoot
+  The NMOS sinks were fixed and only moved through the CMFB. They are now
+  class AB, each following the opposite side's input current.
+
+Noise bench gave 250 uV
+  A 5 Hz resonance of the DC-setting inductor with Cint, and gate-leakage
+  noise integrating on floating virtual grounds, swamped the result. The bench
+  now closes the virtual grounds through the reset switches.
+
+Slice noise is twice its budget
+  int1_noise gives 30.7 uV at tt against 15 uV (schematic), and 49.6 uV per
+  slice against the 19 uV budget. Most of the 1/f noise comes from the small
+  PMOS recycling mirror diodes and the sink mirror diodes. Making them nine
+  times larger brings a slice to 21 uV, but the mirror pole then drops and the
+  phase margin falls to about 45 degrees. Noise and phase margin trade
+  directly in the recycling topology, so the fix is a plain folded cascode
+  with fixed PMOS sources and the sensor-driven tail boost. That redesign is
+  still open.
+
+Second integrator, adder, comparator and bias
+---------------------------------------------
+
+Comparator stuck at one decision
+  The set-reset NAND gates loaded the StrongARM outputs by an amount that
+  depended on the stored state, which gave more than 1 mV of hysteresis. An
+  inverter on each output now isolates a NOR latch.
+
+ota2 output common mode at 0.45 V
+  The NMOS devices have a large gds/ID (0.6 /V to 1.1 /V), so mirrors at
+  unequal drain voltages mismatch badly. The tail and the replica branch now
+  have cascodes, and the replica copies the PMOS cascode. The common mode is
+  0.56 V to 0.60 V at every corner.
+
+NMOS cascode bias drifted 0.15 V over corners
+  A plain diode followed the threshold. A self-cascode pair follows kT/q and
+  holds 0.15 V to 0.16 V at every corner.
+
+ota2 fell into a 0.32 uA state at slow_cold
+  The PMOS cascode bias depended on the NMOS bias and back again through the
+  replica, which allowed a low-current state that the operating point found.
+  That sink now copies the independent NMOS pair.
+
+ota2 gain at +/-0.3 V per side, hot and at 1.08 V
+  ota2_loop gives 46.4 dB at ss, 1.08 V, 70 C against the 60 dB plan target
+  (60.4 dB at slow_cold). A 0.9 V output at 1.08 V leaves 0.18 V for the two
+  PMOS devices above it, and at 70 C each needs about 0.12 V. This is the
+  headroom of the four-high output stack. Over the swing x2 actually uses
+  (+/-0.19 V per side) the gain is 61 dB there.
+
+Loop bench ran 8 minutes with wrong gains
+  The 1 Tohm resistors that set the DC point left the DC sweep badly
+  conditioned. 10 Gohm gives the same loop gain at 100 Hz and runs in 1 s.
+
+Comparator kickback residue
+  The adder's top-plate reset must clear the comparator's precharge kick
+  (14 mV to 17 mV). With LATCH falling 3 ns before P2 ends, about 3 uV is
+  left and the adder weights move by about 0.2% (adder_sum). The loop only
+  uses the sign, so this is harmless, but LATCH should fall earlier in phi2.
+
+Cutting one slice's bias kicks the other sinks
+  Opening one sink's branch dips the other four by 8% for about 200 ns
+  (bias_start), through the channel charge of the cut device on the shared
+  gate line. Steering the cut slice's current to a dummy load instead of
+  opening the branch would avoid it.
