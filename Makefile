@@ -6,7 +6,7 @@ export PDK ?= ihp-sg13g2
 
 .PHONY: all tables test clean
 
-all: tables
+all: tables rtl
 
 -include mk/*.mk
 
@@ -15,8 +15,9 @@ build/tables/.done: dolmen/sweep.py dolmen/kit.py
 	$(PYTHON) -m dolmen.sweep build/tables
 	touch $@
 
-test:
+test: rtl
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s ctrl-sim
 
 clean:
 	rm -rf build
@@ -25,3 +26,8 @@ clean:
 .PHONY: time-deck
 time-deck: tables rtl
 	$(PYTHON) -m dolmen.timedeck slow_cold 10
+
+# Typical whole-circuit conversions, scheduled and all on
+.PHONY: adc-typical
+adc-typical: rtl
+	$(SIGNOFF) sim signoff/dolmen_slice.toml adc_power --corner tt

@@ -5,6 +5,8 @@
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/ctrl_cosim.inc
 
+.option reltol=1e-3 rshunt=1e13 klu
+
 .param vin=0.79
 .param period={1/1.05e6}
 
@@ -44,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit) v(rst) v(drdy) v(xadc.yp) v(xadc.yn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(en0) v(en1) v(en2) v(en3) i(vvdd1) i(vvdda) i(vvddd) v(vrefp) v(vrefn) v(vcm) i(vvrefp) i(vvrefn) i(vvcm) v(ibias)
-tran 2n 503.81u
+tran 20n 503.81u uic
 wrdata conversion.txt v(clk) v(bit) v(rst) v(drdy) v(xadc.yp) v(xadc.yn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(en0) v(en1) v(en2) v(en3) i(vvdd1) i(vvdda) i(vvddd) v(vrefp) v(vrefn) v(vcm) i(vvrefp) i(vvrefn) i(vvcm) v(ibias)
 .endc
 .end

@@ -100,6 +100,7 @@ def deck(vin, speed, slicing, corner, header, netlist, data="conversion.txt"):
     return f"""* dolmen-slice conversion, {vin:+.3f} V, {speed}, slicing {int(slicing)}
 .include {header}
 .include {netlist}
+.option reltol=1e-3 rshunt=1e13 klu
 {includes}
 {harness}
 {stimulus(vin, speed, slicing, corner)}
@@ -110,7 +111,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {' '.join(saved_nodes())}
-tran 2n {stop_time(speed)}
+tran 20n {stop_time(speed)} uic
 wrdata {data} {' '.join(saved_nodes())}
 .endc
 .end
