@@ -205,7 +205,7 @@ def run_case(name, vin, speed, slicing, corner, workdir):
     (workdir / ".spiceinit").write_text(init.read_text() if init else kit.spiceinit_text())
     with open(workdir / "run.log", "w") as log:
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=3600)
+                              stderr=subprocess.STDOUT, timeout=4500)
     errors = [line for line in (workdir / "run.log").read_text().splitlines()
               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line]
     if proc.returncode != 0 or errors:
