@@ -5,7 +5,7 @@
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/ctrl_cosim.inc
 
-.option reltol=1e-3 rshunt=1e13 klu
+.option reltol=1e-3 rshunt=1e11 klu
 
 .param vin=0.79
 .param period={1/1.05e6}
