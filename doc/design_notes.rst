@@ -120,3 +120,24 @@ Cutting one slice's bias kicks the other sinks
   (bias_start), through the channel charge of the cut device on the shared
   gate line. Steering the cut slice's current to a dummy load instead of
   opening the branch would avoid it.
+
+Whole modulator
+---------------
+
+Timestep too small at the end of phi1 once a slice has left
+  Fast conversions at +0.7 V and +0.25 V (tt, schematic) stopped with
+  "timestep too small" at the falling clock edge 6 and 32 cycles after slice
+  3 was switched off. The disabled slice leaves capacitor islands (Cint between
+  an open virtual ground and an open output) whose only paths are junctions and
+  gmin. A larger gmin did not help; a 100 Gohm shunt on every node
+  (``rshunt=1e11``) clears it. Its 6 pA at a virtual ground is a common-mode
+  current, about 6 uV if it were differential, so it does not touch the
+  result.
+
+Conversion runs take 16 CPU minutes
+  One fast conversion at tt took 967 CPU s with KLU, reltol 1e-3 and the
+  shunt (45,888 accepted points, 5.8 Newton iterations each), against the
+  planned 2.5 minutes. About 80% of the time points sit within 20 ns of the
+  clock edges, and device evaluation is 90% of the time, so the cost follows
+  the first integrator's 600 transistors. reltol 1e-4 took 1.6 times longer
+  on a 3-cycle deck.
