@@ -1,16 +1,17 @@
 int1_glitch: move of X when slices 3, 2 and 1 leave
-* Two reset cycles, then the slices leave after cycles 3, 5 and 7 (EN falls just after the
-* CLK rise, so each still samples in that phi1 and leaves at the next phi2). The same deck runs
+* Two reset cycles, then the slices leave in cycles 2, 3 and 4 (EN falls just after the CLK
+* rise, so each still samples in that phi1 and leaves at the next phi2). The same deck runs
 * again with every slice kept on, which keeps the mismatch draw, and each move is the
-* difference of X at the end of the phi1 after the switch-off. The input is at VCM and BIT
-* alternates, so x1 stays small.
+* difference of X at the end of the phi1 after the switch-off. The moves are cumulative, so
+* a later one also carries the lasting steps of the earlier ones. The input is at VCM and
+* BIT alternates, so x1 stays small.
 
 .include $ROOT/cells/int1_slice.spice
 .include $ROOT/cells/int1.spice
 
 .param tper=952n thalf=476n tedge=1.5n
 .param leave=1
-.param t3={2*tper+3n} t2={4*tper+3n} t1={6*tper+3n}
+.param t3={2*tper+3n} t2={3*tper+3n} t1={4*tper+3n}
 
 VDD1 vdd1 0 {vdd}
 VREFP refp_src 0 {vrefp}
@@ -45,7 +46,7 @@ VNULL null_src 0 pwl(0 {vdd} {tper+3n} {vdd} {tper+3n+tedge} 0)
 RNULL null_src null 200
 VEN0 en0_src 0 {vdd}
 REN0 en0_src en0 200
-VEN1 en1_src 0 pwl(0 {vdd} {t1+2*tper*(1-leave)} {vdd} {t1+2*tper*(1-leave)+tedge} {vdd*(1-leave)})
+VEN1 en1_src 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} {vdd*(1-leave)})
 REN1 en1_src en1 200
 VEN2 en2_src 0 pwl(0 {vdd} {t2} {vdd} {t2+tedge} {vdd*(1-leave)})
 REN2 en2_src en2 200
@@ -65,11 +66,11 @@ save v(xp) v(xn)
 * every slice kept on
 alterparam leave=0
 reset
-tran 1n 7.62u
+tran 2n 5.24u
 let vx = v(xp)-v(xn)
 meas tran a3 find vx at=3.328u
-meas tran a2 find vx at=5.232u
-meas tran a1 find vx at=7.136u
+meas tran a2 find vx at=4.280u
+meas tran a1 find vx at=5.232u
 set a3 = $&a3
 set a2 = $&a2
 set a1 = $&a1
@@ -77,11 +78,11 @@ set a1 = $&a1
 * slices 3, 2 and 1 leave
 alterparam leave=1
 reset
-tran 1n 7.62u
+tran 2n 5.24u
 let vx = v(xp)-v(xn)
 meas tran b3 find vx at=3.328u
-meas tran b2 find vx at=5.232u
-meas tran b1 find vx at=7.136u
+meas tran b2 find vx at=4.280u
+meas tran b1 find vx at=5.232u
 let glitch3_mv = 1000*abs(b3 - $a3)
 let glitch2_mv = 1000*abs(b2 - $a2)
 let glitch1_mv = 1000*abs(b1 - $a1)

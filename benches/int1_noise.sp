@@ -99,7 +99,7 @@ XCXN xn 0 cap_cmim w=10u l=10u
 VDP gp vgp dc 0 ac 0.5
 VDN gn vgn dc 0 ac -0.5
 EIN vin 0 gp gn 1
-XDUT gp gn op on op on vcm vcm vcm ib vdd1 0 vdd1 0 ota1
+XDUT gp gn op on op on vcm vcm vcm ib 0 vdd1 0 ota1
 
 * temperature for kT/C
 BTK tk 0 v=temper+273.15

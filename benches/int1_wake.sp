@@ -56,11 +56,11 @@ set wake_val = 0
 foreach rail 0 1
   alterparam vstart=$rail
   reset
-  tran 1n 8.6u
+  tran 1n 8.1u
   let cm = (v(xdut.op)+v(xdut.on))/2
-  meas tran bn_end find v(xdut.xota.bn) at=8.564u
-  meas tran cm_end find cm at=8.564u
-  set settled = 8.564e-6
+  meas tran bn_end find v(xdut.xota.bn) at=8.089u
+  meas tran cm_end find cm at=8.089u
+  set settled = 8.089e-6
   foreach k 7 6 5 4 3 2 1
     let tk = $k*952e-9+473e-9
     set tkv = $&tk

@@ -104,7 +104,7 @@ VCN sn on dc 0 ac {cv}
 ICP 0 sp dc 0 ac {ci}
 ICN 0 sn dc 0 ac {ci}
 
-XDUT gp gn op on sp sn vcm vcm vcm ib vdd1 0 vdd1 0 ota1
+XDUT gp gn op on sp sn vcm vcm vcm ib 0 vdd1 0 ota1
 
 .control
 set num_threads=1

@@ -1,23 +1,25 @@
 * int1_slice: one slice of the first integrator
 
 * logic cells on the slice supply
+* Channels are 0.5 um, so internal edges are about as slow as the phases and cost the
+* simulator no extra time steps. The phases leave at least 5 ns for their delay.
 .subckt int1_inv A Y VDD VSS
-XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 .ends int1_inv
 
 .subckt int1_nand2 A B Y VDD VSS
-XMN1 Y A X VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN2 X B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP1 Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMP2 Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN1 Y A X VSS sg13_lv_nmos w=0.3u l=0.5u
+XMN2 X B VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMP1 Y A VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMP2 Y B VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 .ends int1_nand2
 
 .subckt int1_nor2 A B Y VDD VSS
-XMN1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN2 Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP1 X A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMP2 Y B X VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMN2 Y B VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMP1 X A VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMP2 Y B X VDD sg13_lv_pmos w=0.6u l=0.5u
 .ends int1_nor2
 
 * transmission gate, lengths from the slow_cold Ron tables
@@ -38,101 +40,54 @@ XTS MQB SQ P1B P1 VDD VSS int1_tg wn=0.3u wp=0.3u
 XIS SQ ENQ VDD VSS int1_inv
 XMKSN SQ ENQ VSS VSS sg13_lv_nmos w=0.15u l=1u
 XMKSP SQ ENQ VDD VDD sg13_lv_pmos w=0.15u l=1u
-XIQ ENQ ENQB VDD VSS int1_inv
 
-* gated phases
-XGP1 P1 ENQ P1GB VDD VSS int1_nand2
-XJP1 P1GB P1G VDD VSS int1_inv
-XGP1D P1D ENQ P1DGB VDD VSS int1_nand2
-XJP1D P1DGB P1DG VDD VSS int1_inv
-XGP2 P2 ENQ P2GB VDD VSS int1_nand2
-XJP2 P2GB P2G VDD VSS int1_inv
-XGP2D P2D ENQ P2DGB VDD VSS int1_nand2
-XJP2D P2DGB P2DG VDD VSS int1_inv
-
-* reset, nulling and series switch controls
-XIRST RST RSTB VDD VSS int1_inv
-XINUL NULL NULLB VDD VSS int1_inv
-XGSER ENQB NULL SER VDD VSS int1_nor2
-XISER SER SERB VDD VSS int1_inv
-
-* OTA bias cut
-* The weak pull-up delays the cut by about 20 ns at tt so that the series switch has opened first.
+* late disable
+* The weak pull-up delays DIS by about 20 ns at tt, so the series switch has opened before
+* the OTA is cut and the slice is tied off.
 XMDN DL ENQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMDP DL ENQ VDD VDD sg13_lv_pmos w=0.15u l=8u
 XCDL DL VSS cap_cmim w=3u l=3u
 XIOE DL OEN VDD VSS int1_inv
-XIOEB OEN OENB VDD VSS int1_inv
+XIDS OEN DIS VDD VSS int1_inv
+
+* switch controls
+* A disabled slice holds its phi1 switches closed and its Cint shorted, so every plate keeps
+* a DC path.
+XG1 DIS P1D G1B VDD VSS int1_nor2
+XJ1 G1B G1 VDD VSS int1_inv
+XG2 DIS P1 G2B VDD VSS int1_nor2
+XG3 P2 ENQ G3B VDD VSS int1_nand2
+XJ3 G3B G3 VDD VSS int1_inv
+XGR DIS RST GRB VDD VSS int1_nor2
+XJR GRB GR VDD VSS int1_inv
+XGS SQ NULL SER VDD VSS int1_nor2
+XJS SER SERB VDD VSS int1_inv
+XJN NULL NULLB VDD VSS int1_inv
 
 * OTA
-XOTA VGP VGN OP ON OP ON VCM HP HN IB OEN OENB VDD VSS ota1
+XOTA VGP VGN OP ON OP ON VCM HP HN IB DIS VDD VSS ota1
 
 * sampling, positive side
-XCSP1 CTP CBP cap_cmim w=5.77u l=5.77u
-XCSP2 CTP CBP cap_cmim w=5.77u l=5.77u
-XCSP3 CTP CBP cap_cmim w=5.77u l=5.77u
-XCSP4 CTP CBP cap_cmim w=5.77u l=5.77u
-XCSP5 CTP CBP cap_cmim w=5.77u l=5.77u
-XS1P INP CBP P1DG P1DGB VDD VSS int1_tg
-XS2P CTP VCM P1G P1GB VDD VSS int1_tg
-XS3P CTP VGP P2G P2GB VDD VSS int1_tg
+XCSP CTP CBP cap_cmim w=12.97u l=12.97u  $ 254 fF, five 50 fF units
+XS1P INP CBP G1 G1B VDD VSS int1_tg
+XS2P CTP G2B VCM VDD sg13_lv_pmos w=2u l=0.18u  $ Ron 19 kohm at 0.6 V, slow_cold
+XS3P CTP VGP G3 G3B VDD VSS int1_tg
 
 * sampling, negative side
-XCSN1 CTN CBN cap_cmim w=5.77u l=5.77u
-XCSN2 CTN CBN cap_cmim w=5.77u l=5.77u
-XCSN3 CTN CBN cap_cmim w=5.77u l=5.77u
-XCSN4 CTN CBN cap_cmim w=5.77u l=5.77u
-XCSN5 CTN CBN cap_cmim w=5.77u l=5.77u
-XS1N INN CBN P1DG P1DGB VDD VSS int1_tg
-XS2N CTN VCM P1G P1GB VDD VSS int1_tg
-XS3N CTN VGN P2G P2GB VDD VSS int1_tg
+XCSN CTN CBN cap_cmim w=12.97u l=12.97u
+XS1N INN CBN G1 G1B VDD VSS int1_tg
+XS2N CTN G2B VCM VDD sg13_lv_pmos w=2u l=0.18u
+XS3N CTN VGN G3 G3B VDD VSS int1_tg
 
 * DAC
-XDAC CBP CBN CTP CTN VREFP VREFN VCM P1DG P1DGB P2DG BIT VDD VSS refdac
+XDAC CBP CBN CTP CTN VREFP VREFN VCM G1B P2D BIT ENQ VDD VSS refdac
 
-* integrating capacitors, 20 units per side
-XCIP1 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP2 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP3 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP4 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP5 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP6 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP7 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP8 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP9 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP10 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP11 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP12 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP13 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP14 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP15 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP16 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP17 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP18 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP19 VGP ON cap_cmim w=5.77u l=5.77u
-XCIP20 VGP ON cap_cmim w=5.77u l=5.77u
-XCIN1 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN2 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN3 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN4 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN5 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN6 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN7 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN8 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN9 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN10 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN11 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN12 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN13 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN14 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN15 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN16 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN17 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN18 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN19 VGN OP cap_cmim w=5.77u l=5.77u
-XCIN20 VGN OP cap_cmim w=5.77u l=5.77u
-XRSTP VGP ON RST RSTB VDD VSS int1_tg wn=1u wp=1u
-XRSTN VGN OP RST RSTB VDD VSS int1_tg wn=1u wp=1u
+* integrating capacitors
+XCIP VGP ON cap_cmim w=25.99u l=25.99u  $ 1.02 pF, twenty units
+XCIN VGN OP cap_cmim w=25.99u l=25.99u
+* Full gates, because a slice that wakes from either rail must still close its loop.
+XRSP VGP ON GR GRB VDD VSS int1_tg wn=1u wp=1u
+XRSN VGN OP GR GRB VDD VSS int1_tg wn=1u wp=1u
 
 * series switches to X
 XSERP ON XP SER SERB VDD VSS int1_tg
@@ -140,26 +95,21 @@ XSERN OP XN SER SERB VDD VSS int1_tg
 
 * hold capacitors for the nulling pair
 * Nulling is idle in this version, so the hold capacitors are only refreshed to VCM while NULL is high.
-XCHP1 HP VSS cap_cmim w=5.77u l=5.77u
-XCHP2 HP VSS cap_cmim w=5.77u l=5.77u
-XCHP3 HP VSS cap_cmim w=5.77u l=5.77u
-XCHP4 HP VSS cap_cmim w=5.77u l=5.77u
-XCHN1 HN VSS cap_cmim w=5.77u l=5.77u
-XCHN2 HN VSS cap_cmim w=5.77u l=5.77u
-XCHN3 HN VSS cap_cmim w=5.77u l=5.77u
-XCHN4 HN VSS cap_cmim w=5.77u l=5.77u
-XNULP HP VCM NULL NULLB VDD VSS int1_tg wn=0.3u wp=0.3u
-XNULN HN VCM NULL NULLB VDD VSS int1_tg wn=0.3u wp=0.3u
+XCHP HP VSS cap_cmim w=11.6u l=11.6u  $ 204 fF
+XCHN HN VSS cap_cmim w=11.6u l=11.6u
+XNUP HP NULLB VCM VDD sg13_lv_pmos w=0.3u l=0.18u
+XNUN HN NULLB VCM VDD sg13_lv_pmos w=0.3u l=0.18u
 
 * wire loads
 XCWVGP VGP VSS cparasitic c=5f  $ 5 fF
 XCWVGN VGN VSS cparasitic c=5f  $ 5 fF
 XCWON ON VSS cparasitic c=5f  $ 5 fF
 XCWOP OP VSS cparasitic c=5f  $ 5 fF
-XCWP1G P1G VSS cparasitic c=2f  $ 2 fF
-XCWP1DG P1DG VSS cparasitic c=2f  $ 2 fF
-XCWP2G P2G VSS cparasitic c=2f  $ 2 fF
-XCWP2DG P2DG VSS cparasitic c=2f  $ 2 fF
+XCWG1 G1 VSS cparasitic c=2f  $ 2 fF
+XCWG1B G1B VSS cparasitic c=2f  $ 2 fF
+XCWG2B G2B VSS cparasitic c=2f  $ 2 fF
+XCWG3 G3 VSS cparasitic c=2f  $ 2 fF
+XCWG3B G3B VSS cparasitic c=2f  $ 2 fF
 XCWSER SER VSS cparasitic c=2f  $ 2 fF
-XCWOEN OEN VSS cparasitic c=2f  $ 2 fF
+XCWDIS DIS VSS cparasitic c=2f  $ 2 fF
 .ends int1_slice

@@ -1,69 +1,76 @@
-* ota1: slice OTA, recycling folded cascode with adaptive tail
-.subckt ota1 INP INN OUTP OUTN SNP SNN VCM HP HN IB EN ENB VDD VSS
+* ota1: slice OTA, folded cascode with class-AB sinks
+.subckt ota1 INP INN OUTP OUTN SNP SNN VCM HP HN IB ENB VDD VSS
 
-* input pair, split for recycling
-XM1A FN INP TAIL VSS sg13_lv_nmos w=12u l=1u ng=2  $ gm/ID 27 at 70 C, 0.32 uA
-XM1B DP INP TAIL VSS sg13_lv_nmos w=12u l=1u ng=2
-XM2A FP INN TAIL VSS sg13_lv_nmos w=12u l=1u ng=2
-XM2B DN INN TAIL VSS sg13_lv_nmos w=12u l=1u ng=2
+* input pair
+XM1 FN INP TAIL VSS sg13_lv_nmos w=40u l=1u ng=4  $ 40 um2, 5.8 uV of 1/f, gm/ID 27 at 70 C, 0.8 uA
+XM2 FP INN TAIL VSS sg13_lv_nmos w=40u l=1u ng=4
 
 * nulling pair
-XMA1 DP HP TAIL VSS sg13_lv_nmos w=2u l=1u  $ gm_aux about gm/8 through the mirror
-XMA2 DN HN TAIL VSS sg13_lv_nmos w=2u l=1u
+* It has its own tail, so it can never take more than an eighth of the folding current.
+XMA1 FN HP TAILA VSS sg13_lv_nmos w=5u l=1u  $ gm_aux = gm/8
+XMA2 FP HN TAILA VSS sg13_lv_nmos w=5u l=1u
+XMTA TAILA BN VSS VSS sg13_lv_nmos w=0.75u l=2u  $ 0.2 uA
 
 * tail
-XMT TAIL BN VSS VSS sg13_lv_nmos w=8u l=2u ng=2  $ 1.4 uA, tail node 0.4 V at slow_cold
+XMT TAIL BN VSS VSS sg13_lv_nmos w=6u l=2u ng=2  $ 1.6 uA, sized at the fast_hot DIBL
 
-* recycling mirrors
-XM3B DP DP VDD VDD sg13_lv_pmos w=4u l=0.5u  $ mirror pole above the loop crossover
-XM3A FP DP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3  $ K = 3
-XM4B DN DN VDD VDD sg13_lv_pmos w=4u l=0.5u
-XM4A FN DN VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3
-
-* fixed share of the folding current
-* The recycling mirrors carry nothing while the inputs sit low, so these keep a start-up path.
-XM3F FP BP VDD VDD sg13_lv_pmos w=0.5u l=8u  $ about 0.1 uA
-XM4F FN BP VDD VDD sg13_lv_pmos w=0.5u l=8u
+* folding sources
+* Long, so their 1/f noise is small at the input. They are not longer because their gate
+* charge moves when a slice wakes, and IB must settle from that kick within a cycle.
+XM3 FN IB VDD VDD sg13_lv_pmos w=4u l=4u  $ 1.3 uA at VSD 0.2 V, gm/ID 9
+XM4 FP IB VDD VDD sg13_lv_pmos w=4u l=4u
 
 * cascodes
-XM5 OUTN BP FN VDD sg13_lv_pmos w=4u l=0.5u  $ VSG 0.36 V at 0.65 uA
-XM6 OUTP BP FP VDD sg13_lv_pmos w=4u l=0.5u
-XM7 OUTN BC SN VSS sg13_lv_nmos w=6u l=1u  $ NMOS gds/ID near 1/V, so cascoded
-XM8 OUTP BC SP VSS sg13_lv_nmos w=6u l=1u
-XM9 SN NDN VSS VSS sg13_lv_nmos w=6u l=2u  $ 0.45 uA at tt
-XM10 SP NDP VSS VSS sg13_lv_nmos w=6u l=2u
+* The PMOS cascodes share IB, so VSD of the sources is the difference of two VSG (0.16 V at slow_cold).
+XM5 OUTN IB FN VDD sg13_lv_pmos w=4u l=0.5u  $ VSG 0.31 V at 0.4 uA and 70 C
+XM6 OUTP IB FP VDD sg13_lv_pmos w=4u l=0.5u
+XM7 OUTN BC SN VSS sg13_lv_nmos w=4u l=1u  $ gm/ID 28 at 0.4 uA
+XM8 OUTP BC SP VSS sg13_lv_nmos w=4u l=1u
+XM9 SN CMN VSS VSS sg13_lv_nmos w=1u l=4u  $ 0.4 uA, twice XMDC, 5.6 uV at the input
+XM10 SP CMN VSS VSS sg13_lv_nmos w=1u l=4u
 
-* class-AB sinks, each follows the input current of the opposite side
-XM3C NDN DP VDD VDD sg13_lv_pmos w=1.5u l=0.5u  $ sinks follow 3/4 of the opposite input current
-XM4C NDP DN VDD VDD sg13_lv_pmos w=1.5u l=0.5u
-XMDN NDN NDN VSS VSS sg13_lv_nmos w=3.8u l=2u
-XMDP NDP NDP VSS VSS sg13_lv_nmos w=3.8u l=2u
+* slew boost sinks
+* They carry no current at rest, so their diodes add no noise. The CMFB drives both main
+* sinks from one diode, so its noise stays common mode.
+XMB1 SN NDN VSS VSS sg13_lv_nmos w=1u l=4u
+XMB2 SP NDP VSS VSS sg13_lv_nmos w=1u l=4u
+XMDN NDN NDN VSS VSS sg13_lv_nmos w=0.25u l=4u
+XMDP NDP NDP VSS VSS sg13_lv_nmos w=0.25u l=4u
+* The leakers take about 40 nA from each boost diode, so a diode empties within about 100 ns
+* after slewing. Left to itself it decays in subthreshold and drags out the settling.
+XMLN NDN BN VSS VSS sg13_lv_nmos w=0.3u l=4u
+XMLP NDP BN VSS VSS sg13_lv_nmos w=0.3u l=4u
 
-* adaptive tail
-* A folding node that collapses in slewing turns its sensor on and lifts the tail bias.
-XMS1 BN FN SB VDD sg13_lv_pmos w=1u l=1u  $ off at VSG 0.2 V in every corner
-XMS2 BN FP SB VDD sg13_lv_pmos w=1u l=1u
+* slew sensors
+* A folding node that collapses in slewing turns on its two sensors. One raises the boost sink
+* on the same side by four times its current, the other pushes about as much into the
+* opposite folding node, so the output common mode holds. The push devices are eight times
+* wider, because the collapsed side also loses its cascode current.
+XMS1 NDN FN SB VDD sg13_lv_pmos w=1u l=2u  $ 9 nA at VSG 0.2 V (fast_hot), 0.26 uA at 0.5 V (slow_cold)
+XMS2 NDP FP SB VDD sg13_lv_pmos w=1u l=2u
+XMS3 FP FN SB VDD sg13_lv_pmos w=8u l=2u
+XMS4 FN FP SB VDD sg13_lv_pmos w=8u l=2u
 XMSE SB ENB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * common-mode feedback
-XMC1 CMA SNP CT1 VSS sg13_lv_nmos w=0.15u l=8u  $ gm/ID 14, linear over about 0.15 V
+XMC1 CMA SNP CT1 VSS sg13_lv_nmos w=0.15u l=8u  $ 0.1 uA each, linear over about 0.3 V
 XMC2 VDD VCM CT1 VSS sg13_lv_nmos w=0.15u l=8u
 XMC3 CMA SNN CT2 VSS sg13_lv_nmos w=0.15u l=8u
 XMC4 VDD VCM CT2 VSS sg13_lv_nmos w=0.15u l=8u
-XMCT1 CT1 BN VSS VSS sg13_lv_nmos w=0.8u l=2u  $ 0.1 uA
-XMCT2 CT2 BN VSS VSS sg13_lv_nmos w=0.8u l=2u
-XMCA CMA CMA VDD VDD sg13_lv_pmos w=0.5u l=2u
-XMCB1 NDN CMA VDD VDD sg13_lv_pmos w=1u l=2u
-XMCB2 NDP CMA VDD VDD sg13_lv_pmos w=1u l=2u
+XMCT1 CT1 BN VSS VSS sg13_lv_nmos w=1u l=2u  $ 0.2 uA
+XMCT2 CT2 BN VSS VSS sg13_lv_nmos w=1u l=2u
+XMCA CMA CMA VDD VDD sg13_lv_pmos w=1u l=2u
+XMCB CMN CMA VDD VDD sg13_lv_pmos w=1u l=2u  $ 0.2 uA
+XMDC CMN CMN VSS VSS sg13_lv_nmos w=0.5u l=4u
 
 * bias
-XMP0 BP BP VDD VDD sg13_lv_pmos w=1.25u l=8u  $ VSG 0.55 V, folding nodes about 0.2 V below VDD
-XMSW BP ENB IB VDD sg13_lv_pmos w=1u l=0.13u
-XMPN BC BP VDD VDD sg13_lv_pmos w=1.25u l=8u
-XMNC BC BC BN VSS sg13_lv_nmos w=2u l=2u  $ cascode gate about 0.45 V
-XMNT BN BN VSS VSS sg13_lv_nmos w=2u l=2u
+* IB always flows in XMP0, so a disabled slice never moves the bias block's sink.
+XMP0 IB IB VDD VDD sg13_lv_pmos w=0.62u l=4u  $ VSG 0.55 V at 0.25 uA
+XMPN BX IB VDD VDD sg13_lv_pmos w=0.62u l=4u  $ 0.25 uA
+XMSX BX ENB BC VDD sg13_lv_pmos w=1u l=0.13u
+XMNC BC BC BN VSS sg13_lv_nmos w=4u l=1u  $ cascode gate 0.17 V above BN
+XMNT BN BN VSS VSS sg13_lv_nmos w=1.25u l=2u
 
-* enable
-XMPU BP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* disable
 XMPD BN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends ota1

@@ -1,81 +1,158 @@
-"""Sizes of the slice OTA from the gm/ID tables."""
-
-import math
+"""Sizes of the slice OTA from the gm/ID tables and a 1/f sweep."""
 
 import numpy as np
 
-from dolmen import gmid
+from dolmen import gmid, kit
 
-K = 3                      # recycling mirror ratio
-I_TAIL = 1.4e-6            # quiescent tail
-CS, CD, CINT = 250e-15, 50e-15, 1e-12
-CX = 150e-15               # X load per side: int2, adder and wiring
-C_OUT = 30e-15             # own drain and wire capacitance at each output
-Q_MAX = 250e-15 * 0.8 + 50e-15 * 0.4
+I_BIAS = 0.25e-6
+I_TAIL = 1.6e-6
+I_AUX = I_TAIL / 8
+I_BRANCH = 0.4e-6
+CS, CD, CINT = 254e-15, 51e-15, 1018e-15
+CX = 150e-15                # X load per side: int2, adder and wiring
+C_OUT = 30e-15              # own drain and wire capacitance at each output
+C_SWITCH = 10e-15           # S3, wiring and the nulling pair at each virtual ground
+NOISE_BUDGET = 19e-6        # per slice at its virtual ground, 1 Hz to 1 kHz
 T_PHASE = 446e-9
 
 
-def pick_width(corner, device, length, current, gm_id_min):
-    """Smallest width (0.5 um steps) that keeps gm/ID at or above gm_id_min."""
-    for width in np.arange(0.5, 60.0, 0.5):
-        c = gmid.curves(corner, device, length, vds=0.3)
-        k = int(np.argmin(np.abs(c["id_w"] - current / width)))
-        if c["gm_id"][k] >= gm_id_min:
-            return float(width), float(c["gm_id"][k]), float(c["vgs"][k]), float(c["cgg_w"][k])
-    raise ValueError("no width found")
-
-
-def at_current(corner, device, length, width, current, vds=0.3):
+def point(corner, device, length, width, current, vds=0.3):
     c = gmid.curves(corner, device, length, vds=vds)
-    k = int(np.argmin(np.abs(c["id_w"] - current / width)))
+    k = int(np.argmin(np.abs(np.log(np.maximum(c["id_w"], 1e-30)) - np.log(current / width))))
     return {key: float(c[key][k]) for key in ("gm_id", "vgs", "cgg_w", "gds_id", "vth")}
 
 
+def current_at(corner, device, length, width, vgs, vds):
+    # weak-inversion drain current with the VDS dependence of the tables (DIBL)
+    table = [gmid.curves(corner, device, length, vds=v) for v in (0.15, 0.3, 0.6)]
+    ids = [np.interp(vgs, c["vgs"], np.log(np.maximum(c["id_w"], 1e-30))) for c in table]
+    return width * float(np.exp(np.interp(vds, (0.15, 0.3, 0.6), ids)))
+
+
+def gate_noise(corner, device, length, width, current):
+    """Gate-referred noise of one device, integrated from 1 Hz to 1 kHz (V rms)."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    vgs = point(corner, device, length, width, current)["vgs"]
+    if device == "nmos":
+        body = (f"vd d 0 0.3\nvg g 0 {vgs} ac 1\n"
+                f"xm1 dd g 0 0 sg13_lv_nmos w={width}u l={length}u\n")
+    else:
+        body = (f"vsup s 0 {vdd}\nvd d 0 {vdd - 0.3}\nvg g 0 {vdd - vgs} ac 1\n"
+                f"xm1 dd g s s sg13_lv_pmos w={width}u l={length}u\n")
+    deck = (f"* gate noise\n{kit.header(corner)}{body}vs d dd 0\nh1 out 0 vs 1\nrl out 0 1\n"
+            ".control\nset num_threads=1\nnoise v(out) vg dec 10 1 1k\nsetplot noise2\n"
+            "echo \"noise $&inoise_total\"\n.endc\n.end\n")
+    log = kit.run(deck, kit.ROOT / "build" / "sizing" / "ota1_noise", name="noise")
+    line = [l for l in log.splitlines() if l.startswith("noise ")]
+    if not line:
+        raise RuntimeError("noise sweep printed no figure")
+    return float(line[0].split()[1])
+
+
+def mirror_current(corner, w_diode, w_source, length, vsd):
+    """Drain current of one folding source fed from the IB diode, by a DC run."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    deck = (f"* mirror\n{kit.header(corner)}vsup vdd 0 {vdd}\nib ib 0 {I_BIAS}\n"
+            f"xd ib ib vdd vdd sg13_lv_pmos w={w_diode:.2f}u l={length}u\n"
+            f"xs d ib vdd vdd sg13_lv_pmos w={w_source}u l={length}u\nvd d 0 {vdd - vsd}\n"
+            ".control\nset num_threads=1\nop\nlet i = -i(vd)\necho \"current $&i\"\n.endc\n.end\n")
+    log = kit.run(deck, kit.ROOT / "build" / "sizing" / "ota1_mirror", name="mirror")
+    line = [l for l in log.splitlines() if l.startswith("current ")]
+    if not line:
+        raise RuntimeError("mirror run printed no current")
+    return abs(float(line[0].split()[1]))
+
+
 def main():
-    # each quarter of the split input pair, plus the two nulling devices at 1/6 of a quarter
-    i_quarter = I_TAIL / (4 + 2 / 6)
-    w_in, g_in, v_in, c_in = pick_width("tt_hot", "nmos", 1.0, i_quarter, 25.0)
-    w_in = max(w_in, 12.0)
-    op_in = at_current("tt_hot", "nmos", 1.0, w_in, i_quarter)
-    gm_eff = (K + 1) * op_in["gm_id"] * i_quarter
-    cp = 2 * op_in["cgg_w"] * w_in + 2 / 6 * op_in["cgg_w"] * w_in / 2
-    beta = CINT / (CINT + CS + CD + cp)
-    print(f"XM1A..XM2B  w={w_in:g}u l=1u ng=2   gm/ID {op_in['gm_id']:.1f} at 70 C, {i_quarter*1e6:.2f} uA each")
-    print(f"XMA1 XMA2   w={w_in/6:g}u l=1u        gm_aux = K*gm/6 of a quarter, about gm/8 of the slice")
-    print(f"  Cp {cp*1e15:.0f} fF per side, beta {beta:.3f}, gm_eff {gm_eff*1e6:.1f} uS at 70 C")
+    hot = "tt_hot"
+
+    # input pair: area for 1/f first, then gm at 70 C
+    i_in = (I_TAIL) / 2
+    w_in, l_in = 40.0, 1.0
+    op_in = point(hot, "nmos", l_in, w_in, i_in)
+    gm = op_in["gm_id"] * i_in
+    v_in = gate_noise(hot, "nmos", l_in, w_in, i_in)
+    print(f"XM1 XM2     w={w_in:g}u l={l_in:g}u ng=4   {w_in*l_in:.0f} um2, {v_in*1e6:.1f} uV each (1 Hz to 1 kHz), "
+          f"gm/ID {op_in['gm_id']:.1f} at 70 C, {i_in*1e6:.2f} uA")
+
+    # nulling pair on its own tail, an eighth of the main pair
+    print(f"XMA1 XMA2   w={w_in/8:g}u l={l_in:g}u      gm_aux = gm/8, tail {I_AUX*1e6:.2f} uA")
 
     # settling, alone and joined
+    cp = op_in["cgg_w"] * w_in + C_SWITCH
+    beta = CINT / (CINT + CS + CD + cp)
     c_series = CINT * (CS + CD + cp) / (CINT + CS + CD + cp)
     for name, cx in (("alone", CX), ("joined", CX / 4)):
-        c_eff = cx + C_OUT + c_series
-        tau = c_eff / (beta * gm_eff)
-        i_slew = K * I_TAIL / 4
-        t_slew = (Q_MAX + (cx + C_OUT) * Q_MAX / CINT) / i_slew
-        print(f"  {name}: CL,eff {c_eff*1e15:.0f} fF, tau {tau*1e9:.1f} ns, "
-              f"class-A slew bound {t_slew*1e9:.0f} ns, slew + 7 tau {(t_slew + 7*tau)*1e9:.0f} ns of {T_PHASE*1e9:.0f}")
+        tau = (cx + C_OUT + c_series) / (beta * gm)
+        print(f"  {name}: Cp {cp*1e15:.0f} fF, beta {beta:.3f}, tau {tau*1e9:.1f} ns at 70 C, "
+              f"7 tau {7*tau*1e9:.0f} ns of {T_PHASE*1e9:.0f}")
 
-    # tail headroom at 1.08 V, slow_cold
-    op_sc = at_current("slow_cold", "nmos", 1.0, w_in, i_quarter)
-    v_tail = 0.6 - op_sc["vgs"]
-    w_tail = 8.0
-    op_t = at_current("slow_cold", "nmos", 2.0, w_tail, I_TAIL, vds=0.3)
-    print(f"XMT         w={w_tail:g}u l=2u ng=2    tail node {v_tail:.2f} V at slow_cold, "
-          f"VGS {op_t['vgs']:.2f} V, Vth {op_t['vth']:.2f} V, stays in saturation")
+    # tail, sized at the largest DIBL against its diode so it never outgrows the folding sources
+    dibl = {}
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        v_bn = point(corner, "nmos", 2.0, 1.25, I_BIAS)["vgs"]
+        v_tail = 0.6 - point(corner, "nmos", l_in, w_in, i_in)["vgs"]
+        dibl[corner] = (current_at(corner, "nmos", 2.0, 1.0, v_bn, v_tail)
+                        / current_at(corner, "nmos", 2.0, 1.0, v_bn, v_bn))
+        print(f"            {corner}: tail node {v_tail:.2f} V, diode {v_bn:.2f} V, DIBL x{dibl[corner]:.2f}")
+    w_tail = np.floor(I_TAIL / I_BIAS * 1.25 / max(dibl.values()) * 2) / 2
+    print(f"XMT         w={w_tail:g}u l=2u ng=2      {w_tail/1.25:.1f} times the diode width for {I_TAIL*1e6:.1f} uA")
 
-    # recycling mirrors and cascodes
-    op_d = at_current("tt", "pmos", 0.5, 4.0, i_quarter)
-    print(f"XM3B XM4B   w=4u l=0.5u            gm/ID {op_d['gm_id']:.1f}, short so the mirror pole stays above the crossover")
-    print(f"XM3A XM4A   w={4*K:g}u l=0.5u ng=3    mirror ratio K = {K}")
-    i_branch = K * i_quarter - i_quarter
-    op_c = at_current("tt", "pmos", 0.5, 4.0, i_branch)
-    print(f"XM5 XM6     w=4u l=0.5u            VSG {op_c['vgs']:.2f} V at {i_branch*1e6:.2f} uA")
-    op_b = at_current("slow_cold", "pmos", 8.0, 1.25, 0.25e-6, vds=0.6)
-    print(f"XMP0        w=1.25u l=8u           VSG {op_b['vgs']:.2f} V at 0.25 uA (slow_cold), "
-          f"folding node about {op_b['vgs'] - op_c['vgs']:.2f} V below VDD")
-    op_s = at_current("tt", "nmos", 2.0, 6.0, i_branch, vds=0.3)
-    print(f"XM9 XM10    w=6u l=2u              gds/ID {op_s['gds_id']:.2f}/V, so the NMOS side is cascoded")
-    print(f"XM3C XM4C   w=1.5u l=0.5u          class-AB share of the sinks")
-    print(f"XMC1..XMC4  w=0.15u l=8u           moderate inversion for a wide common-mode range")
+    # folding sources: long, out of the signal path
+    i_p = i_in + I_AUX / 2 + I_BRANCH
+    w_p, l_p = 4.0, 4.0
+    op_p = point(hot, "pmos", l_p, w_p, i_p)
+    op_c = point(hot, "pmos", 0.5, 4.0, I_BRANCH)
+    v_p = gate_noise(hot, "pmos", l_p, w_p, i_p)
+    share_p = v_p * op_p["gm_id"] * i_p / gm
+    print(f"XM3 XM4     w={w_p:g}u l={l_p:g}u         {i_p*1e6:.2f} uA, gm/ID {op_p['gm_id']:.1f}, "
+          f"{share_p*1e6:.1f} uV each at the input; L stays at 4 um so IB settles within a cycle of a wake")
+    # The sources sit at VSD 0.18 V against their diode's 0.55 V, which the tables' VDS grid
+    # resolves poorly, so the diode width comes from a DC run of the mirror itself.
+    for w_diode in np.arange(0.80, 0.45, -0.02):
+        if mirror_current("tt", w_diode, w_p, l_p, 0.18) >= i_p:
+            break
+    print(f"XMP0 XMPN   w={w_diode:.2f}u l={l_p:g}u      {I_BIAS*1e6:.2f} uA each, "
+          f"{mirror_current('tt', w_diode, w_p, l_p, 0.18)*1e6:.2f} uA in a source at VSD 0.18 V")
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        vsd = point(corner, "pmos", l_p, w_p, i_p)["vgs"] - point(corner, "pmos", 0.5, 4.0, I_BRANCH)["vgs"]
+        print(f"            VSD of the sources {vsd:.2f} V at {corner} (cascodes share their gate)")
+    print(f"XM5 XM6     w=4u l=0.5u            VSG {op_c['vgs']:.2f} V at {I_BRANCH*1e6:.1f} uA")
+
+    # sinks and their diodes
+    op_s = point(hot, "nmos", 4.0, 1.0, I_BRANCH)
+    v_s = gate_noise(hot, "nmos", 4.0, 1.0, I_BRANCH)
+    share_s = v_s * op_s["gm_id"] * I_BRANCH / gm
+    print(f"XM9 XM10    w=1u l=4u              {I_BRANCH*1e6:.1f} uA, twice XMDC (w=0.5u), "
+          f"{share_s*1e6:.1f} uV each at the input")
+    print("XMB1 XMB2   w=1u l=4u              boost sinks, 4 times XMDN (w=0.25u), off at rest")
+    op_n = point("tt", "nmos", 1.0, 4.0, I_BRANCH)
+    print(f"XM7 XM8     w=4u l=1u              gm/ID {op_n['gm_id']:.1f}, VGS {op_n['vgs']:.2f} V")
+
+    # noise of one slice at its virtual ground
+    total = np.sqrt(2 * v_in**2 + 2 * share_p**2 + 2 * share_s**2)
+    print(f"  slice 1/f estimate {total*1e6:.1f} uV against {NOISE_BUDGET*1e6:.0f} uV")
+
+    # slew sensors
+    for corner in ("slow_cold", "fast_hot"):
+        c = gmid.curves(corner, "pmos", 2.0, vds=0.6)
+        off = np.interp(0.2, c["vgs"], c["id_w"]) * 1.0
+        on = np.interp(0.5, c["vgs"], c["id_w"]) * 1.0
+        print(f"XMS1 XMS2   w=1u l=2u              {corner}: {off*1e9:.1f} nA at VSG 0.2 V, {on*1e6:.2f} uA at 0.5 V")
+    # At four times XMS1 the output common mode still fell 0.12 V after the slow_cold step,
+    # because the collapsed side also loses its cascode current, so the push is doubled.
+    print("XMS3 XMS4   w=8u l=2u              eight times XMS1, set in the slow_cold int1_step run")
+    leak = current_at("tt", "nmos", 4.0, 0.3, point("tt", "nmos", 2.0, 1.25, I_BIAS)["vgs"], 0.3)
+    print(f"XMLN XMLP   w=0.3u l=4u            {leak*1e9:.0f} nA from each boost diode")
+
+    # quiescent current of one OTA
+    # common-mode feedback, wide enough for the 0.22 V swing per side
+    print("XMC1..XMC4  w=0.15u l=8u           0.1 uA each, so the pairs stay linear over about 0.3 V")
+    print("XMCT1 XMCT2 w=1u l=2u              0.2 uA each, 0.8 times the BN diode")
+
+    # quiescent current of one OTA
+    i_total = 2 * i_p + 2 * 0.2e-6 + 2 * I_BIAS
+    print(f"  OTA current {i_total*1e6:.2f} uA (folding {2*i_p*1e6:.2f}, CMFB 0.40, bias {2*I_BIAS*1e6:.2f})")
 
 
 if __name__ == "__main__":
