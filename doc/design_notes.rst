@@ -65,15 +65,62 @@ Noise bench gave 250 uV
   noise integrating on floating virtual grounds, swamped the result. The bench
   now closes the virtual grounds through the reset switches.
 
-Slice noise is twice its budget
-  int1_noise gives 30.7 uV at tt against 15 uV (schematic), and 49.6 uV per
-  slice against the 19 uV budget. Most of the 1/f noise comes from the small
-  PMOS recycling mirror diodes and the sink mirror diodes. Making them nine
-  times larger brings a slice to 21 uV, but the mirror pole then drops and the
-  phase margin falls to about 45 degrees. Noise and phase margin trade
-  directly in the recycling topology, so the fix is a plain folded cascode
-  with fixed PMOS sources and the sensor-driven tail boost. That redesign is
-  still open.
+Slice noise was twice its budget
+  The first cut gave 30.7 uV at tt against 15 uV (int1_noise, schematic),
+  49.6 uV per slice against the 19 uV budget. Most of the 1/f noise came from
+  the small PMOS recycling-mirror diodes and the sink-mirror diodes, and
+  enlarging them dropped the mirror pole (phase margin about 45 degrees). The
+  second cut is a plain folded cascode with long PMOS folding sources and a
+  40 um x 1 um NMOS pair. Both main sinks hang on one CMFB gate, so CMFB noise
+  stays common mode, and the boost sinks carry no current at rest. int1_noise
+  now gives 12.3 uV at tt (15.8 uV per slice).
+
+Common mode stuck near ground after the first enable
+  The nulling pair shared the main tail. With the virtual grounds low it took
+  the whole tail, more than the folding current, and both folding nodes
+  collapsed, after which a PMOS-only reset switch stopped conducting. The
+  nulling pair now has its own tail at 1/8 of the main one, and RST is a
+  transmission gate again.
+
+Outputs at 0.48 V and 58.7 degrees at fast_hot
+  Drain-induced barrier lowering raised the tail to 1.9 uA instead of 1.6 uA
+  while the folding sources ran at a low source-drain voltage, which left
+  0.1 uA for the cascodes. The tail is now sized at the fast_hot DIBL and the
+  sources are wider, giving 0.4 uA per branch and 70 to 82 degrees.
+
+Common mode dropped at every slew
+  The slew sensors only pulled the sink side down. Push devices now feed the
+  opposite folding node, eight times the sensor, because the collapsed side
+  also loses its cascode current.
+
+16 to 26 Newton iterations per time point
+  The NOR gates that hold a disabled slice's phi1 switches closed had the
+  static input on the inner PMOS, so the stack node floated in subthreshold
+  whenever the phase input was high. The static input now drives the
+  rail-side device, and a 10-cycle int1 run needs 4.3 iterations per point.
+
+Wake-up took 2.3 us
+  Long, wide folding sources (60 um2 each) loaded IB with about 1 pF, and the
+  change of their gate charge on wake kicked IB for 0.4 us. L = 4 um sources
+  of 16 um2 bring it to 1.37 us (int1_wake, schematic).
+
+0.23% settling error at slow_cold
+  The boost diodes drained by subthreshold decay, and the output common mode
+  crept for about 1 us after slewing. About 40 nA leakers on each boost diode
+  and 0.2 uA CMFB tails, which keep the sense pairs linear over about 0.3 V,
+  bring int1_step to 0.087% at slow_cold.
+
+Folding sources in weak inversion
+  Tried for swing at 1.08 V, this made settling worse (0.062% at tt, 0.23% at
+  slow_cold) and was reverted.
+
+The second cut is barely faster
+  A 10-cycle whole-modulator deck at +0.7 V takes 74.8 CPU s at tt against
+  80.6 s for the first cut. Device evaluation is about 90% of the CPU, about
+  5 us per transistor and Newton iteration, and int1 went from 592 to 552
+  transistors. Reaching the planned 2.5 CPU minutes per conversion needs a
+  much smaller netlist or fewer time points per clock edge, and is still
+  open.
 
 Second integrator, adder, comparator and bias
 ---------------------------------------------
