@@ -1,8 +1,7 @@
 """Whole-modulator conversions on transistors: decks, parallel runs and their figures.
 
-Used as the command benches adc_dc and adc_power, and as the post script of adc_slow:
-    python3 -m dolmen.conversion dc | power
-    python3 -m dolmen.conversion post slow
+Used as the command benches adc_dc, adc_power and adc_slow:
+    python3 -m dolmen.conversion dc | power | slow
 """
 
 import os
@@ -196,28 +195,42 @@ def spiceinit():
     return None
 
 
-def run_case(name, vin, speed, slicing, corner, workdir):
+# Output steps tried in turn. A run can stop with 'timestep too small' just after a clock
+# edge (seen about once in six fast conversions); another step size moves the time points
+# off that spot, and the circuit and tolerances stay the same.
+OUTPUT_STEPS = ["20n", "13n", "7n"]
+
+
+def run_case(name, vin, speed, slicing, corner, workdir, niceness=5):
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "run.sp").write_text(deck(vin, speed, slicing, corner,
-                                         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
     init = spiceinit()
     (workdir / ".spiceinit").write_text(init.read_text() if init else kit.spiceinit_text())
-    with open(workdir / "run.log", "w") as log:
-        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=4500)
-    errors = [line for line in (workdir / "run.log").read_text().splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line]
-    if proc.returncode != 0 or errors:
-        raise measure.MeasureError(f"{name}: ngspice failed ({errors[:2]}), see {workdir / 'run.log'}")
+    text = deck(vin, speed, slicing, corner, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    for attempt, step in enumerate(OUTPUT_STEPS):
+        (workdir / "run.sp").write_text(text.replace("tran 20n ", f"tran {step} "))
+        log_path = workdir / f"run{attempt}.log"
+        with open(log_path, "w") as log:
+            proc = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", "run.sp"], cwd=workdir, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=4500)
+        lines = log_path.read_text().splitlines()
+        stalled = any("timestep too small" in line.lower() for line in lines)
+        errors = [line for line in lines if line.lower().startswith(("error", "fatal"))]
+        if stalled and attempt + 1 < len(OUTPUT_STEPS):
+            print(f"{name}: timestep too small with a {step} output step, trying {OUTPUT_STEPS[attempt + 1]}")
+            continue
+        if proc.returncode != 0 or errors or stalled:
+            raise measure.MeasureError(f"{name}: ngspice failed ({errors[:2]}), see {log_path}")
+        break
     return analyse(read_run(workdir / "conversion.txt"), speed, corner["vdd"],
                    measure.reference(corner["vrefp"], corner["vrefn"]), corner["ibias"])
 
 
-def run_parallel(cases, corner):
+def run_parallel(cases, corner, niceness=5):
+    # fast conversions run at lower priority, so the slow one keeps its core when CI runs every bench at once
     workdir = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        futures = {name: pool.submit(run_case, name, *args, corner, workdir)
+        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness)
                    for name, args in cases.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -248,16 +261,16 @@ def bench_power():
     print(f"power_uw = {sched['power_uw']:.3f}")
 
 
-def post(speed, vin):
+def bench_slow():
     corner = corner_params()
-    run = read_run(Path(os.environ["SIGNOFF_DIR"]) / "conversion.txt")
-    r = analyse(run, speed, corner["vdd"], measure.reference(corner["vrefp"], corner["vrefn"]),
-                corner["ibias"])
+    vin = 0.79
+    r = run_parallel({"slow": (vin, "slow", True)}, corner, niceness=0)["slow"]
     if r["code"] != r["code_from_bits"]:
         raise SystemExit(f"dout {r['code']} differs from the decoded bit stream {r['code_from_bits']}")
     print(f"code = {r['code']}")
     print(f"estimate_v = {r['estimate']:.6f}")
     print(f"code_error_pct = {measure.code_error_pct([vin], [r['estimate']]):.5f}")
+    print(f"power_uw = {r['power_uw']:.3f}")
 
 
 if __name__ == "__main__":
@@ -265,7 +278,7 @@ if __name__ == "__main__":
         bench_dc()
     elif sys.argv[1:2] == ["power"]:
         bench_power()
-    elif sys.argv[1:2] == ["post"]:
-        post(sys.argv[2], float(sys.argv[3]))
+    elif sys.argv[1:2] == ["slow"]:
+        bench_slow()
     else:
         raise SystemExit(__doc__)

@@ -29,6 +29,39 @@ remaining slice stay those of the full integrator.
 
 RESULTS_TABLE
 
+## Interface
+
+| port (adc) | direction | meaning |
+|---|---|---|
+| INP, INN | analog in | input, ±0.8 V differential about VCM |
+| VREFP, VREFN | analog in | 1.0 V and 0.2 V references |
+| VCM | analog in | 0.6 V common mode |
+| IBIAS | analog in | 1 µA sourced into the pin |
+| CLK | digital in | 1.05 MHz; the high half is phi1 |
+| RST_INT, NULL_EN, EN0 to EN3 | digital in | integrator reset, offset nulling and slice enables, from ctrl through buffers |
+| BIT | digital out | comparator decision, valid from the start of phi2 to the end of the next phi1 |
+| VDD1 | supply | first integrator alone |
+| VDDA, VDDD, VSS | supply | other analog blocks, clock generator and buffers, ground |
+
+| port (ctrl) | direction | meaning |
+|---|---|---|
+| clk, rst_n | in | clock, asynchronous reset (active low) |
+| speed | in | 0: 8 kS/s (M = 128, 3 reset cycles), 1: 2 kS/s (M = 512, 13 reset cycles) |
+| slicing | in | 1: slices switched off by the schedule, 0: all slices on |
+| bit | in | comparator decision |
+| int_reset, null_en, slice_en[3:0] | out | to the analog core |
+| dout[18:0], drdy | out | CoI2 sum D in two's complement, and its one-cycle strobe |
+
+A conversion is R reset cycles followed by M integration cycles. speed and
+slicing are registered at the first reset cycle, so a change takes effect at
+the next conversion. D = Σ (M − k)·v[k] over the M decisions (v = ±1), and the
+input estimate is û = 0.96 V · D / (M(M + 1)/2). drdy is high for exactly one
+clock cycle, the first reset cycle after a completed conversion, when dout is
+loaded. It never pulses after rst_n alone. A multiplexed front end must have
+the next channel settled by the falling edge of phi1 in the first integration
+cycle, which is R + 0.5 clock periods after drdy rises (3.3 µs fast, 12.9 µs
+slow), because that phi1 takes the first sample with the largest weight.
+
 ## Using it
 
 The sign-off tool `signoff` is needed to judge the design (it is installed on
