@@ -181,6 +181,16 @@ Timestep too small at the end of phi1 once a slice has left
   current, about 6 uV if it were differential, so it does not touch the
   result.
 
+Stalls just after a falling clock edge
+  With the second first-integrator cut (no floating nodes) a fast conversion
+  at +0.25 V still stopped with "timestep too small" 0.6 ns after the CLK
+  source starts to fall, 13 cycles in and before any slice had left. Earlier
+  stalls sat at the same spot of the clock edge. The cause was not found; the
+  stall follows the time-point sequence rather than the circuit state. The
+  conversion benches now run a stalled case again with a 13 ns and then a 7 ns
+  output step, with the same circuit and tolerances, and fail if every try
+  stalls. adc_slow became a command bench so it gets the same retry.
+
 Conversion runs take 16 CPU minutes
   One fast conversion at tt took 967 CPU s with KLU, reltol 1e-3 and the
   shunt (45,888 accepted points, 5.8 Newton iterations each), against the
