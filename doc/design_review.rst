@@ -73,8 +73,9 @@ covering bench or test does not exist or has not been run in CI.
        45 minutes.
      - One fast conversion is capped at 2.5 CPU minutes at slow_cold; the
        conversions of adc_dc and adc_power run as parallel processes.
-     - make time-deck (10-cycle whole-circuit deck); the README keeps the CPU
-       tally
+     - make time-deck (10-cycle whole-circuit deck): 96.8 CPU s at slow_cold,
+       so 21.8 CPU minutes per fast conversion against the 2.5 planned. Not
+       met; listed in signoff/pending. The README keeps the CPU tally
    * - D8
      - minor
      - drdy strobed only when dout changed, so a host counting strobes lost a
