@@ -99,7 +99,7 @@ def deck(vin, speed, slicing, corner, header, netlist, data="conversion.txt"):
     return f"""* dolmen-slice conversion, {vin:+.3f} V, {speed}, slicing {int(slicing)}
 .include {header}
 .include {netlist}
-.option reltol=1e-3 rshunt=1e11 klu
+.option reltol=1e-3 rshunt=1e11
 {includes}
 {harness}
 {stimulus(vin, speed, slicing, corner)}
