@@ -25,7 +25,8 @@ covering bench or test does not exist or has not been run in CI.
        the end of phi2 (0.1% allowed).
      - ota1 has slew-rate enhancement (adaptive tail) sized from the worst
        charge of 220 fC per side.
-     - int1_step at every corner (schematic until the layout exists)
+     - int1_step at every corner, worst 0.087% at slow_cold (schematic; the
+       layout is not drawn yet)
    * - D2
      - serious
      - beta assumed 50 fF at each virtual ground. An input pair sized for
@@ -33,7 +34,8 @@ covering bench or test does not exist or has not been run in CI.
        exceeds the phase at 70 C.
      - beta is computed from the sized pair's gate capacitance, and gm is set
        at 70 C so slewing plus 7 tau fits in 446 ns.
-     - ota1_loop prints beta and tau; int1_step at fast_hot
+     - ota1_loop prints beta and tau (0.707 and 34 ns at tt); int1_step at
+       fast_hot gives 0.0003%
    * - D3
      - serious
      - The glitch budget left out 1/beta. When the second-to-last slice leaves,
@@ -41,8 +43,8 @@ covering bench or test does not exist or has not been run in CI.
        10% to 40% of mismatch draws.
      - Each slice OTA has an auxiliary nulling pair on hold capacitors,
        refreshed in the reset cycles.
-     - int1_glitch, 12 seeds at three corners (the nulling loop is idle in the
-       first cut, so this row is expected to miss until it is closed)
+     - int1_glitch, 12 seeds at three corners: 6 of 36 seeds exceed 2 mV
+       (worst 4.75 mV) with the nulling idle. Not fixed yet; listed
    * - D4
      - serious
      - Full scale equalled the DAC reference, so +/-0.8 V is u = +/-1 where the
@@ -50,23 +52,26 @@ covering bench or test does not exist or has not been run in CI.
        1% FS.
      - A DAC-only capacitor Cd = 0.2 Cs (VCM in phi1) makes the effective
        reference 0.96 V, so 0.8 V sits at 0.83 of it.
-     - adc_slow converts +0.79 V on transistors; tests/test_measure.py checks
-       the ideal loop at +0.79 V; the model's sweep over +/-0.8 V is not run
-       yet
+     - adc_slow converts +0.79 V on transistors (not completed yet, listed);
+       tests/test_measure.py checks the ideal loop at +0.79 V; the model's
+       sweep over +/-0.8 V is not run yet
    * - D5
      - serious
      - x2 swung to +/-0.31 V per side near +/-0.7 V, and ota2's PMOS source and
        cascode left saturation at slow_cold.
      - a2 = 0.2 with D4's scaling keeps x2 within +/-0.19 V per side; ota2
        keeps 60 dB over +/-0.3 V per side.
-     - adc_dc prints int2_peak_mv; the model's swing check is not run yet
+     - adc_dc prints int2_peak_mv (not completed yet); ota2_loop prints the
+       gain over +/-0.3 V per side (60.4 dB at slow_cold); the model's swing
+       check is not run yet
    * - D6
      - serious
      - speed and slicing were live levels, so a change mid-conversion rejoined
        stale slices or changed M and the end test.
      - Both pins are registered at the first reset cycle; slice enables fall
        only within a conversion and rise only in reset.
-     - controller testbench (rtl/tb) toggling each pin at every cycle offset
+     - ctrl_sim (rtl/tb, Icarus and Verilator) toggles each pin at every
+       cycle offset of a fast and a slow conversion: 0 failures
    * - D7
      - serious
      - The CPU budget capped the wrong run, so the transistor benches took over
@@ -81,14 +86,15 @@ covering bench or test does not exist or has not been run in CI.
      - drdy strobed only when dout changed, so a host counting strobes lost a
        sample on a repeated DC input.
      - drdy pulses once per conversion when dout is loaded.
-     - controller testbench with constant bit streams
+     - ctrl_sim with constant bit streams: one drdy every 131 and every 525
+       cycles, 0 failures
    * - D9
      - minor
      - The 0.60 stretch ratio is below the ideal 0.605 that the noise rule
        allows with full-current reset cycles.
      - Recorded as expected to stay unmet unless disabled slices wake late in
        the reset cycles.
-     - adc_power current_ratio (stretch row)
+     - adc_power current_ratio (stretch row); the optimizer is not built yet
    * - D10
      - minor
      - The 0.03% FS model agreement leaves room for only about 0.2 mV of offset
@@ -118,4 +124,6 @@ covering bench or test does not exist or has not been run in CI.
        after rst_n alone. The input must be settled by the falling edge of
        phi1 in the first integration cycle, R + 0.5 clock periods after drdy
        rises (3.3 us fast, 12.9 us slow).
-     - controller testbench (drdy position and no drdy after reset)
+     - ctrl_sim checks drdy at the first reset cycle of the next conversion
+       and none after rst_n alone: 0 failures; the settling rule is in the
+       README

@@ -27,7 +27,50 @@ remaining slice stay those of the full integrator.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic (every block as transistors with estimated
+wire loads; no block is drawn yet). "Full run" is `.ci/run` on a clean clone of
+commit 4d36b03, which runs every bench at tt, slow_cold and fast_hot; a range is
+the spread over those corners, and the worst corner is named.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| settling, int1_step | ≤ 0.1 % | 0.0084 % to 0.087 % (slow_cold) | full run, schematic |
+| noise, int1_noise (estimate from .noise plus kT/C) | ≤ 15 µV | 11.8 µV to 12.8 µV (fast_hot) | full run, schematic |
+| wake-up, int1_wake | ≤ 2 µs | 1.37 µs | full run, schematic |
+| ota1 phase margin, ota1_loop | ≥ 60° | 69.8° (fast_hot) to 78.4° | full run, schematic |
+| ota1 CMFB phase margin | ≥ 45° | 87.6° (fast_hot) to 90.6° | full run, schematic |
+| ota2 phase margin, ota2_loop | ≥ 60° | 89.5° (fast_hot) to 102.3° | full run, schematic |
+| ota2 CMFB phase margin | ≥ 45° | 85.8° (slow_cold) to 90.2° | full run, schematic |
+| slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 0.30 mV to 4.75 mV (fast_hot, seed 8); 6 of 36 over | full run, schematic; **unmet**, nulling idle |
+| controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | full run, RTL |
+| INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | not measured | **not run**: conversions stopped under KLU in the full run |
+| slow conversion, adc_slow | ≤ 0.25 % FS | not measured | **not run** on the present solver settings |
+| current ratio and power, adc_power | ≤ 0.70, ≤ 50 µW | see below | typical only |
+| model agreement, SNDR | | not built | |
+| controller flow | | not built | |
+
+A typical fast conversion with the first cut of the first integrator (run by
+`adc_power`'s deck at tt, schematic, KLU solver) converted +0.25 V to
+0.25000 V (D = 2150) with 13.4 µA mean first-integrator current under the
+schedule and 18.8 µW in all, and +0.7 V to 0.69977 V (D = 6018). The present
+first integrator has not finished a whole conversion yet.
+
+ADC_POWER_LINE
+
+### CPU time
+
+| run | CPU time |
+|---|---|
+| one fast conversion, tt (first int1 cut, KLU) | 16 min (967 s) |
+| 10-cycle whole-circuit deck, slow_cold (`make time-deck`) | 97 s, so 22 min per fast conversion against the 2.5 min planned |
+| one slow conversion, tt | about 4 fast ones |
+| int1_glitch, one seed | about 1.4 min; 36 runs in CI |
+| full run of `.ci/run` (converters stopped early) | 45 min on 8 cores |
+
+The critical path of CI is adc_slow. The fast conversions run at lower
+priority so it keeps its core, and a whole `.ci/run` is expected to take
+about 95 minutes, well over the 30 minutes aimed at.
+
 
 ## Interface
 
