@@ -198,3 +198,15 @@ Conversion runs take 16 CPU minutes
   clock edges, and device evaluation is 90% of the time, so the cost follows
   the first integrator's 600 transistors. reltol 1e-4 took 1.6 times longer
   on a 3-cycle deck.
+
+Operating points of the first-integrator benches
+  signoff notes that int1_step, int1_glitch and int1_wake reach their
+  operating point only through ngspice's transient fallback, so a node may
+  start floating or unsettled. Their figures are taken after several settled
+  clock cycles, but the cause (most likely the enable flip-flops and the
+  CMFB loops starting from an undefined state) has not been removed yet.
+
+KLU stops where Sparse goes on
+  Every stall above was with the KLU solver. The same deck that stopped at
+  1.43 us at fast_hot under KLU ran through under Sparse 1.3, so the
+  conversion decks no longer select KLU. Sparse costs about 20% more time.
