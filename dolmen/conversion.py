@@ -201,13 +201,13 @@ def spiceinit():
 OUTPUT_STEPS = ["20n", "13n", "7n"]
 
 
-def run_case(name, vin, speed, slicing, corner, workdir, niceness=5):
+def run_case(name, vin, speed, slicing, corner, workdir, niceness=5, steps=OUTPUT_STEPS):
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
     init = spiceinit()
     (workdir / ".spiceinit").write_text(init.read_text() if init else kit.spiceinit_text())
     text = deck(vin, speed, slicing, corner, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    for attempt, step in enumerate(OUTPUT_STEPS):
+    for attempt, step in enumerate(steps):
         (workdir / "run.sp").write_text(text.replace("tran 20n ", f"tran {step} "))
         log_path = workdir / f"run{attempt}.log"
         with open(log_path, "w") as log:
@@ -216,8 +216,8 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=5):
         lines = log_path.read_text().splitlines()
         stalled = any("timestep too small" in line.lower() for line in lines)
         errors = [line for line in lines if line.lower().startswith(("error", "fatal"))]
-        if stalled and attempt + 1 < len(OUTPUT_STEPS):
-            print(f"{name}: timestep too small with a {step} output step, trying {OUTPUT_STEPS[attempt + 1]}")
+        if stalled and attempt + 1 < len(steps):
+            print(f"{name}: timestep too small with a {step} output step, trying {steps[attempt + 1]}")
             continue
         if proc.returncode != 0 or errors or stalled:
             raise measure.MeasureError(f"{name}: ngspice failed ({errors[:2]}), see {log_path}")
@@ -226,11 +226,11 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=5):
                    measure.reference(corner["vrefp"], corner["vrefn"]), corner["ibias"])
 
 
-def run_parallel(cases, corner, niceness=5):
+def run_parallel(cases, corner, niceness=5, steps=OUTPUT_STEPS):
     # fast conversions run at lower priority, so the slow one keeps its core when CI runs every bench at once
     workdir = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness)
+        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, steps)
                    for name, args in cases.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -264,7 +264,8 @@ def bench_power():
 def bench_slow():
     corner = corner_params()
     vin = 0.79
-    r = run_parallel({"slow": (vin, "slow", True)}, corner, niceness=0)["slow"]
+    # a second try of an 80-minute run would not fit in CI, so the slow conversion gets one
+    r = run_parallel({"slow": (vin, "slow", True)}, corner, niceness=0, steps=OUTPUT_STEPS[:1])["slow"]
     if r["code"] != r["code_from_bits"]:
         raise SystemExit(f"dout {r['code']} differs from the decoded bit stream {r['code_from_bits']}")
     print(f"code = {r['code']}")
