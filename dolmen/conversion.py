@@ -195,9 +195,9 @@ def spiceinit():
     return None
 
 
-# Output steps tried in turn. A run can stop with 'timestep too small' just after a clock
-# edge (seen about once in six fast conversions); another step size moves the time points
-# off that spot, and the circuit and tolerances stay the same.
+# Output steps tried in turn. A run can stop with 'timestep too small' just after a falling
+# clock edge (seen in most conversions with KLU, none yet with Sparse); another step size
+# moves the time points off that spot, and the circuit and tolerances stay the same.
 OUTPUT_STEPS = ["20n", "13n", "7n"]
 
 
