@@ -264,8 +264,9 @@ def bench_power():
 def bench_slow():
     corner = corner_params()
     vin = 0.79
-    # a second try of an 80-minute run would not fit in CI, so the slow conversion gets one
-    r = run_parallel({"slow": (vin, "slow", True)}, corner, niceness=0, steps=OUTPUT_STEPS[:1])["slow"]
+    # A second try of an 80-minute run would not fit in CI, so the slow conversion gets one,
+    # with the 13 ns step: the 20 ns step stalls at 105.24 us at tt with KLU and with Sparse.
+    r = run_parallel({"slow": (vin, "slow", True)}, corner, niceness=0, steps=["13n"])["slow"]
     if r["code"] != r["code_from_bits"]:
         raise SystemExit(f"dout {r['code']} differs from the decoded bit stream {r['code_from_bits']}")
     print(f"code = {r['code']}")
