@@ -45,7 +45,7 @@ the spread over those corners, and the worst corner is named.
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | full run, RTL |
 | INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | not measured | **not run**: conversions stopped under KLU in the full run |
 | slow conversion, adc_slow | ≤ 0.25 % FS | not measured | **not run** on the present solver settings |
-| current ratio and power, adc_power | ≤ 0.70, ≤ 50 µW | see below | typical only |
+| current ratio and power, adc_power (tt only) | ≤ 0.70, ≤ 50 µW | 0.635, 15.0 µW | `signoff sim … adc_power --corner tt`, schematic |
 | model agreement, SNDR | | not built | |
 | controller flow | | not built | |
 
@@ -55,7 +55,13 @@ A typical fast conversion with the first cut of the first integrator (run by
 schedule and 18.8 µW in all, and +0.7 V to 0.69977 V (D = 6018). The present
 first integrator has not finished a whole conversion yet.
 
-ADC_POWER_LINE
+With the present first integrator, `adc_power` at tt (schematic, Sparse
+solver) converted +0.25 V to 0.25000 V (D = 2150) both under the schedule and
+with every slice on. The first integrator drew 10.16 µA under the schedule
+against 16.01 µA all on, a current ratio of 0.635 (limit 0.70, met; the 0.60
+stretch is missed, as the design review expected), and the whole converter
+drew 15.0 µW under the schedule (limit 50 µW, met; the controller's own power
+from the flow is not added yet, as the flow has not been run).
 
 ### CPU time
 
