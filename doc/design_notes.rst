@@ -209,4 +209,7 @@ Operating points of the first-integrator benches
 KLU stops where Sparse goes on
   Every stall above was with the KLU solver. The same deck that stopped at
   1.43 us at fast_hot under KLU ran through under Sparse 1.3, so the
-  conversion decks no longer select KLU. Sparse costs about 20% more time.
+  conversion decks no longer select KLU. A fast conversion at tt now takes
+  about 22 CPU minutes (adc_power). Sparse did not remove every stall: the
+  slow conversion still stops at 105.24 us with a 20 ns output step under
+  both solvers, so it runs with a 13 ns step.

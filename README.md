@@ -68,14 +68,15 @@ from the flow is not added yet, as the flow has not been run).
 | run | CPU time |
 |---|---|
 | one fast conversion, tt (first int1 cut, KLU) | 16 min (967 s) |
+| one fast conversion, tt (present int1, Sparse, adc_power) | about 22 min |
 | 10-cycle whole-circuit deck, slow_cold (`make time-deck`) | 97 s, so 22 min per fast conversion against the 2.5 min planned |
 | one slow conversion, tt | about 4 fast ones |
 | int1_glitch, one seed | about 1.4 min; 36 runs in CI |
 | full run of `.ci/run` (converters stopped early) | 45 min on 8 cores |
 
-The critical path of CI is adc_slow. The fast conversions run at lower
-priority so it keeps its core, and a whole `.ci/run` is expected to take
-about 95 minutes, well over the 30 minutes aimed at.
+The critical path of CI is adc_slow, about 90 CPU minutes. The fast
+conversions run at lower priority so it keeps its core, and a whole `.ci/run`
+is expected to take about 100 minutes, well over the 30 minutes aimed at.
 
 
 ## Interface
