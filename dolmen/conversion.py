@@ -227,7 +227,8 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=5, steps=OUTPU
 
 
 def run_parallel(cases, corner, niceness=5, steps=OUTPUT_STEPS):
-    # fast conversions run at lower priority, so the slow one keeps its core when CI runs every bench at once
+    # adc_dc's twelve conversions run at lower priority, so the slow conversion and the power
+    # pair keep their cores when CI runs every bench at once
     workdir = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, steps)
@@ -253,7 +254,8 @@ def bench_dc():
 
 def bench_power():
     corner = corner_params()
-    results = run_parallel({"scheduled": (0.25, "fast", True), "all_on": (0.25, "fast", False)}, corner)
+    results = run_parallel({"scheduled": (0.25, "fast", True), "all_on": (0.25, "fast", False)}, corner,
+                           niceness=0)
     sched, full = results["scheduled"], results["all_on"]
     print(f"int1_scheduled_ua = {sched['int1_ua']:.3f}")
     print(f"int1_all_on_ua = {full['int1_ua']:.3f}")
