@@ -70,3 +70,16 @@ def test_other_error_is_not_retried(signoff_env, monkeypatch):
     with pytest.raises(measure.MeasureError):
         conversion.run_case("case", 0.25, "fast", True, CORNER, signoff_env)
     assert len(calls) == 1
+
+
+def test_power_bench_prints_its_figures(signoff_env, monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(conversion.subprocess, "run", fake_ngspice(0, calls))
+    for name, value in dict(SIGNOFF_VDD="1.2", SIGNOFF_VREFP="1.0", SIGNOFF_VREFN="0.2",
+                            SIGNOFF_VCM="0.6", SIGNOFF_IBIAS="1e-6").items():
+        monkeypatch.setenv(name, value)
+    conversion.bench_power()
+    out = capsys.readouterr().out
+    assert "current_ratio = 1.0000" in out
+    assert "power_uw = " in out
+    assert len(calls) == 2

@@ -74,8 +74,9 @@ from the flow is not added yet, as the flow has not been run).
 | int1_glitch, one seed | about 1.4 min; 36 runs in CI |
 | full run of `.ci/run` (converters stopped early) | 45 min on 8 cores |
 
-The critical path of CI is adc_slow, about 90 CPU minutes. The fast
-conversions run at lower priority so it keeps its core, and a whole `.ci/run`
+The critical path of CI is adc_slow, about 90 CPU minutes. adc_dc's twelve
+conversions run at lower priority so it and adc_power keep their cores, and a
+whole `.ci/run`
 is expected to take about 100 minutes, well over the 30 minutes aimed at.
 
 
