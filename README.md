@@ -49,11 +49,10 @@ the spread over those corners, and the worst corner is named.
 | model agreement, SNDR | | not built | |
 | controller flow | | not built | |
 
-A typical fast conversion with the first cut of the first integrator (run by
-`adc_power`'s deck at tt, schematic, KLU solver) converted +0.25 V to
-0.25000 V (D = 2150) with 13.4 µA mean first-integrator current under the
-schedule and 18.8 µW in all, and +0.7 V to 0.69977 V (D = 6018). The present
-first integrator has not finished a whole conversion yet.
+With the first cut of the first integrator, the conversion deck at tt
+(schematic, KLU solver) converted +0.25 V to 0.25000 V (D = 2150) with
+13.4 µA mean first-integrator current under the schedule and 18.8 µW in all,
+and +0.7 V to 0.69977 V (D = 6018).
 
 With the present first integrator, `adc_power` at tt (schematic, Sparse
 solver) converted +0.25 V to 0.25000 V (D = 2150) both under the schedule and
@@ -76,8 +75,8 @@ from the flow is not added yet, as the flow has not been run).
 
 The critical path of CI is adc_slow, about 90 CPU minutes. adc_dc's twelve
 conversions run at lower priority so it and adc_power keep their cores, and a
-whole `.ci/run`
-is expected to take about 100 minutes, well over the 30 minutes aimed at.
+whole `.ci/run` is expected to take about 100 minutes, well over the 30
+minutes aimed at.
 
 
 ## Interface
