@@ -210,6 +210,10 @@ KLU stops where Sparse goes on
   Every stall above was with the KLU solver. The same deck that stopped at
   1.43 us at fast_hot under KLU ran through under Sparse 1.3, so the
   conversion decks no longer select KLU. A fast conversion at tt now takes
-  about 22 CPU minutes (adc_power). Sparse did not remove every stall: the
-  slow conversion still stops at 105.24 us with a 20 ns output step under
-  both solvers, so it runs with a 13 ns step.
+  about 22 CPU minutes (adc_power). Sparse did not remove the stalls, though.
+  The slow conversion still stops at 105.24 us with a 20 ns output step under
+  both solvers, and at tt two of the four adc_dc conversions stopped with the
+  20 ns step, one of them with the 13 ns step too. Every stall sits 0.6 ns
+  after the clock source starts to fall, also with the controller's pins fed
+  as digital events, so the cause is in the analog netlist at that edge. It
+  is not found yet, and it blocks the converter rows.

@@ -43,8 +43,8 @@ the spread over those corners, and the worst corner is named.
 | ota2 CMFB phase margin | ≥ 45° | 85.8° (slow_cold) to 90.2° | full run, schematic |
 | slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 0.30 mV to 4.75 mV (fast_hot, seed 8); 6 of 36 over | full run, schematic; **unmet**, nulling idle |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | full run, RTL |
-| INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | not measured | **not run**: conversions stopped under KLU in the full run |
-| slow conversion, adc_slow | ≤ 0.25 % FS | not measured | **not run** on the present solver settings |
+| INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | not measured | **not run**: conversions stop with 'timestep too small' at falling clock edges (design notes) |
+| slow conversion, adc_slow (tt only) | ≤ 0.25 % FS | not measured | **not run**: stopped at 105 µs with the 20 ns step; the 13 ns run has not finished |
 | current ratio and power, adc_power (tt only) | ≤ 0.70, ≤ 50 µW | 0.635, 15.0 µW | `signoff sim … adc_power --corner tt`, schematic |
 | model agreement, SNDR | | not built | |
 | controller flow | | not built | |
