@@ -60,7 +60,11 @@ with every slice on. The first integrator drew 10.16 µA under the schedule
 against 16.01 µA all on, a current ratio of 0.635 (limit 0.70, met; the 0.60
 stretch is missed, as the design review expected), and the whole converter
 drew 15.0 µW under the schedule (limit 50 µW, met; the controller's own power
-from the flow is not added yet, as the flow has not been run).
+from the flow is not added yet, as the flow has not been run). In
+`signoff sim … adc_dc --corner tt` the +0.7 V conversion converted to
+0.69977 V (D = 6018, 0.015 % FS low) with int2's output within ±106 mV per
+side; the other three inputs were still running or stalled when this was
+written, so adc_dc has no INL figure yet.
 
 ### CPU time
 
