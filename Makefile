@@ -1,21 +1,32 @@
 # dolmen-slice build and checks
-PYTHON ?= python3
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all tables test clean
+# Python environment
+# The venv sees the system packages, because the klayout module comes with the machine.
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-all: tables rtl
+.PHONY: all venv tables test clean
+
+all: venv tables rtl
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 -include mk/*.mk
 
 tables: build/tables/.done
-build/tables/.done: dolmen/sweep.py dolmen/kit.py
+build/tables/.done: dolmen/sweep.py dolmen/kit.py $(VENV)/.done
 	$(PYTHON) -m dolmen.sweep build/tables
 	touch $@
 
-test: rtl
+test: venv rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s ctrl-sim
 
@@ -24,10 +35,10 @@ clean:
 
 # CPU time of a 10-cycle whole-circuit deck at slow_cold
 .PHONY: time-deck
-time-deck: tables rtl
+time-deck: venv rtl
 	$(PYTHON) -m dolmen.timedeck slow_cold 10
 
 # Typical whole-circuit conversions, scheduled and all on
 .PHONY: adc-typical
-adc-typical: rtl
+adc-typical: venv rtl
 	$(SIGNOFF) sim signoff/dolmen_slice.toml adc_power --corner tt

@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 1.05e6
 SPEEDS = {"fast": dict(pin=0, m=128, reset=3), "slow": dict(pin=1, m=512, reset=13)}
 DC_INPUTS = [-0.7, -0.25, 0.25, 0.7]
-LEVELS = ["int1_slice", "int1", "int2", "adc"]
 SUPPLY_PINS = ["vdd1", "vdda", "vddd"]
 REFERENCE_PINS = ["vrefp", "vrefn", "vcm"]
 DOUT_BITS = 19
@@ -47,74 +46,18 @@ def stop_time(speed):
     return (cycles(speed) + 4) * PERIOD
 
 
-def saved_nodes():
-    nodes = ["v(clk)", "v(bit)", "v(rst)", "v(drdy)", "v(xadc.yp)", "v(xadc.yn)"]
-    nodes += [f"v(d{i})" for i in range(DOUT_BITS)]
-    nodes += [f"v(en{i})" for i in range(4)]
-    nodes += [f"i(v{p})" for p in SUPPLY_PINS]
-    nodes += [f"v({p})" for p in REFERENCE_PINS] + [f"i(v{p})" for p in REFERENCE_PINS]
-    nodes += ["v(ibias)"]
-    return nodes
+def deck(vin, speed, slicing, header, netlist):
+    """benches/adc_conversion.sp with the corner's models and cells ahead of it and its case set."""
+    text = (ROOT / "benches" / "adc_conversion.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    case = f".param vin={vin} speed={SPEEDS[speed]['pin']} slicing={int(slicing)}"
+    if CASE_LINE not in body:
+        raise SystemExit("benches/adc_conversion.sp has lost its case line")
+    body = body.replace(CASE_LINE, case)
+    return f"{title}, {vin:+.3f} V, {speed}, slicing {int(slicing)}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def stimulus(vin, speed, slicing, corner):
-    """Sources of one conversion: supplies, references, input, clock and controller pins."""
-    vdd = corner["vdd"]
-    release = RESET_RELEASE * PERIOD
-    return f"""
-* supplies
-vvdd1 vdd1 0 {vdd}
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-
-* references and bias through their source impedances
-vvrefp vrefp_source 0 {corner['vrefp']}
-rrefp vrefp_source vrefp 100
-vvrefn vrefn_source 0 {corner['vrefn']}
-rrefn vrefn_source vrefn 100
-vvcm vcm_source 0 {corner['vcm']}
-rcm vcm_source vcm 100
-ibias 0 ibias {corner['ibias']}
-
-* input through 1 kohm per side
-vinp inp_source 0 {corner['vcm'] + vin / 2}
-rinp inp_source inp 1k
-vinn inn_source 0 {corner['vcm'] - vin / 2}
-rinn inn_source inn 1k
-
-* clock with 2 ns edges through 100 ohm, phi1 in the high half
-vclk clk_source 0 pulse(0 {vdd} 0 2n 2n {PERIOD / 2 - 2e-9} {PERIOD})
-rclk clk_source clk 100
-
-* controller pins
-vrstn rst_n 0 pwl(0 0 {release} 0 {release + 2e-9} {vdd})
-vspeed speed 0 {SPEEDS[speed]['pin'] * vdd}
-vslicing slicing 0 {vdd if slicing else 0}
-"""
-
-
-def deck(vin, speed, slicing, corner, header, netlist, data="conversion.txt"):
-    includes = "\n".join(f".include {ROOT}/cells/{level}.spice" for level in LEVELS)
-    harness = (ROOT / "benches" / "ctrl_cosim.inc").read_text().replace("$ROOT", str(ROOT))
-    return f"""* dolmen-slice conversion, {vin:+.3f} V, {speed}, slicing {int(slicing)}
-.include {header}
-.include {netlist}
-.option reltol=1e-3 rshunt=1e11
-{includes}
-{harness}
-{stimulus(vin, speed, slicing, corner)}
-xadc inp inn vrefp vrefn vcm ibias clk rst null en0 en1 en2 en3 bit vdd1 vdda vddd 0 adc
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {' '.join(saved_nodes())}
-tran 20n {stop_time(speed)} uic
-wrdata {data} {' '.join(saved_nodes())}
-.endc
-.end
-"""
+CASE_LINE = ".param vin=0.25 speed=0 slicing=1"
 
 
 def read_run(path):
@@ -195,86 +138,129 @@ def spiceinit():
     return None
 
 
-# Output steps tried in turn. A run can stop with 'timestep too small' just after a falling
-# clock edge (seen in most conversions with KLU, none yet with Sparse); another step size
-# moves the time points off that spot, and the circuit and tolerances stay the same.
+# Output steps tried in turn. A conversion that stops with 'timestep too small' is run again with
+# another output step, which moves the time points; the circuit and tolerances stay the same. A
+# second try is printed in 'tries' and listed as a miss (design notes, 'Stops at the falling clock
+# edge').
 OUTPUT_STEPS = ["20n", "13n", "7n"]
 
 
-def run_case(name, vin, speed, slicing, corner, workdir, niceness=5, steps=OUTPUT_STEPS):
+def _stopped_or_failed(proc, log_path):
+    lines = log_path.read_text().splitlines()
+    stopped = [line.strip() for line in lines if "timestep too small" in line.lower()]
+    errors = [line for line in lines if line.lower().startswith(("error", "fatal"))]
+    if stopped:
+        return "stopped", stopped[0]
+    if proc.returncode != 0 or errors:
+        return "failed", (errors or [f"exit {proc.returncode}"])[0]
+    return "ran", ""
+
+
+def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPUT_STEPS, race=1):
+    """One conversion, tried with each output step in turn until one runs through.
+
+    The first `race` tries start at once, each on its own core, which keeps a long conversion's
+    wall time to one run; the earliest step that runs through counts."""
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
     init = spiceinit()
-    (workdir / ".spiceinit").write_text(init.read_text() if init else kit.spiceinit_text())
-    text = deck(vin, speed, slicing, corner, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    init_text = init.read_text() if init else kit.spiceinit_text()
+    text = deck(vin, speed, slicing, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    folders = []
     for attempt, step in enumerate(steps):
-        (workdir / "run.sp").write_text(text.replace("tran 20n ", f"tran {step} "))
-        log_path = workdir / f"run{attempt}.log"
-        with open(log_path, "w") as log:
-            proc = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", "run.sp"], cwd=workdir, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=4500)
-        lines = log_path.read_text().splitlines()
-        stalled = any("timestep too small" in line.lower() for line in lines)
-        errors = [line for line in lines if line.lower().startswith(("error", "fatal"))]
-        if stalled and attempt + 1 < len(steps):
-            print(f"{name}: timestep too small with a {step} output step, trying {steps[attempt + 1]}")
-            continue
-        if proc.returncode != 0 or errors or stalled:
-            raise measure.MeasureError(f"{name}: ngspice failed ({errors[:2]}), see {log_path}")
-        break
-    return analyse(read_run(workdir / "conversion.txt"), speed, corner["vdd"],
-                   measure.reference(corner["vrefp"], corner["vrefn"]), corner["ibias"])
+        folder = workdir / f"try{attempt}"
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text(init_text)
+        (folder / "run.sp").write_text(text.replace("tran 20n ", f"tran {step} "))
+        folders.append(folder)
+
+    def start(folder):
+        log = open(folder / "run.log", "w")
+        return subprocess.Popen(["nice", "-n", str(niceness), "ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT), log
+
+    running = [start(folder) for folder in folders[:race]] if race > 1 else []
+    chosen = None
+    try:
+        for attempt, folder in enumerate(folders):
+            if attempt >= len(running):
+                running.append(start(folder))
+            proc, log = running[attempt]
+            proc.wait(timeout=5400)
+            log.close()
+            state, line = _stopped_or_failed(proc, folder / "run.log")
+            if state == "ran":
+                chosen = attempt
+                break
+            if state == "failed":
+                raise measure.MeasureError(f"{name}: ngspice failed ({line}), see {folder / 'run.log'}")
+            print(f"{name}: {line} with a {steps[attempt]} output step")
+    finally:
+        for proc, log in running:
+            if proc.poll() is None:
+                proc.kill()
+                proc.wait()
+            log.close()
+    if chosen is None:
+        raise measure.MeasureError(f"{name}: every try stopped with 'timestep too small'")
+    figures = analyse(read_run(folders[chosen] / "conversion.txt"), speed, corner["vdd"],
+                      measure.reference(corner["vrefp"], corner["vrefn"]), corner["ibias"])
+    figures["tries"] = chosen + 1
+    return figures
 
 
-def run_parallel(cases, corner, niceness=5, steps=OUTPUT_STEPS):
-    # adc_dc's twelve conversions run at lower priority, so the slow conversion and the power
-    # pair keep their cores when CI runs every bench at once
+def run_parallel(cases, corner, niceness=0, race=1):
     workdir = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, steps)
+        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, OUTPUT_STEPS, race)
                    for name, args in cases.items()}
         return {name: future.result() for name, future in futures.items()}
+
+
+def check_code(name, r):
+    print(f"{name}: code {r['code']} (bits give {r['code_from_bits']}), estimate {r['estimate']:+.6f} V, "
+          f"tries {r['tries']}")
+    if r["code"] != r["code_from_bits"]:
+        raise SystemExit(f"{name}: dout {r['code']} differs from the decoded bit stream {r['code_from_bits']}")
 
 
 def bench_dc():
     corner = corner_params()
     cases = {f"dc{i}": (vin, "fast", True) for i, vin in enumerate(DC_INPUTS)}
-    results = run_parallel(cases, corner)
+    # below normal priority, so the slow conversion keeps its core when CI runs every bench at once
+    results = run_parallel(cases, corner, niceness=5)
     estimates = [results[f"dc{i}"]["estimate"] for i in range(len(DC_INPUTS))]
     for i, vin in enumerate(DC_INPUTS):
-        r = results[f"dc{i}"]
-        print(f"input {vin:+.3f} V: code {r['code']} (bits give {r['code_from_bits']}), "
-              f"estimate {r['estimate']:+.6f} V")
-        if r["code"] != r["code_from_bits"]:
-            raise SystemExit(f"dout {r['code']} differs from the decoded bit stream {r['code_from_bits']}")
+        check_code(f"input {vin:+.3f} V", results[f"dc{i}"])
     print(f"inl_pct = {measure.inl_pct(DC_INPUTS, estimates):.5f}")
     print(f"code_error_pct = {measure.code_error_pct(DC_INPUTS, estimates):.5f}")
     print(f"int2_peak_mv = {max(r['x2_peak_mv'] for r in results.values()):.2f}")
+    print(f"tries = {max(r['tries'] for r in results.values())}")
 
 
 def bench_power():
     corner = corner_params()
-    results = run_parallel({"scheduled": (0.25, "fast", True), "all_on": (0.25, "fast", False)}, corner,
-                           niceness=0)
+    results = run_parallel({"scheduled": (0.25, "fast", True), "all_on": (0.25, "fast", False)}, corner)
     sched, full = results["scheduled"], results["all_on"]
+    check_code("scheduled", sched)
+    check_code("all on", full)
     print(f"int1_scheduled_ua = {sched['int1_ua']:.3f}")
     print(f"int1_all_on_ua = {full['int1_ua']:.3f}")
     print(f"current_ratio = {measure.current_ratio(sched['int1_ua'], full['int1_ua']):.4f}")
     print(f"power_uw = {sched['power_uw']:.3f}")
+    print(f"tries = {max(sched['tries'], full['tries'])}")
 
 
 def bench_slow():
     corner = corner_params()
     vin = 0.79
-    # A second try of an 80-minute run would not fit in CI, so the slow conversion gets one,
-    # with the 13 ns step: the 20 ns step stalls at 105.24 us at tt with KLU and with Sparse.
-    r = run_parallel({"slow": (vin, "slow", True)}, corner, niceness=0, steps=["13n"])["slow"]
-    if r["code"] != r["code_from_bits"]:
-        raise SystemExit(f"dout {r['code']} differs from the decoded bit stream {r['code_from_bits']}")
-    print(f"code = {r['code']}")
+    # The slow conversion is the longest run of CI, so its tries race rather than follow each other.
+    r = run_parallel({"slow": (vin, "slow", True)}, corner, race=2)["slow"]
+    check_code("slow", r)
     print(f"estimate_v = {r['estimate']:.6f}")
     print(f"code_error_pct = {measure.code_error_pct([vin], [r['estimate']]):.5f}")
     print(f"power_uw = {r['power_uw']:.3f}")
+    print(f"tries = {r['tries']}")
 
 
 if __name__ == "__main__":

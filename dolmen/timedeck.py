@@ -23,9 +23,10 @@ def main(argv):
                       + ".option reltol=1e-4 method=gear\n")
     netlist = work / "cells.spice"
     netlist.write_text("\n".join((kit.ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAVES))
-    params = dict(vdd=kit.CORNERS[corner]["vdd"], vrefp=1.0, vrefn=0.2, vcm=0.6, ibias=1e-6)
-    text = conversion.deck(0.7, "fast", True, params, header, netlist)
-    text = text.replace(f"tran 20n {conversion.stop_time('fast')} uic", f"tran 20n {count * conversion.PERIOD} uic")
+    text = conversion.deck(0.7, "fast", True, header, netlist)
+    if "tran 20n $&tstop uic" not in text:
+        raise SystemExit("benches/adc_conversion.sp has lost its tran line")
+    text = text.replace("tran 20n $&tstop uic", f"tran 20n {count * conversion.PERIOD} uic")
     (work / "run.sp").write_text(text)
     (work / ".spiceinit").write_text(kit.spiceinit_text())
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,4 +1,5 @@
-"""Delay of a long-channel inverter pair, the clkgen delay element, at every sweep corner.
+"""Delay of the clkgen delay element (a current-limited stage into a MIM capacitor and two
+inverters) at every sweep corner, over the length of its rail-side limiters.
 
 Usage: python3 sizing/clkgen_sweep.py [OUTDIR]   (default build/tables)
 Writes OUTDIR/clkgen_delay_<corner>.npz.
@@ -12,9 +13,10 @@ import numpy as np
 
 from dolmen import kit
 
-LENGTHS = [1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0]
+LENGTHS = [4.0, 6.0, 8.0, 12.0, 16.0, 20.0]
 WIDTH_N = 0.15
 WIDTH_P = 0.15
+CAP_SIDE = 3.2
 CORNERS = ["tt", "slow_cold", "fast_hot", "tt_hot", "slow_hot"]
 
 
@@ -30,9 +32,13 @@ xp y a vdd vdd sg13_lv_pmos w={{wp}} l={{l}}
 vsup vdd 0 {vdd}
 vin in 0 pulse(0 {vdd} 5n 0.5n 0.5n 100n 200n)
 xdrive in a vdd 0 inv
-xd1 a b vdd 0 inv wn={WIDTH_N}u wp={WIDTH_P}u l={length}u
-xd2 b c vdd 0 inv wn={WIDTH_N}u wp={WIDTH_P}u l={length}u
-xr c y vdd 0 inv
+xlp sp 0 vdd vdd sg13_lv_pmos w={WIDTH_P}u l={length}u
+xsp b a sp vdd sg13_lv_pmos w=0.3u l=0.13u
+xsn b a sn 0 sg13_lv_nmos w=0.15u l=0.13u
+xln sn vdd 0 0 sg13_lv_nmos w={WIDTH_N}u l={length}u
+xcb b 0 cap_cmim w={CAP_SIDE}u l={CAP_SIDE}u
+xr1 b c vdd 0 inv wn=0.15u wp=0.3u l=0.5u
+xr2 c y vdd 0 inv
 xl y z vdd 0 inv
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-import subprocess
+import threading
 
 import numpy as np
 import pytest
@@ -25,34 +25,72 @@ def signoff_env(tmp_path, monkeypatch):
     return tmp_path
 
 
-def fake_ngspice(stalls, calls):
-    """Stands in for ngspice: stalls on the first runs, then writes an ideal conversion."""
-    def run(command, cwd, stdout, stderr, timeout):
-        deck = (cwd / "run.sp").read_text()
-        calls.append([line for line in deck.splitlines() if line.startswith("tran")][0])
-        if len(calls) <= stalls:
-            stdout.write("doAnalyses: TRAN:  Timestep too small; time = 1.7e-05\n")
-        else:
-            write_run(cwd / "conversion.txt", synthetic_run(0.25))
-            stdout.write("No. of Data Rows : 100\n")
-        return subprocess.CompletedProcess(command, 0)
-    return run
+def fake_ngspice(stalling_steps, calls, error=False):
+    """Stands in for ngspice: runs with a listed output step stop, the others write an ideal conversion."""
+    lock = threading.Lock()
+
+    class Run:
+        def __init__(self, command, cwd, stdout, stderr):
+            deck = (cwd / "run.sp").read_text()
+            step = [line for line in deck.splitlines() if line.startswith("tran")][0].split()[1]
+            with lock:
+                calls.append(step)
+            self.returncode = 1 if error else 0
+            if error:
+                stdout.write("Error: unknown subckt: xadc\n")
+            elif step in stalling_steps:
+                stdout.write("doAnalyses: TRAN:  Timestep too small; time = 1.7e-05\n")
+            else:
+                write_run(cwd / "conversion.txt", synthetic_run(0.25))
+                stdout.write("No. of Data Rows : 100\n")
+            stdout.flush()
+
+        def wait(self, timeout=None):
+            return self.returncode
+
+        def poll(self):
+            return self.returncode
+
+    return Run
 
 
 CORNER = dict(vdd=1.2, vrefp=1.0, vrefn=0.2, vcm=0.6, ibias=1e-6)
 
 
-def test_stalled_run_is_tried_again_with_another_step(signoff_env, monkeypatch):
+def test_deck_carries_the_case():
+    text = conversion.deck(-0.7, "slow", False, "/models/header.spice", "/models/cells.spice")
+    assert ".param vin=-0.7 speed=1 slicing=0" in text
+    assert ".include /models/header.spice" in text.splitlines()[1]
+    assert "$ROOT" not in text
+
+
+def test_first_try_that_runs_counts(signoff_env, monkeypatch):
     calls = []
-    monkeypatch.setattr(conversion.subprocess, "run", fake_ngspice(1, calls))
+    monkeypatch.setattr(conversion.subprocess, "Popen", fake_ngspice({"20n"}, calls))
     r = conversion.run_case("case", 0.25, "fast", True, CORNER, signoff_env)
     assert r["estimate"] == pytest.approx(0.25, abs=0.7e-3)
-    assert [c.split()[1] for c in calls] == ["20n", "13n"]
+    assert r["tries"] == 2
+    assert calls == ["20n", "13n"]
+
+
+def test_run_without_stop_is_one_try(signoff_env, monkeypatch):
+    calls = []
+    monkeypatch.setattr(conversion.subprocess, "Popen", fake_ngspice(set(), calls))
+    assert conversion.run_case("case", 0.25, "fast", True, CORNER, signoff_env)["tries"] == 1
+    assert calls == ["20n"]
+
+
+def test_raced_tries_prefer_the_earliest_step(signoff_env, monkeypatch):
+    calls = []
+    monkeypatch.setattr(conversion.subprocess, "Popen", fake_ngspice({"20n"}, calls))
+    r = conversion.run_case("case", 0.25, "fast", True, CORNER, signoff_env, race=2)
+    assert r["tries"] == 2
+    assert sorted(calls) == ["13n", "20n"]
 
 
 def test_every_step_stalling_fails(signoff_env, monkeypatch):
     calls = []
-    monkeypatch.setattr(conversion.subprocess, "run", fake_ngspice(3, calls))
+    monkeypatch.setattr(conversion.subprocess, "Popen", fake_ngspice({"20n", "13n", "7n"}, calls))
     with pytest.raises(measure.MeasureError):
         conversion.run_case("case", 0.25, "fast", True, CORNER, signoff_env)
     assert len(calls) == 3
@@ -60,13 +98,7 @@ def test_every_step_stalling_fails(signoff_env, monkeypatch):
 
 def test_other_error_is_not_retried(signoff_env, monkeypatch):
     calls = []
-
-    def broken(command, cwd, stdout, stderr, timeout):
-        calls.append(command)
-        stdout.write("Error: unknown subckt: xadc\n")
-        return subprocess.CompletedProcess(command, 1)
-
-    monkeypatch.setattr(conversion.subprocess, "run", broken)
+    monkeypatch.setattr(conversion.subprocess, "Popen", fake_ngspice(set(), calls, error=True))
     with pytest.raises(measure.MeasureError):
         conversion.run_case("case", 0.25, "fast", True, CORNER, signoff_env)
     assert len(calls) == 1
@@ -74,7 +106,7 @@ def test_other_error_is_not_retried(signoff_env, monkeypatch):
 
 def test_power_bench_prints_its_figures(signoff_env, monkeypatch, capsys):
     calls = []
-    monkeypatch.setattr(conversion.subprocess, "run", fake_ngspice(0, calls))
+    monkeypatch.setattr(conversion.subprocess, "Popen", fake_ngspice(set(), calls))
     for name, value in dict(SIGNOFF_VDD="1.2", SIGNOFF_VREFP="1.0", SIGNOFF_VREFN="0.2",
                             SIGNOFF_VCM="0.6", SIGNOFF_IBIAS="1e-6").items():
         monkeypatch.setenv(name, value)
@@ -82,4 +114,5 @@ def test_power_bench_prints_its_figures(signoff_env, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "current_ratio = 1.0000" in out
     assert "power_uw = " in out
+    assert "tries = 1" in out
     assert len(calls) == 2
