@@ -217,3 +217,52 @@ KLU stops where Sparse goes on
   after the clock source starts to fall, also with the controller's pins fed
   as digital events, so the cause is in the analog netlist at that edge. It
   is not found yet, and it blocks the converter rows.
+
+Stops at the falling clock edge
+  Conversions still stop with "timestep too small", and every stop seen sits
+  0.4 ns to 7 ns after the clock source starts to fall. We reproduced the stop
+  of the slow_cold -0.25 V conversion at 2.384 us in a 30 CPU s deck, and
+  there the same stop came back at the same instant with the same 1111
+  iterations with itl4=100, with gmin=1e-10, with every dout bridge removed
+  and with 1 ns on the CLK bridge. So it is neither the Newton iteration
+  limit nor the controller's bridges. A deck with only clkgen and the
+  comparator, no XSPICE device and 64 to 200 clock offsets per case, stops
+  too ("trouble with node clk" and "xdut.ckb", about one falling edge in 500
+  at tt), also without the 100 Gohm shunt. The MOS model itself gave smooth
+  charge and current in sweeps of Vgs and of Vds through zero. The cause is
+  not found. What is known is that the stops follow the time-point sequence
+  at fast edges on strongly driven nodes (clk, bit, rst and the clkgen
+  inputs), and that looser truncation control makes them more frequent: with
+  xtrtol=7 three of three fast conversions at tt and +0.7 V stopped (at 48,
+  54 and 91 cycles), while the reference run at reltol=1e-4 and trtol=1 ran
+  its 135 cycles through. A conversion that stops is run again with another
+  output step, the benches print tries, and a second try is a listed miss.
+
+Clock delay stage pushed nodes beyond the rails
+  The long-channel pair of clkgen_delay coupled its input edge through its
+  long gates onto nodes with little load, so inner nodes reached 1.54 V at
+  tt and 1.72 V at fast_hot (clkgen_phases with the old cell). The stage is
+  now a current-limited inverter: the long limiters sit at the rails with
+  their gates tied, short switches take the input, and a 22 fF MIM capacitor
+  sets the ramp, followed by two inverters. clkgen_phases now prints the worst
+  excursion of the inner nodes beyond either rail: 36.8 mV at tt and
+  40.3 mV at fast_hot (schematic). The gap is 6.2 ns at tt and 5.2 ns at
+  fast_hot, the lag 5.7 ns and 4.9 ns. The clock generator draws 1.54 uA at
+  tt, 0.04 uA over its budget, because the ramp on B costs some crowbar
+  current in the first inverter.
+
+Conversion runtime
+  The 10-cycle deck at slow_cold (make time-deck) took 103.7 CPU s with
+  trtol=1, the value that the XSPICE devices impose. We measured each lever
+  on that deck (schematic): xtrtol=7 gave 60 to 70 CPU s, method=trap 38 s
+  but it stopped on a fast conversion at 19.5 us and on the 10-cycle deck
+  with abstol=1e-10, a 50 ns or 100 ns maximum step gave nothing because the
+  truncation error sets the step, vntol=1e-5 gave nothing, abstol=1e-10
+  gave 55 s and chgtol=1e-13 gave 46 s (1285 against 2055 time points).
+  Removing the co-simulation does not speed the deck up (81 CPU s without
+  any XSPICE device and trtol 7). The cost is device evaluation of about 765
+  transistors at 6 to 8 Newton iterations a point, and 36% of those
+  transistors are the logic that each slice repeats. With xtrtol=7 the
+  fast conversion costs 15.4 CPU min at slow_cold against the 5 min bound,
+  and xtrtol=7 raises the stop rate, so the bound is not met and stays
+  listed.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small
 ideal models, and reported only faults they could show. A second reading of the
-plan added two cases (R1 and R2). The table keeps each failing case, its
+plan added two cases (R1 and R2), and the review of the first whole-circuit
+build added V1 to V9. The table keeps each failing case, its
 severity, the fix and the bench or test that covers it. "Not run yet" means the
 covering bench or test does not exist or has not been run in CI.
 
@@ -127,3 +128,48 @@ covering bench or test does not exist or has not been run in CI.
      - ctrl_sim checks drdy at the first reset cycle of the next conversion
        and none after rst_n alone: 0 failures; the settling rule is in the
        README
+   * - V1
+     - serious
+     - A fast conversion cost 22 to 41 CPU min against the plan's 2.5 (bound 5 until reached), so the converter benches cannot fit in CI with corners and the extracted core.
+     - Conversions run with xtrtol=7 and a plain deck; every solver lever was measured on the 10-cycle deck (design notes, Conversion runtime).
+     - make time-deck: 15.4 CPU min per fast conversion at slow_cold (schematic). Not met; listed in signoff/pending (cpu_budget)
+   * - V2
+     - serious
+     - Conversions stop with "timestep too small" just after the falling clock edge, and a retried conversion can run out of tries.
+     - Cause not found. Reproduced without XSPICE in clkgen and the comparator alone; not the iteration limit, gmin, the shunt or the bridges (design notes, Stops at the falling clock edge). Every conversion bench prints tries, retries with another output step, and the slow conversion races two tries.
+     - tries printed by adc_dc, adc_power and adc_slow; stops counted in the design notes. Not fixed; listed
+   * - V3
+     - serious
+     - CI took about 100 of its 120 minutes.
+     - The slow conversion starts first and races its tries; the solver settings cut the cost per conversion by 1.5.
+     - .ci/run prints its time; see the README
+   * - V4
+     - serious
+     - On a fresh clone make test stopped with "No module named pytest".
+     - make builds build/venv with the Python requirements, and the README commands and CI use it.
+     - a fresh clone with an empty HOME
+   * - V5
+     - minor
+     - int1_step loaded int1 with stand-in capacitors and switches.
+     - int1_step and int1_glitch load X with the real int2, adder and comparator.
+     - int1_step, int1_glitch
+   * - V6
+     - minor
+     - int1_step, int1_glitch and int1_wake reached their operating point only through the transient fallback.
+     - Each deck gives the slice latches a defined start and says how.
+     - the three benches' logs
+   * - V7
+     - serious
+     - A held-out DC input did not convert in any of its three tries.
+     - As V2.
+     - held-out runs at the next review; not run here
+   * - V8
+     - minor
+     - Each disabled slice still draws about 0.27 uA, which sets the current ratio at 0.635 against 0.605 ideal.
+     - None required; a design that cuts it must keep the wake-up row.
+     - adc_power current_ratio and the stretch row
+   * - V9
+     - minor
+     - The long-channel delay stage of clkgen kicked its inner nodes to 1.67 V and -0.23 V.
+     - The stage is a current-limited inverter into a MIM capacitor with rail-side limiters; clkgen_phases prints the worst excursion of the inner nodes.
+     - clkgen_phases: 36.8 mV at tt, 40.3 mV at fast_hot (schematic)

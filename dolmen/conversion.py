@@ -46,9 +46,13 @@ def stop_time(speed):
     return (cycles(speed) + 4) * PERIOD
 
 
-def deck(vin, speed, slicing, header, netlist):
+def deck(vin, speed, slicing, header, netlist, options=None):
     """benches/adc_conversion.sp with the corner's models and cells ahead of it and its case set."""
     text = (ROOT / "benches" / "adc_conversion.sp").read_text().replace("$ROOT", str(ROOT))
+    if options is not None:
+        if OPTION_LINE not in text:
+            raise SystemExit("benches/adc_conversion.sp has lost its option line")
+        text = text.replace(OPTION_LINE, f".option {options}")
     title, body = text.split("\n", 1)
     case = f".param vin={vin} speed={SPEEDS[speed]['pin']} slicing={int(slicing)}"
     if CASE_LINE not in body:
@@ -58,6 +62,12 @@ def deck(vin, speed, slicing, header, netlist):
 
 
 CASE_LINE = ".param vin=0.25 speed=0 slicing=1"
+OPTION_LINE = ".option reltol=1e-3 xtrtol=7 rshunt=1e11"
+
+# The power pair binds rows that are met, so it runs with the tolerances of the reference run
+# (reltol 1e-4, truncation tolerance 1), which ran a whole fast conversion through where the
+# faster settings stopped (design notes, Stops at the falling clock edge).
+POWER_OPTIONS = "reltol=1e-4 rshunt=1e11"
 
 
 def read_run(path):
@@ -156,7 +166,7 @@ def _stopped_or_failed(proc, log_path):
     return "ran", ""
 
 
-def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPUT_STEPS, race=1):
+def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPUT_STEPS, race=1, options=None):
     """One conversion, tried with each output step in turn until one runs through.
 
     The first `race` tries start at once, each on its own core, which keeps a long conversion's
@@ -165,7 +175,7 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPU
     workdir.mkdir(parents=True, exist_ok=True)
     init = spiceinit()
     init_text = init.read_text() if init else kit.spiceinit_text()
-    text = deck(vin, speed, slicing, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    text = deck(vin, speed, slicing, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], options)
     folders = []
     for attempt, step in enumerate(steps):
         folder = workdir / f"try{attempt}"
@@ -209,10 +219,10 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPU
     return figures
 
 
-def run_parallel(cases, corner, niceness=0, race=1):
+def run_parallel(cases, corner, niceness=0, race=1, options=None):
     workdir = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, OUTPUT_STEPS, race)
+        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, OUTPUT_STEPS, race, options)
                    for name, args in cases.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -240,7 +250,8 @@ def bench_dc():
 
 def bench_power():
     corner = corner_params()
-    results = run_parallel({"scheduled": (0.25, "fast", True), "all_on": (0.25, "fast", False)}, corner)
+    results = run_parallel({"scheduled": (0.25, "fast", True), "all_on": (0.25, "fast", False)}, corner,
+                           race=2, options=POWER_OPTIONS)
     sched, full = results["scheduled"], results["all_on"]
     check_code("scheduled", sched)
     check_code("all on", full)

@@ -60,6 +60,9 @@ CORNER = dict(vdd=1.2, vrefp=1.0, vrefn=0.2, vcm=0.6, ibias=1e-6)
 def test_deck_carries_the_case():
     text = conversion.deck(-0.7, "slow", False, "/models/header.spice", "/models/cells.spice")
     assert ".param vin=-0.7 speed=1 slicing=0" in text
+    assert conversion.OPTION_LINE in text
+    tight = conversion.deck(0.25, "fast", True, "/h", "/c", options=conversion.POWER_OPTIONS)
+    assert f".option {conversion.POWER_OPTIONS}" in tight and conversion.OPTION_LINE not in tight
     assert ".include /models/header.spice" in text.splitlines()[1]
     assert "$ROOT" not in text
 
@@ -115,4 +118,5 @@ def test_power_bench_prints_its_figures(signoff_env, monkeypatch, capsys):
     assert "current_ratio = 1.0000" in out
     assert "power_uw = " in out
     assert "tries = 1" in out
-    assert len(calls) == 2
+    # each of the two conversions races its first two output steps
+    assert sorted(calls) == ["13n", "13n", "20n", "20n"]
