@@ -219,10 +219,10 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPU
     return figures
 
 
-def run_parallel(cases, corner, niceness=0, race=1, options=None):
+def run_parallel(cases, corner, niceness=0, race=1, options=None, steps=OUTPUT_STEPS):
     workdir = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, OUTPUT_STEPS, race, options)
+        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, steps, race, options)
                    for name, args in cases.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -238,7 +238,7 @@ def bench_dc():
     corner = corner_params()
     cases = {f"dc{i}": (vin, "fast", True) for i, vin in enumerate(DC_INPUTS)}
     # below normal priority, so the slow conversion keeps its core when CI runs every bench at once
-    results = run_parallel(cases, corner, niceness=5)
+    results = run_parallel(cases, corner, niceness=5, steps=OUTPUT_STEPS[:2])
     estimates = [results[f"dc{i}"]["estimate"] for i in range(len(DC_INPUTS))]
     for i, vin in enumerate(DC_INPUTS):
         check_code(f"input {vin:+.3f} V", results[f"dc{i}"])
@@ -265,8 +265,9 @@ def bench_power():
 def bench_slow():
     corner = corner_params()
     vin = 0.79
-    # The slow conversion is the longest run of CI, so its tries race rather than follow each other.
-    r = run_parallel({"slow": (vin, "slow", True)}, corner, race=2)["slow"]
+    # One try: a second 525-cycle run does not fit in CI, and at these tolerances the slow
+    # conversion is expected to stop (design notes, Stops at the falling clock edge).
+    r = run_parallel({"slow": (vin, "slow", True)}, corner, steps=OUTPUT_STEPS[:1])["slow"]
     check_code("slow", r)
     print(f"estimate_v = {r['estimate']:.6f}")
     print(f"code_error_pct = {measure.code_error_pct([vin], [r['estimate']]):.5f}")

@@ -29,8 +29,10 @@ remaining slice stay those of the full integrator.
 
 Figures come from the schematic (every block as transistors with estimated
 wire loads; no block is drawn yet). "Full run" is `.ci/run` on a clean clone of
-commit 4d36b03, which runs every bench at tt, slow_cold and fast_hot; a range is
-the spread over those corners, and the worst corner is named.
+commit 4d36b03, which ran every bench at tt, slow_cold and fast_hot; a range is
+the spread over those corners, and the worst corner is named. The clock
+generator's delay stage has changed since that run (design notes, Clock delay
+stage pushed nodes beyond the rails); the other blocks are the same.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -43,44 +45,39 @@ the spread over those corners, and the worst corner is named.
 | ota2 CMFB phase margin | ≥ 45° | 85.8° (slow_cold) to 90.2° | full run, schematic |
 | slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 0.30 mV to 4.75 mV (fast_hot, seed 8); 6 of 36 over | full run, schematic; **unmet**, nulling idle |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | full run, RTL |
-| INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | not measured | **not run**: conversions stop with 'timestep too small' at falling clock edges (design notes) |
-| slow conversion, adc_slow (tt only) | ≤ 0.25 % FS | not measured | **not run**: stopped at 105 µs with the 20 ns step; the 13 ns run has not finished |
-| current ratio and power, adc_power (tt only) | ≤ 0.70, ≤ 50 µW | 0.635, 15.0 µW | `signoff sim … adc_power --corner tt`, schematic |
+| clock node excursion beyond the rails, clkgen_phases | (none) | 36.8 mV (tt), 40.3 mV (fast_hot) | `signoff sim … clkgen_phases`, schematic |
+| INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | not measured | **unmet**: conversions stop with 'timestep too small' at falling clock edges (design notes) |
+| slow conversion, adc_slow (tt only) | ≤ 0.25 % FS | not measured | **unmet**: the 525-cycle run is expected to stop before its end |
+| current ratio and power, adc_power (tt only) | ≤ 0.70, ≤ 50 µW | 0.635, 15.0 µW | `signoff sim … adc_power --corner tt` on commit 92f7761, schematic |
 | model agreement, SNDR | | not built | |
 | controller flow | | not built | |
 
-With the first cut of the first integrator, the conversion deck at tt
-(schematic, KLU solver) converted +0.25 V to 0.25000 V (D = 2150) with
-13.4 µA mean first-integrator current under the schedule and 18.8 µW in all,
-and +0.7 V to 0.69977 V (D = 6018).
+### Conversions and their stops
 
-With the present first integrator, `adc_power` at tt (schematic, Sparse
-solver) converted +0.25 V to 0.25000 V (D = 2150) both under the schedule and
-with every slice on. The first integrator drew 10.16 µA under the schedule
-against 16.01 µA all on, a current ratio of 0.635 (limit 0.70, met; the 0.60
-stretch is missed, as the design review expected), and the whole converter
-drew 15.0 µW under the schedule (limit 50 µW, met; the controller's own power
-from the flow is not added yet, as the flow has not been run). In
-`signoff sim … adc_dc --corner tt` the +0.7 V conversion converted to
-0.69977 V (D = 6018, 0.015 % FS low) with int2's output within ±106 mV per
-side; the other three inputs were still running or stalled when this was
-written, so adc_dc has no INL figure yet.
+Whole-circuit conversions run from the plain deck benches/adc_conversion.sp,
+which dolmen/conversion.py fills with the corner's models and the case (input,
+speed, slicing). They still stop now and then with "timestep too small" a few
+nanoseconds after a falling clock edge. The cause is not found, and the design
+notes list what was ruled out. Each conversion bench prints `tries`. adc_dc
+tries each input with two output steps, adc_power starts two output steps of
+each conversion at once and runs at the tolerances of the reference run
+(reltol 1e-4, truncation tolerance 1), and adc_slow gets one try. Stops seen at
+tt and +0.7 V (schematic): three of three fast conversions stopped with
+reltol 1e-3 and xtrtol=7 (at 48, 54 and 91 cycles), and the reference run at
+reltol 1e-4 and trtol 1 ran its 135 cycles through.
 
 ### CPU time
 
 | run | CPU time |
 |---|---|
-| one fast conversion, tt (first int1 cut, KLU) | 16 min (967 s) |
-| one fast conversion, tt (present int1, Sparse, adc_power) | about 22 min |
-| 10-cycle whole-circuit deck, slow_cold (`make time-deck`) | 97 s, so 22 min per fast conversion against the 2.5 min planned |
-| one slow conversion, tt | about 4 fast ones |
+| 10-cycle whole-circuit deck, slow_cold (`make time-deck`, xtrtol=7) | 68.5 s, so 15.4 min per fast conversion against the 5 min bound |
+| the same deck with trtol 1 (before) | 103.7 s |
+| one fast conversion, tt, reltol 1e-4 and trtol 1 (reference run) | 37 min (2225 s) |
 | int1_glitch, one seed | about 1.4 min; 36 runs in CI |
-| full run of `.ci/run` (converters stopped early) | 45 min on 8 cores |
 
-The critical path of CI is adc_slow, about 90 CPU minutes. adc_dc's twelve
-conversions run at lower priority so it and adc_power keep their cores, and a
-whole `.ci/run` is expected to take about 100 minutes, well over the 30
-minutes aimed at.
+The power pair, at the reference tolerances, is the critical path of CI
+(about 40 CPU minutes per conversion), so it starts first with the slow
+conversion. The whole of `.ci/run` is over the 30 minutes aimed at.
 
 
 ## Interface
@@ -123,8 +120,10 @@ the project's machines; `signoff help` describes it). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items, signoff/pending.
 
-Run the typical whole-circuit conversion (one fast conversion under the
-schedule and one with every slice on, with current and power):
+Both commands below first build build/venv with the Python requirements
+(numpy, scipy, matplotlib and pytest, from requirements.txt). Run the typical
+whole-circuit conversion (one fast conversion under the schedule and one with
+every slice on, with current and power):
 
     make adc-typical
 
