@@ -147,17 +147,17 @@ covering bench or test does not exist or has not been run in CI.
      - serious
      - On a fresh clone make test stopped with "No module named pytest".
      - make builds build/venv with the Python requirements, and the README commands and CI use it.
-     - a fresh clone with an empty HOME
+     - .ci/run on a fresh clone with an empty HOME
    * - V5
      - minor
      - int1_step loaded int1 with stand-in capacitors and switches.
-     - int1_step and int1_glitch load X with the real int2, adder and comparator.
-     - int1_step, int1_glitch
+     - Load X in int1_step and int1_glitch with the real int2, adder and comparator.
+     - Not done yet; listed in signoff/pending (bench_loads)
    * - V6
      - minor
      - int1_step, int1_glitch and int1_wake reached their operating point only through the transient fallback.
-     - Each deck gives the slice latches a defined start and says how.
-     - the three benches' logs
+     - Give the slice latches a defined start in each deck and say how.
+     - Not done yet; listed in signoff/pending (bench_operating_points)
    * - V7
      - serious
      - A held-out DC input did not convert in any of its three tries.
