@@ -4,7 +4,6 @@ int1_wake: one slice woken from either rail
 * value; wake_us is the later of the two, from EN rising, worst of the two starting rails.
 * Both are read at the end of every phi1, so clock ripple does not count, and the figure
 * includes up to one cycle of latency, because EN is taken at the next fall of P1.
-* The enable latch starts from .ic in the disabled state that EN holds at t = 0.
 
 .include $ROOT/cells/int1_slice.spice
 
@@ -48,9 +47,7 @@ XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null en ib vdd1 0 int1_sl
 XCXP xp 0 cap_cmim w=10u l=10u
 XCXN xn 0 cap_cmim w=10u l=10u
 
-* start states
 .ic v(xdut.op)={vstart*vdd} v(xdut.on)={vstart*vdd} v(xdut.vgp)={vstart*vdd} v(xdut.vgn)={vstart*vdd}
-.ic v(xdut.mq)=0 v(xdut.mqb)={vdd} v(xdut.sq)={vdd} v(xdut.enq)=0
 
 .control
 set num_threads=1

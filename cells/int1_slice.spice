@@ -52,32 +52,17 @@ XIDS OEN DIS VDD VSS int1_inv
 
 * switch controls
 * A disabled slice holds its phi1 switches closed and its Cint shorted, so every plate keeps
-* a DC path. While nulling, the top plates stay on VCM in both phases, so no sampled charge
-* reaches the tied virtual grounds.
+* a DC path.
 XG1 DIS P1D G1B VDD VSS int1_nor2
 XJ1 G1B G1 VDD VSS int1_inv
-XG2 DNO P1 G2B VDD VSS int1_nor2
-XG3 P2 SER G3B VDD VSS int1_nand2
+XG2 DIS P1 G2B VDD VSS int1_nor2
+XG3 P2 ENQ G3B VDD VSS int1_nand2
 XJ3 G3B G3 VDD VSS int1_inv
-XGRA RST NDB RNB VDD VSS int1_nand2
-XGR OEN RNB GR VDD VSS int1_nand2
-XJR GR GRB VDD VSS int1_inv
+XGR DIS RST GRB VDD VSS int1_nor2
+XJR GRB GR VDD VSS int1_inv
 XGS SQ NULL SER VDD VSS int1_nor2
 XJS SER SERB VDD VSS int1_inv
 XJN NULL NULLB VDD VSS int1_inv
-
-* nulling sequence
-* The hold switches follow NULL itself. NULLD lags NULL by a slow stage, so at the end of
-* nulling the hold capacitors are isolated before the virtual grounds are released and Cint
-* is shorted. At the start, the lag keeps Cint shorted with the hold switches already closed,
-* which clears the last conversion's x1 off the hold capacitors.
-XMNDP ND NULLB VDD VDD sg13_lv_pmos w=0.15u l=8u  $ 60 ns rise at tt
-XMNDN ND NULLB VSS VSS sg13_lv_nmos w=0.15u l=8u  $ 15 ns fall at tt
-XCND ND VSS cap_cmim w=5u l=5u
-XJD1 ND NDB VDD VSS int1_inv
-XJD2 NDB NULLD VDD VSS int1_inv
-XGN DIS NULL DNB VDD VSS int1_nor2
-XJDN DNB DNO VDD VSS int1_inv
 
 * OTA
 XOTA VGP VGN OP ON OP ON VCM HP HN IB DIS VDD VSS ota1
@@ -108,16 +93,12 @@ XRSN VGN OP GR GRB VDD VSS int1_tg wn=1u wp=1u
 XSERP ON XP SER SERB VDD VSS int1_tg
 XSERN OP XN SER SERB VDD VSS int1_tg
 
-* offset nulling
-* While NULL is high both virtual grounds sit on VCM and the nulling pair closes the loop
-* from the outputs, crossed, onto the hold capacitors. Both hold switches open on the same
-* edge while the outputs are still, so their charge lands almost equally on both sides.
-XNVP VGP VCM NULLD NDB VDD VSS int1_tg wn=2u wp=2u  $ Ron 8.5 kohm at slow_cold
-XNVN VGN VCM NULLD NDB VDD VSS int1_tg wn=2u wp=2u
-XCHP HP VSS cap_cmim w=11.6u l=11.6u  $ 204 fF, 0.19 mV residual in the fast window at slow_cold
+* hold capacitors for the nulling pair
+* Nulling is idle in this version, so the hold capacitors are only refreshed to VCM while NULL is high.
+XCHP HP VSS cap_cmim w=11.6u l=11.6u  $ 204 fF
 XCHN HN VSS cap_cmim w=11.6u l=11.6u
-XNUP ON HP NULL NULLB VDD VSS int1_tg wn=0.3u wp=0.3u  $ smallest gate, 1 mV common-mode injection at tt
-XNUN OP HN NULL NULLB VDD VSS int1_tg wn=0.3u wp=0.3u
+XNUP HP NULLB VCM VDD sg13_lv_pmos w=0.3u l=0.18u
+XNUN HN NULLB VCM VDD sg13_lv_pmos w=0.3u l=0.18u
 
 * wire loads
 XCWVGP VGP VSS cparasitic c=5f  $ 5 fF
