@@ -266,3 +266,33 @@ Conversion runtime
   fast conversion costs 15.4 CPU min at slow_cold against the 5 min bound,
   and xtrtol=7 raises the stop rate, so the bound is not met and stays
   listed.
+
+Offset nulling
+--------------
+
+Nulling noise is set by the loop, not the hold capacitor
+  A first cut of the nulling ties both virtual grounds to VCM while NULL is
+  high and crosses the outputs onto the hold capacitors through the nulling
+  pair. It brings int1_glitch to 0.09 mV to 0.79 mV over 12 seeds at tt,
+  slow_cold and fast_hot (schematic; seed 8 at fast_hot from 4.75 mV to
+  0.38 mV). With the virtual grounds tied, Cint loads the outputs, so the
+  sampled noise power goes as 1/(gm tau) of the null loop and the hold
+  capacitor hardly changes it. At the tau that settles in the two fast reset
+  cycles (about 0.5 us) the term is 39 uV per slice at tt, and int1_noise
+  gives 23.4 uV to 31.8 uV against 15 uV. The row would need tau near
+  6.6 us, longer than the slow window. This cut is kept apart from the
+  product until the null windows, the main pair's gm or the scheme change.
+
+Wake-up took 3.3 us once nulling worked
+  While NULL is high the outputs carry Cint to the tied virtual grounds, and
+  the output common mode settles with tau near 0.6 us. int1_wake holds NULL
+  high throughout, so it reads 3.28 us at tt against 1.37 us. With NULL
+  falling when the controller drops it, the common mode is within 2 mV at the
+  first sample after nulling ends.
+
+Slices started disabled in int1_glitch
+  A .nodeset on the master enable latch was dropped by the operating point,
+  so every slice started disabled and woke at the first fall of P1. An .ic
+  that holds the latch at EN, with the 100 Gohm shunt giving the floating
+  plates a DC path, lets the operating point converge without the transient
+  fallback.

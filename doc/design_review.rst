@@ -107,13 +107,14 @@ covering bench or test does not exist or has not been run in CI.
      - serious
      - The offset nulling samples the OTA's wideband noise onto the hold
        capacitors when it ends. That noise is a fixed offset for the whole
-       conversion, so CoI2 does not average it; with gm_aux = gm/8 and 1 pF per
-       side it is about 17 uV input referred, above the 15 uV row on its own,
-       and int1_noise does not include it.
-     - Not fixed yet. The nulling loop is idle in the first cut, so the term is
-       absent today; it must enter the noise budget and int1_noise, and size
-       the hold capacitors, before the nulling is closed.
-     - signoff/pending (nulling noise)
+       conversion, so CoI2 does not average it. With the virtual grounds
+       tied and Cint loading the outputs, the term follows the null loop's
+       time constant rather than the hold capacitor: 39 uV per slice at tt
+       for a loop that settles in the two fast reset cycles.
+     - Not fixed. A first cut of the nulling meets the glitch row but gives
+       int1_noise 23.4 uV to 31.8 uV; the null windows, the main pair's gm or
+       the scheme must change before the nulling enters the product.
+     - signoff/pending (nulling); int1_noise of the first cut
    * - R2
      - serious
      - The reset cycle in which drdy pulses was not defined. A host that takes
