@@ -1,7 +1,7 @@
 # dolmen-slice build and checks
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 # Python environment
 # The venv sees the system packages, because the klayout module comes with the machine.

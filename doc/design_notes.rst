@@ -296,3 +296,34 @@ Slices started disabled in int1_glitch
   that holds the latch at EN, with the 100 Gohm shunt giving the floating
   plates a DC path, lets the operating point converge without the transient
   fallback.
+
+First-integrator layout
+-----------------------
+
+The first cut of layout/int1.py places the four slices with each slice's
+input pair, Cs, Cd and Cint point-symmetric about the array centre, dummies at
+both ends of every row, and the rest of each slice in its own strip. It was
+drawn for the first cut of the nulling, so it stays out of the product with
+it.
+
+Slivers of buried layer beside NWell ties
+  The ntap1 PCell draws its own nBuLay, and the DRC deck merged it with the
+  buried layer grown under a wide NWell into pieces under 1 um (NBL.a). The
+  tie's nBuLay is dropped when the PCell is copied.
+
+Metal1 area at small source and drain contacts
+  On narrow devices the contact strip plus a 0.29 um via pad came to
+  0.063 um2 against 0.09 um2 (M1.d). The pads are now 0.45 um long.
+
+Extracted int1 settled to 32 %
+  The P and N nets of a slice ran side by side on Metal3 and Metal4 for
+  hundreds of um, about 100 fF between VGP and VGN, ON and OP, and XP and XN.
+  With the two sides at opposite ends of the spine region and wider spacing
+  for signal nets int1_step gave 4.9 % at tt (extracted).
+
+Extracted int1 still rings in phi2
+  With block placement int1_step gives 2.70 % at tt (extracted) against
+  0.0081 % on the schematic. The OTA's internal nets, routed through the
+  strip's shared channel, carry 20 to 90 fF, which upsets its slew-boost and
+  common-mode loops. Each OTA must become a compact cell with direct wiring.
+
