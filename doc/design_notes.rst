@@ -235,8 +235,10 @@ Stops at the falling clock edge
   inputs), and that looser truncation control makes them more frequent: with
   xtrtol=7 three of three fast conversions at tt and +0.7 V stopped (at 48,
   54 and 91 cycles), while the reference run at reltol=1e-4 and trtol=1 ran
-  its 135 cycles through. A conversion that stops is run again with another
-  output step, the benches print tries, and a second try is a listed miss.
+  its 135 cycles through. The power pair, whose rows are met, runs at those
+  reference tolerances and starts two output steps of each conversion at
+  once. adc_dc and adc_slow give each conversion one try. Every conversion
+  bench prints tries, and a second try is a listed miss.
 
 Clock delay stage pushed nodes beyond the rails
   The long-channel pair of clkgen_delay coupled its input edge through its

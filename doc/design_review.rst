@@ -137,12 +137,12 @@ covering bench or test does not exist or has not been run in CI.
    * - V2
      - serious
      - Conversions stop with "timestep too small" just after the falling clock edge, and a retried conversion can run out of tries.
-     - Cause not found. Reproduced without XSPICE in clkgen and the comparator alone; not the iteration limit, gmin, the shunt or the bridges (design notes, Stops at the falling clock edge). Every conversion bench prints tries, retries with another output step, and the slow conversion races two tries.
+     - Cause not found. Reproduced without XSPICE in clkgen and the comparator alone; not the iteration limit, gmin, the shunt or the bridges (design notes, Stops at the falling clock edge). Every conversion bench prints tries; the power pair runs at the reference tolerances and races two output steps, adc_dc and adc_slow give each conversion one try.
      - tries printed by adc_dc, adc_power and adc_slow; stops counted in the design notes. Not fixed; listed
    * - V3
      - serious
      - CI took about 100 of its 120 minutes.
-     - The slow conversion starts first and races its tries; the solver settings cut the cost per conversion by 1.5.
+     - The two longest benches are listed first and the pending conversions run at lower priority; xtrtol=7 cuts the cost of a conversion by 1.5 where it is used.
      - .ci/run prints its time; see the README
    * - V4
      - serious

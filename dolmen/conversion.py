@@ -237,8 +237,9 @@ def check_code(name, r):
 def bench_dc():
     corner = corner_params()
     cases = {f"dc{i}": (vin, "fast", True) for i, vin in enumerate(DC_INPUTS)}
-    # below normal priority, so the slow conversion keeps its core when CI runs every bench at once
-    results = run_parallel(cases, corner, niceness=5, steps=OUTPUT_STEPS[:2])
+    # One try each, below normal priority, so the power pair keeps its cores when CI runs every
+    # bench at once. A stop is a miss either way (design notes, Stops at the falling clock edge).
+    results = run_parallel(cases, corner, niceness=5, steps=OUTPUT_STEPS[:1])
     estimates = [results[f"dc{i}"]["estimate"] for i in range(len(DC_INPUTS))]
     for i, vin in enumerate(DC_INPUTS):
         check_code(f"input {vin:+.3f} V", results[f"dc{i}"])
@@ -267,7 +268,7 @@ def bench_slow():
     vin = 0.79
     # One try: a second 525-cycle run does not fit in CI, and at these tolerances the slow
     # conversion is expected to stop (design notes, Stops at the falling clock edge).
-    r = run_parallel({"slow": (vin, "slow", True)}, corner, steps=OUTPUT_STEPS[:1])["slow"]
+    r = run_parallel({"slow": (vin, "slow", True)}, corner, niceness=5, steps=OUTPUT_STEPS[:1])["slow"]
     check_code("slow", r)
     print(f"estimate_v = {r['estimate']:.6f}")
     print(f"code_error_pct = {measure.code_error_pct([vin], [r['estimate']]):.5f}")

@@ -59,9 +59,9 @@ which dolmen/conversion.py fills with the corner's models and the case (input,
 speed, slicing). They still stop now and then with "timestep too small" a few
 nanoseconds after a falling clock edge. The cause is not found, and the design
 notes list what was ruled out. Each conversion bench prints `tries`. adc_dc
-tries each input with two output steps, adc_power starts two output steps of
-each conversion at once and runs at the tolerances of the reference run
-(reltol 1e-4, truncation tolerance 1), and adc_slow gets one try. Stops seen at
+and adc_slow give each conversion one try at lower priority, and adc_power
+starts two output steps of each conversion at once and runs at the tolerances
+of the reference run (reltol 1e-4, truncation tolerance 1). Stops seen at
 tt and +0.7 V (schematic): three of three fast conversions stopped with
 reltol 1e-3 and xtrtol=7 (at 48, 54 and 91 cycles), and the reference run at
 reltol 1e-4 and trtol 1 ran its 135 cycles through.
