@@ -265,7 +265,7 @@ Conversion runtime
   any XSPICE device and trtol 7). The cost is device evaluation of about 765
   transistors at 6 to 8 Newton iterations a point, and 36% of those
   transistors are the logic that each slice repeats. With xtrtol=7 the
-  fast conversion costs 15.4 CPU min at slow_cold against the 5 min bound,
+  fast conversion costs 13.5 CPU min at slow_cold (60.1 CPU s for the 10 cycles) against the 5 min bound,
   and xtrtol=7 raises the stop rate, so the bound is not met and stays
   listed.
 

@@ -70,7 +70,7 @@ reltol 1e-4 and trtol 1 ran its 135 cycles through.
 
 | run | CPU time |
 |---|---|
-| 10-cycle whole-circuit deck, slow_cold (`make time-deck`, xtrtol=7) | 68.5 s, so 15.4 min per fast conversion against the 5 min bound |
+| 10-cycle whole-circuit deck, slow_cold (`make time-deck` deck, xtrtol=7, this tree) | 60.1 s, so 13.5 min per fast conversion against the 5 min bound |
 | the same deck with trtol 1 (before) | 103.7 s |
 | one fast conversion, tt, reltol 1e-4 and trtol 1 (reference run) | 37 min (2225 s) |
 | int1_glitch, one seed | about 1.4 min; 36 runs in CI |
