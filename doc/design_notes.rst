@@ -329,3 +329,13 @@ Extracted int1 still rings in phi2
   strip's shared channel, carry 20 to 90 fF, which upsets its slew-boost and
   common-mode loops. Each OTA must become a compact cell with direct wiring.
 
+Settling hidden by the hold capacitors' start
+  In the committed int1_step the failed operating point leaves the hold
+  capacitors near 0.1 V, which turns the nulling pair off, and the bench gives
+  0.025 % at fast_hot. Started at VCM, as nulling leaves them, and loaded by
+  the real int2, adder and comparator, int1_step gives 0.143 % at fast_hot and
+  0.82 % at the crossing of ff transistors with wcs passives (schematic, with
+  the first cut of the nulling; 0.145 % at fast_hot with the committed slice).
+  The slew-boosted OTA overshoots X to about +1.0 V differential and rings
+  through phi2. Not fixed.
+
