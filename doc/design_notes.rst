@@ -231,11 +231,11 @@ Stops at the falling clock edge
   at tt), also without the 100 Gohm shunt. The MOS model itself gave smooth
   charge and current in sweeps of Vgs and of Vds through zero. The cause is
   not found. What is known is that the stops follow the time-point sequence
-  at fast edges on strongly driven nodes (clk, bit, rst and the clkgen
-  inputs), and that looser truncation control makes them more frequent: with
-  xtrtol=7 three of three fast conversions at tt and +0.7 V stopped (at 48,
-  54 and 91 cycles), while the reference run at reltol=1e-4 and trtol=1 ran
-  its 135 cycles through. The power pair, whose rows are met, runs at those
+  at fast edges on strongly driven nodes (clk, bit and the clkgen inputs). At
+  tt and +0.7 V a fast conversion with xtrtol=7 stopped at cycle 91 and one
+  with trap integration at cycle 20, while the reference run at reltol=1e-4
+  and trtol=1 ran its 135 cycles through. Other runs of the plain deck made
+  before its harness fix had no working controller (below) and do not count. The power pair, whose rows are met, runs at those
   reference tolerances and starts two output steps of each conversion at
   once. adc_dc and adc_slow give each conversion one try. Every conversion
   bench prints tries, and a second try is a listed miss.
@@ -256,18 +256,16 @@ Clock delay stage pushed nodes beyond the rails
 Conversion runtime
   The 10-cycle deck at slow_cold (make time-deck) took 103.7 CPU s with
   trtol=1, the value that the XSPICE devices impose. We measured each lever
-  on that deck (schematic): xtrtol=7 gave 60 to 70 CPU s, method=trap 38 s
-  but it stopped on a fast conversion at 19.5 us and on the 10-cycle deck
-  with abstol=1e-10, a 50 ns or 100 ns maximum step gave nothing because the
-  truncation error sets the step, vntol=1e-5 gave nothing, abstol=1e-10
-  gave 55 s and chgtol=1e-13 gave 46 s (1285 against 2055 time points).
-  Removing the co-simulation does not speed the deck up (81 CPU s without
-  any XSPICE device and trtol 7). The cost is device evaluation of about 765
-  transistors at 6 to 8 Newton iterations a point, and 36% of those
-  transistors are the logic that each slice repeats. With xtrtol=7 the
-  fast conversion costs 13.5 CPU min at slow_cold (60.1 CPU s for the 10 cycles) against the 5 min bound,
-  and xtrtol=7 raises the stop rate, so the bound is not met and stays
-  listed.
+  on that deck (schematic): xtrtol=7 gave 60 to 65 CPU s, method=trap with
+  xtrtol=7 about 40 s but it stopped on a fast conversion at 19.5 us and on
+  the 10-cycle deck with abstol=1e-10, a 50 ns or 100 ns maximum step gave
+  nothing because the truncation error sets the step, and vntol=1e-5 gave
+  nothing. Removing the co-simulation does not speed the deck up (81 CPU s
+  without any XSPICE device and trtol 7). The cost is device evaluation of
+  about 765 transistors at 6 to 8 Newton iterations a point, and 36% of
+  those transistors are the logic that each slice repeats. With xtrtol=7 a
+  fast conversion costs 13.0 CPU min at slow_cold (57.7 CPU s for the 10
+  cycles) against the 5 min bound, so the bound is not met and stays listed.
 
 Offset nulling
 --------------
@@ -338,4 +336,13 @@ Settling hidden by the hold capacitors' start
   the first cut of the nulling; 0.145 % at fast_hot with the committed slice).
   The slew-boosted OTA overshoots X to about +1.0 V differential and rings
   through phi2. Not fixed.
+
+Controller not loaded in the plain conversion deck
+  The first version of benches/adc_conversion.sp included the co-simulation
+  harness as a file. ngspice does not expand $ROOT inside an included file,
+  so d_cosim could not open build/rtl/ctrl.vvp, said so in the log and went
+  on with its outputs idle. RST never rose and adc_power failed to decode
+  ("the integrator reset never fell") in a full run. dolmen.conversion now
+  puts the harness into the deck as text, and a run whose log says "unable to
+  open" fails. The stop counts and CPU figures of that version were dropped.
 

@@ -48,7 +48,12 @@ def stop_time(speed):
 
 def deck(vin, speed, slicing, header, netlist, options=None):
     """benches/adc_conversion.sp with the corner's models and cells ahead of it and its case set."""
-    text = (ROOT / "benches" / "adc_conversion.sp").read_text().replace("$ROOT", str(ROOT))
+    text = (ROOT / "benches" / "adc_conversion.sp").read_text()
+    # ngspice does not expand $ROOT inside an included file, so the harness goes in as text
+    harness = (ROOT / "benches" / "ctrl_cosim.inc").read_text()
+    if HARNESS_LINE not in text:
+        raise SystemExit("benches/adc_conversion.sp has lost its harness line")
+    text = text.replace(HARNESS_LINE, harness).replace("$ROOT", str(ROOT))
     if options is not None:
         if OPTION_LINE not in text:
             raise SystemExit("benches/adc_conversion.sp has lost its option line")
@@ -63,6 +68,7 @@ def deck(vin, speed, slicing, header, netlist, options=None):
 
 CASE_LINE = ".param vin=0.25 speed=0 slicing=1"
 OPTION_LINE = ".option reltol=1e-3 xtrtol=7 rshunt=1e11"
+HARNESS_LINE = ".include $ROOT/benches/ctrl_cosim.inc"
 
 # The power pair binds rows that are met, so it runs with the tolerances of the reference run
 # (reltol 1e-4, truncation tolerance 1), which ran a whole fast conversion through where the
@@ -158,7 +164,7 @@ OUTPUT_STEPS = ["20n", "13n", "7n"]
 def _stopped_or_failed(proc, log_path):
     lines = log_path.read_text().splitlines()
     stopped = [line.strip() for line in lines if "timestep too small" in line.lower()]
-    errors = [line for line in lines if line.lower().startswith(("error", "fatal"))]
+    errors = [line for line in lines if line.lower().startswith(("error", "fatal")) or "unable to open" in line.lower()]
     if stopped:
         return "stopped", stopped[0]
     if proc.returncode != 0 or errors:

@@ -65,6 +65,7 @@ def test_deck_carries_the_case():
     assert f".option {conversion.POWER_OPTIONS}" in tight and conversion.OPTION_LINE not in tight
     assert ".include /models/header.spice" in text.splitlines()[1]
     assert "$ROOT" not in text
+    assert "ctrl.vvp" in text and ".include" not in text.split("ctrl.vvp")[0].splitlines()[-1]
 
 
 def test_first_try_that_runs_counts(signoff_env, monkeypatch):

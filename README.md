@@ -62,15 +62,15 @@ notes list what was ruled out. Each conversion bench prints `tries`. adc_dc
 and adc_slow give each conversion one try at lower priority, and adc_power
 starts two output steps of each conversion at once and runs at the tolerances
 of the reference run (reltol 1e-4, truncation tolerance 1). Stops seen at
-tt and +0.7 V (schematic): three of three fast conversions stopped with
-reltol 1e-3 and xtrtol=7 (at 48, 54 and 91 cycles), and the reference run at
-reltol 1e-4 and trtol 1 ran its 135 cycles through.
+tt and +0.7 V (schematic): a fast conversion with reltol 1e-3 and xtrtol=7
+stopped at cycle 91, one with trap integration at cycle 20, and the reference
+run at reltol 1e-4 and trtol 1 ran its 135 cycles through.
 
 ### CPU time
 
 | run | CPU time |
 |---|---|
-| 10-cycle whole-circuit deck, slow_cold (`make time-deck` deck, xtrtol=7, this tree) | 60.1 s, so 13.5 min per fast conversion against the 5 min bound |
+| 10-cycle whole-circuit deck, slow_cold (`make time-deck` deck, xtrtol=7, this tree) | 57.7 s, so 13.0 min per fast conversion against the 5 min bound |
 | the same deck with trtol 1 (before) | 103.7 s |
 | one fast conversion, tt, reltol 1e-4 and trtol 1 (reference run) | 37 min (2225 s) |
 | int1_glitch, one seed | about 1.4 min; 36 runs in CI |
