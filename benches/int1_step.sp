@@ -1,25 +1,31 @@
-int1_step: worst charge step, all slices on
-* The load of int2 and the adder is stood in by kit capacitors and switches until those cells exist.
+int1_step: worst charge step, all slices on, loaded by int2, the adder and the comparator
 * The error is taken against the same step with its phi2 stretched by 3 us.
+* The deck starts in phi2 of a reset cycle. The enable latches, the comparator latch, the
+* clock generator's phase lines and the hold capacitors start from .ic, so the operating
+* point converges by gmin stepping and never falls back to a transient. The hold capacitors
+* start at VCM, where a nulled reset leaves the nulling pair balanced. Left to the fallback
+* they sank toward ground and turned the pair off, which hid the overshoot of the earlier
+* slew boost (0.025 % against 0.145 % at fast_hot, schematic).
 
 .include $ROOT/cells/int1_slice.spice
 .include $ROOT/cells/int1.spice
+.include $ROOT/cells/int2.spice
 
-.param tper=952n thalf=476n tedge=1.5n
+.param tper=952n thalf=476n tedge=2n tclk=5n
 .param tlong=0
 
-* supplies and references
+* supplies, references and bias
 VDD1 vdd1 0 {vdd}
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
 VREFP refp_src 0 {vrefp}
 RREFP refp_src refp 100
 VREFN refn_src 0 {vrefn}
 RREFN refn_src refn 100
 VCM vcm_src 0 {vcm}
 RVCM vcm_src vcm 100
-IB0 ib0 0 {ibias/4}
-IB1 ib1 0 {ibias/4}
-IB2 ib2 0 {ibias/4}
-IB3 ib3 0 {ibias/4}
+IBIAS 0 ibias {ibias}
+XBIAS ibias ib0 ib1 ib2 ib3 ibi2 vdda 0 bias
 
 * input, +0.8 V differential through 1 kohm
 VINP inp_src 0 {vcm+0.4}
@@ -27,64 +33,65 @@ RINP inp_src inp 1k
 VINN inn_src 0 {vcm-0.4}
 RINN inn_src inn 1k
 
-* phases: two reset cycles, then one sample and one normal or stretched integration
-VP1 p1_src 0 pwl(0 0 {0*tper+10n} 0 {0*tper+10n+tedge} {vdd} {0*tper+thalf-tedge} {vdd} {0*tper+thalf-tedge+tedge} 0 {1*tper+10n} 0 {1*tper+10n+tedge} {vdd} {1*tper+thalf-tedge} {vdd} {1*tper+thalf-tedge+tedge} 0 {2*tper+10n} 0 {2*tper+10n+tedge} {vdd} {2*tper+thalf-tedge} {vdd} {2*tper+thalf-tedge+tedge} 0)
-RP1 p1_src p1 200
-VP1D p1d_src 0 pwl(0 0 {0*tper+10n} 0 {0*tper+10n+tedge} {vdd} {0*tper+thalf+5n-tedge} {vdd} {0*tper+thalf+5n-tedge+tedge} 0 {1*tper+10n} 0 {1*tper+10n+tedge} {vdd} {1*tper+thalf+5n-tedge} {vdd} {1*tper+thalf+5n-tedge+tedge} 0 {2*tper+10n} 0 {2*tper+10n+tedge} {vdd} {2*tper+thalf+5n-tedge} {vdd} {2*tper+thalf+5n-tedge+tedge} 0)
-RP1D p1d_src p1d 200
-VP2 p2_src 0 pwl(0 0 {0*tper+thalf+10n} 0 {0*tper+thalf+10n+tedge} {vdd} {0*tper+tper-tedge} {vdd} {0*tper+tper-tedge+tedge} 0 {1*tper+thalf+10n} 0 {1*tper+thalf+10n+tedge} {vdd} {1*tper+tper-tedge} {vdd} {1*tper+tper-tedge+tedge} 0 {2*tper+thalf+10n} 0 {2*tper+thalf+10n+tedge} {vdd} {2*tper+tper+tlong-tedge} {vdd} {2*tper+tper+tlong-tedge+tedge} 0)
-RP2 p2_src p2 200
-VP2D p2d_src 0 pwl(0 0 {0*tper+thalf+10n} 0 {0*tper+thalf+10n+tedge} {vdd} {0*tper+tper+5n-tedge} {vdd} {0*tper+tper+5n-tedge+tedge} 0 {1*tper+thalf+10n} 0 {1*tper+thalf+10n+tedge} {vdd} {1*tper+tper+5n-tedge} {vdd} {1*tper+tper+5n-tedge+tedge} 0 {2*tper+thalf+10n} 0 {2*tper+thalf+10n+tedge} {vdd} {2*tper+tper+tlong+5n-tedge} {vdd} {2*tper+tper+tlong+5n-tedge+tedge} 0)
-RP2D p2d_src p2d 200
+* clock: two reset cycles, then one sample and one normal or stretched integration
+VCLK clk_src 0 pwl(0 0 {tclk} 0 {tclk+tedge} {vdd} {tclk+thalf} {vdd} {tclk+thalf+tedge} 0
++ {tper+tclk} 0 {tper+tclk+tedge} {vdd} {tper+tclk+thalf} {vdd} {tper+tclk+thalf+tedge} 0
++ {2*tper+tclk} 0 {2*tper+tclk+tedge} {vdd} {2*tper+tclk+thalf} {vdd} {2*tper+tclk+thalf+tedge} 0
++ {3*tper+tclk+tlong} 0 {3*tper+tclk+tlong+tedge} {vdd})
+RCLK clk_src clk 100
+XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db latch vddd 0 clkgen
+
+* controller outputs through their buffers
+* RST falls 1 ns after the third CLK rise, as the controller's register follows the clock.
+VRST rst_src 0 pwl(0 {vdd} {2*tper+tclk+1n} {vdd} {2*tper+tclk+1n+tedge} 0)
+RRST rst_src rst_raw 200
+XBRST rst_raw rst vddd 0 ctrlbuf
+VNULL null_src 0 0
+RNULL null_src null_raw 200
+XBNULL null_raw null vddd 0 ctrlbuf
+VEN en_src 0 {vdd}
+REN en_src en_raw 200
+XBEN0 en_raw en0 vddd 0 ctrlbuf
+XBEN1 en_raw en1 vddd 0 ctrlbuf
+XBEN2 en_raw en2 vddd 0 ctrlbuf
+XBEN3 en_raw en3 vddd 0 ctrlbuf
+
+* DAC held at the reference opposite the input
 VBIT bit_src 0 0
 RBIT bit_src bit 200
-VRST rst_src 0 pwl(0 {vdd} {2*tper+2n} {vdd} {2*tper+2n+tedge} 0)
-RRST rst_src rst 200
-VNULL null_src 0 0
-RNULL null_src null 200
-VEN en_src 0 {vdd}
-REN en_src en 200
 
-XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null en en en en ib0 ib1 ib2 ib3 vdd1 0 int1
+XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null en0 en1 en2 en3 ib0 ib1 ib2 ib3 vdd1 0 int1
 
-* int2 sampling capacitor stand-in, 80 fF per side
-XC2P c2tp c2bp cap_cmim w=7.3u l=7.3u
-XC2N c2tn c2bn cap_cmim w=7.3u l=7.3u
-XN2BP xp p1d c2bp 0 sg13_lv_nmos w=1u l=0.5u
-XP2BP xp p1db c2bp vdd1 sg13_lv_pmos w=1u l=0.18u
-XN2BN xn p1d c2bn 0 sg13_lv_nmos w=1u l=0.5u
-XP2BN xn p1db c2bn vdd1 sg13_lv_pmos w=1u l=0.18u
-XN2TP c2tp p1 vcm 0 sg13_lv_nmos w=1u l=0.5u
-XN2TN c2tn p1 vcm 0 sg13_lv_nmos w=1u l=0.5u
-XN2RP c2bp p2 vcm 0 sg13_lv_nmos w=1u l=0.5u
-XN2RN c2bn p2 vcm 0 sg13_lv_nmos w=1u l=0.5u
-XN2QP c2tp p2 vcm 0 sg13_lv_nmos w=1u l=0.5u
-XN2QN c2tn p2 vcm 0 sg13_lv_nmos w=1u l=0.5u
+* next stages, wired as in adc
+XINT2 xp xn yp yn vcm p1 p1b p1d p1db p2 p2b p2d p2db rst ibi2 vdda 0 int2
+XADD inp inn xp xn yp yn cp cn vcm p1 p1b p1d p1db p2 p2b p2d p2db vdda 0 adder
+XCMP cp cn latch cbit cbitb vdda 0 comparator
+XCWXP xp 0 cparasitic c=20f
+XCWXN xn 0 cparasitic c=20f
+XCWYP yp 0 cparasitic c=10f
+XCWYN yn 0 cparasitic c=10f
+XCWBIT cbit 0 cparasitic c=15f
 
-* adder C1 stand-in, 40 fF per side, top plate held at VCM
-XC1P vcm c1bp cap_cmim w=5.16u l=5.16u
-XC1N vcm c1bn cap_cmim w=5.16u l=5.16u
-XN1BP xp p1 c1bp 0 sg13_lv_nmos w=1u l=0.5u
-XP1BP xp p1b c1bp vdd1 sg13_lv_pmos w=1u l=0.18u
-XN1BN xn p1 c1bn 0 sg13_lv_nmos w=1u l=0.5u
-XP1BN xn p1b c1bn vdd1 sg13_lv_pmos w=1u l=0.18u
-XN1RP c1bp p2 vcm 0 sg13_lv_nmos w=1u l=0.5u
-XN1RN c1bn p2 vcm 0 sg13_lv_nmos w=1u l=0.5u
-
-* complements for the stand-in switches
-XIB1N p1b p1 0 0 sg13_lv_nmos w=0.3u l=0.13u
-XIB1P p1b p1 vdd1 vdd1 sg13_lv_pmos w=0.6u l=0.13u
-XIB2N p1db p1d 0 0 sg13_lv_nmos w=0.3u l=0.13u
-XIB2P p1db p1d vdd1 vdd1 sg13_lv_pmos w=0.6u l=0.13u
+* start states
+* The two phase lines of the clock generator interlock through P1D and P2D, and at tt the
+* operating point does not find the state that CLK low sets without help.
+.ic v(xclk.ph1)=0 v(xclk.ph2)={vdd}
+.ic v(xdut.xs0.mq)={vdd} v(xdut.xs0.mqb)=0 v(xdut.xs0.sq)=0 v(xdut.xs0.enq)={vdd}
+.ic v(xdut.xs1.mq)={vdd} v(xdut.xs1.mqb)=0 v(xdut.xs1.sq)=0 v(xdut.xs1.enq)={vdd}
+.ic v(xdut.xs2.mq)={vdd} v(xdut.xs2.mqb)=0 v(xdut.xs2.sq)=0 v(xdut.xs2.enq)={vdd}
+.ic v(xdut.xs3.mq)={vdd} v(xdut.xs3.mqb)=0 v(xdut.xs3.sq)=0 v(xdut.xs3.enq)={vdd}
+.ic v(xdut.xs0.hp)={vcm} v(xdut.xs0.hn)={vcm} v(xdut.xs1.hp)={vcm} v(xdut.xs1.hn)={vcm}
+.ic v(xdut.xs2.hp)={vcm} v(xdut.xs2.hn)={vcm} v(xdut.xs3.hp)={vcm} v(xdut.xs3.hn)={vcm}
+.ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
 .control
 set num_threads=1
 save v(xp) v(xn) i(vdd1)
 
-* normal phi2
+* normal phi2, read as CLK starts to rise, before P2 falls
 tran 1n 2.9u
 let vx = v(xp)-v(xn)
-meas tran xs find vx at=2.853u
+meas tran xs find vx at=2.861u
 meas tran ia avg i(vdd1) from=1.0u to=1.9u
 let i_ua = -ia*1e6
 set x_short = $&xs
@@ -95,7 +102,7 @@ alterparam tlong=3u
 reset
 tran 1n 5.9u
 let vx = v(xp)-v(xn)
-meas tran xl find vx at=5.853u
+meas tran xl find vx at=5.861u
 let err = 100*abs(xl - $x_short)/abs(xl)
 echo "x_short = $x_short"
 echo "x_long = $&xl"

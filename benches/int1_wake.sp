@@ -1,53 +1,80 @@
-int1_wake: one slice woken from either rail
+int1_wake: one slice woken from either rail, X loaded by int2, the adder and the comparator
 * The slice is woken in a reset cycle (RST and NULL high). It counts as awake once its tail
 * bias is within 1% of its final value and the output common mode within 2 mV of its final
 * value; wake_us is the later of the two, from EN rising, worst of the two starting rails.
 * Both are read at the end of every phi1, so clock ripple does not count, and the figure
 * includes up to one cycle of latency, because EN is taken at the next fall of P1.
+* The start is set by .ic: the enable latch in the disabled state that EN holds at t = 0, the
+* outputs and virtual grounds at the starting rail, the hold capacitors at VCM, the clock
+* generator's phase lines as CLK low sets them and the comparator latch in one state. The
+* operating point then converges by gmin stepping, without the transient fallback.
 
 .include $ROOT/cells/int1_slice.spice
+.include $ROOT/cells/int2.spice
 
-.param tper=952n thalf=476n tedge=1.5n ton=1.003u
+.param tper=952n thalf=476n tedge=2n tclk=5n ton=1.003u
 .param vstart=0
 
+* supplies, references and bias
 VDD1 vdd1 0 {vdd}
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
 VREFP refp_src 0 {vrefp}
 RREFP refp_src refp 100
 VREFN refn_src 0 {vrefn}
 RREFN refn_src refn 100
 VCM vcm_src 0 {vcm}
 RVCM vcm_src vcm 100
-IB ib 0 {ibias/4}
+IBIAS 0 ibias {ibias}
+XBIAS ibias ib ib1 ib2 ib3 ibi2 vdda 0 bias
 VINP inp_src 0 {vcm}
 RINP inp_src inp 1k
 VINN inn_src 0 {vcm}
 RINN inn_src inn 1k
 
-* phases
-VP1 p1_src 0 pulse(0 {vdd} 10n {tedge} {tedge} {thalf-10n-tedge} {tper})
-RP1 p1_src p1 200
-VP1D p1d_src 0 pulse(0 {vdd} 10n {tedge} {tedge} {thalf-5n-tedge} {tper})
-RP1D p1d_src p1d 200
-VP2 p2_src 0 pulse(0 {vdd} {thalf+10n} {tedge} {tedge} {thalf-10n-tedge} {tper})
-RP2 p2_src p2 200
-VP2D p2d_src 0 pulse(0 {vdd} {thalf+10n} {tedge} {tedge} {thalf-5n-tedge} {tper})
-RP2D p2d_src p2d 200
-VBIT bit_src 0 pulse(0 {vdd} {thalf} {tedge} {tedge} {tper-tedge} {2*tper})
-RBIT bit_src bit 200
+* the other slices' bias lines, each on the diode that its slice presents
+XMB1 ib1 ib1 vdd1 vdd1 sg13_lv_pmos w=0.62u l=4u
+XMB2 ib2 ib2 vdd1 vdd1 sg13_lv_pmos w=0.62u l=4u
+XMB3 ib3 ib3 vdd1 vdd1 sg13_lv_pmos w=0.62u l=4u
+
+* clock
+VCLK clk_src 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {thalf-tedge} {tper})
+RCLK clk_src clk 100
+XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db latch vddd 0 clkgen
+
+* controller outputs through their buffers
 VRST rst_src 0 {vdd}
-RRST rst_src rst 200
+RRST rst_src rst_raw 200
+XBRST rst_raw rst vddd 0 ctrlbuf
 VNULL null_src 0 {vdd}
-RNULL null_src null 200
+RNULL null_src null_raw 200
+XBNULL null_raw null vddd 0 ctrlbuf
 VEN en_src 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd})
-REN en_src en 200
+REN en_src en_raw 200
+XBEN en_raw en vddd 0 ctrlbuf
+
+* comparator decision, alternating
+VBIT bit_src 0 pulse(0 {vdd} {thalf+tclk} {tedge} {tedge} {tper-tedge} {2*tper})
+RBIT bit_src bit 200
 
 XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null en ib vdd1 0 int1_slice
 
-* X as int2 and the adder load it
-XCXP xp 0 cap_cmim w=10u l=10u
-XCXN xn 0 cap_cmim w=10u l=10u
+* next stages, wired as in adc
+XINT2 xp xn yp yn vcm p1 p1b p1d p1db p2 p2b p2d p2db rst ibi2 vdda 0 int2
+XADD inp inn xp xn yp yn cp cn vcm p1 p1b p1d p1db p2 p2b p2d p2db vdda 0 adder
+XCMP cp cn latch cbit cbitb vdda 0 comparator
+XCWXP xp 0 cparasitic c=20f
+XCWXN xn 0 cparasitic c=20f
+XCWYP yp 0 cparasitic c=10f
+XCWYN yn 0 cparasitic c=10f
+XCWBIT cbit 0 cparasitic c=15f
 
+* start states
 .ic v(xdut.op)={vstart*vdd} v(xdut.on)={vstart*vdd} v(xdut.vgp)={vstart*vdd} v(xdut.vgn)={vstart*vdd}
+.ic v(xdut.mq)=0 v(xdut.mqb)={vdd} v(xdut.sq)={vdd} v(xdut.enq)=0
+.ic v(xdut.hp)={vcm} v(xdut.hn)={vcm}
+.ic v(xclk.ph1)=0 v(xclk.ph2)={vdd}
+.ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
 .control
 set num_threads=1

@@ -32,24 +32,31 @@ XM10 SP CMN VSS VSS sg13_lv_nmos w=1u l=4u
 * slew boost sinks
 * They carry no current at rest, so their diodes add no noise. The CMFB drives both main
 * sinks from one diode, so its noise stays common mode.
-XMB1 SN NDN VSS VSS sg13_lv_nmos w=1u l=4u
-XMB2 SP NDP VSS VSS sg13_lv_nmos w=1u l=4u
-XMDN NDN NDN VSS VSS sg13_lv_nmos w=0.25u l=4u
-XMDP NDP NDP VSS VSS sg13_lv_nmos w=0.25u l=4u
-* The leakers take about 40 nA from each boost diode, so a diode empties within about 100 ns
-* after slewing. Left to itself it decays in subthreshold and drags out the settling.
+XMB1 SN NDN VSS VSS sg13_lv_nmos w=1.5u l=1u  $ six times XMDN, so three times the clamp current
+XMB2 SP NDP VSS VSS sg13_lv_nmos w=1.5u l=1u
+XMDN NDN NDN VSS VSS sg13_lv_nmos w=0.25u l=1u  $ 1 um long, so the diode node empties in tens of ns
+XMDP NDP NDP VSS VSS sg13_lv_nmos w=0.25u l=1u
+* The leakers take about 40 nA from each boost diode, which sets a small dead zone and
+* keeps a diode from decaying slowly in subthreshold after slewing.
 XMLN NDN BN VSS VSS sg13_lv_nmos w=0.3u l=4u
 XMLP NDP BN VSS VSS sg13_lv_nmos w=0.3u l=4u
 
-* slew sensors
-* A folding node that collapses in slewing turns on its two sensors. One raises the boost sink
-* on the same side by four times its current, the other pushes about as much into the
-* opposite folding node, so the output common mode holds. The push devices are eight times
-* wider, because the collapsed side also loses its cascode current.
-XMS1 NDN FN SB VDD sg13_lv_pmos w=1u l=2u  $ 9 nA at VSG 0.2 V (fast_hot), 0.26 uA at 0.5 V (slow_cold)
-XMS2 NDP FP SB VDD sg13_lv_pmos w=1u l=2u
-XMS3 FP FN SB VDD sg13_lv_pmos w=8u l=2u
-XMS4 FN FP SB VDD sg13_lv_pmos w=8u l=2u
+* folding-node clamps and slew sensors
+* A clamp diode catches a folding node once the input pair draws more than the folding
+* source gives, so the node falls only 0.2 V to 0.5 V and returns within about 30 ns when
+* the error reverses. The sensors share the clamp's gate and mirror its current, so the
+* boost follows the excess current of the pair and ends with it. With the sensors on the
+* bare node, the node kept falling through the whole slew and the boost outlasted it, which
+* overshot X by about 0.6 V and rang through phi2 (int1_step, fast_hot, schematic).
+XMKN FN FN SB VDD sg13_lv_pmos w=0.5u l=0.5u  $ 3 nA at rest (fast_hot), 0.4 uA at VSG 0.5 V (slow_cold)
+XMKP FP FP SB VDD sg13_lv_pmos w=0.5u l=0.5u
+XMS1 NDN FN SB VDD sg13_lv_pmos w=0.25u l=0.5u  $ half the clamp current
+XMS2 NDP FP SB VDD sg13_lv_pmos w=0.25u l=0.5u
+* The push into the opposite folding node is twice the clamp current against three times in
+* the boost sink, because the collapsed side has already lost its cascode current. The output
+* common mode then moves by less than 60 mV while slewing.
+XMS3 FP FN SB VDD sg13_lv_pmos w=1u l=0.5u
+XMS4 FN FP SB VDD sg13_lv_pmos w=1u l=0.5u
 XMSE SB ENB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * common-mode feedback

@@ -125,7 +125,6 @@ def main():
     share_s = v_s * op_s["gm_id"] * I_BRANCH / gm
     print(f"XM9 XM10    w=1u l=4u              {I_BRANCH*1e6:.1f} uA, twice XMDC (w=0.5u), "
           f"{share_s*1e6:.1f} uV each at the input")
-    print("XMB1 XMB2   w=1u l=4u              boost sinks, 4 times XMDN (w=0.25u), off at rest")
     op_n = point("tt", "nmos", 1.0, 4.0, I_BRANCH)
     print(f"XM7 XM8     w=4u l=1u              gm/ID {op_n['gm_id']:.1f}, VGS {op_n['vgs']:.2f} V")
 
@@ -133,19 +132,30 @@ def main():
     total = np.sqrt(2 * v_in**2 + 2 * share_p**2 + 2 * share_s**2)
     print(f"  slice 1/f estimate {total*1e6:.1f} uV against {NOISE_BUDGET*1e6:.0f} uV")
 
-    # slew sensors
-    for corner in ("slow_cold", "fast_hot"):
-        c = gmid.curves(corner, "pmos", 2.0, vds=0.6)
-        off = np.interp(0.2, c["vgs"], c["id_w"]) * 1.0
-        on = np.interp(0.5, c["vgs"], c["id_w"]) * 1.0
-        print(f"XMS1 XMS2   w=1u l=2u              {corner}: {off*1e9:.1f} nA at VSG 0.2 V, {on*1e6:.2f} uA at 0.5 V")
-    # At four times XMS1 the output common mode still fell 0.12 V after the slow_cold step,
-    # because the collapsed side also loses its cascode current, so the push is doubled.
-    print("XMS3 XMS4   w=8u l=2u              eight times XMS1, set in the slow_cold int1_step run")
+    # folding-node clamps and slew sensors
+    # The clamp diode takes the pair's excess current once a folding node collapses, and the
+    # sensors mirror it, so the boost ends when the excess does. Short channels keep the
+    # folding nodes light, because the sensors' gate charge on bare nodes held the boost on
+    # after the error had reversed.
+    i_excess = I_TAIL + I_AUX - i_p
+    for corner in ("slow_cold", "tt", "fast_hot"):
+        c = gmid.curves(corner, "pmos", 0.5, vds=0.6)
+        rest = np.interp(0.15, c["vgs"], c["id_w"]) * 0.5
+        vsg = np.interp(np.log(i_excess / 0.5), np.log(np.maximum(c["id_w"], 1e-30)), c["vgs"])
+        print(f"XMKN XMKP   w=0.5u l=0.5u          {corner}: {rest*1e9:.1f} nA at rest, "
+              f"VSG {vsg:.2f} V at the {i_excess*1e6:.2f} uA excess")
+    boost, push = 0.5 * 6, 2.0
+    print("XMS1 XMS2   w=0.25u l=0.5u         half the clamp current into the boost diode")
+    print(f"XMB1 XMB2   w=1.5u l=1u            six times XMDN (w=0.25u l=1u), {boost:g} times the clamp current")
+    print(f"XMS3 XMS4   w=1u l=0.5u            {push:g} times the clamp current into the opposite folding node")
+    # Common mode while slewing: the collapsed side sinks I_BRANCH plus the boost, the other
+    # side passes its folding current less its share of the nulling tail plus the push.
+    down = I_BRANCH + boost * i_excess
+    up = i_p - I_AUX / 2 - I_BRANCH + push * i_excess
+    print(f"  slewing: {down*1e6:.2f} uA down on one output, {up*1e6:.2f} uA up on the other")
     leak = current_at("tt", "nmos", 4.0, 0.3, point("tt", "nmos", 2.0, 1.25, I_BIAS)["vgs"], 0.3)
     print(f"XMLN XMLP   w=0.3u l=4u            {leak*1e9:.0f} nA from each boost diode")
 
-    # quiescent current of one OTA
     # common-mode feedback, wide enough for the 0.22 V swing per side
     print("XMC1..XMC4  w=0.15u l=8u           0.1 uA each, so the pairs stay linear over about 0.3 V")
     print("XMCT1 XMCT2 w=1u l=2u              0.2 uA each, 0.8 times the BN diode")
