@@ -218,27 +218,41 @@ KLU stops where Sparse goes on
   as digital events, so the cause is in the analog netlist at that edge. It
   is not found yet, and it blocks the converter rows.
 
-Stops at the falling clock edge
-  Conversions still stop with "timestep too small", and every stop seen sits
-  0.4 ns to 7 ns after the clock source starts to fall. We reproduced the stop
-  of the slow_cold -0.25 V conversion at 2.384 us in a 30 CPU s deck, and
-  there the same stop came back at the same instant with the same 1111
-  iterations with itl4=100, with gmin=1e-10, with every dout bridge removed
-  and with 1 ns on the CLK bridge. So it is neither the Newton iteration
-  limit nor the controller's bridges. A deck with only clkgen and the
-  comparator, no XSPICE device and 64 to 200 clock offsets per case, stops
-  too ("trouble with node clk" and "xdut.ckb", about one falling edge in 500
-  at tt), also without the 100 Gohm shunt. The MOS model itself gave smooth
-  charge and current in sweeps of Vgs and of Vds through zero. The cause is
-  not found. What is known is that the stops follow the time-point sequence
-  at fast edges on strongly driven nodes (clk, bit and the clkgen inputs). At
-  tt and +0.7 V a fast conversion with xtrtol=7 stopped at cycle 91 and one
-  with trap integration at cycle 20, while the reference run at reltol=1e-4
-  and trtol=1 ran its 135 cycles through. Other runs of the plain deck made
-  before its harness fix had no working controller (below) and do not count. The power pair, whose rows are met, runs at those
-  reference tolerances and starts two output steps of each conversion at
-  once. adc_dc and adc_slow give each conversion one try. Every conversion
-  bench prints tries, and a second try is a listed miss.
+Stops at the clock edges
+  Conversions still stop with "timestep too small" now and then, 0.4 ns to
+  7 ns after the clock source starts to rise or fall. The step at a stop is
+  the minimum step over 8, so Newton failed at every step size down to the
+  minimum at that instant. Changing itl4, gmin, the 100 Gohm shunt or the
+  controller's bridges left a stop where it was, so it is neither the
+  iteration limit nor the co-simulation. The trouble node that ngspice names
+  is only the first unconverged node in its node order (clk, xdut.ckb, bit,
+  rst), so it does not point at the device.
+
+  The stop census (`make stop-census`, clkgen and the comparator alone with
+  a 100 ns clock, 120 edges a run, tt, no XSPICE device) reproduces it at a
+  high rate: 47 of 160 runs stopped with the kit's models, about half of
+  them at the first time point of the uic start and the rest 0.6 ns to 6 ns
+  after a clock edge. No solver setting we tried removed it: reltol 1e-4,
+  trapezoidal integration, a truncation tolerance of 7 and the KLU solver all
+  still stopped in 15% to 30% of the runs. A capacitor of 1 aF on every
+  netlist node (cshunt) removed the stops at the first time point but not
+  those at the edges, and 1 fF to 3 fF of wire load on every clkgen gate
+  output gave 2 of 60 and 12 of 49, so node capacitance only moves them.
+
+  What decides it is the gate resistance of the kit's MOS model. PSP places
+  the gate charge on an internal gate node behind RG = RINT/(W L), and the
+  kit sets RINT to 1.3e-11 ohm m2 for the n device and 1e-12 ohm m2 for the
+  p device, so a minimum inverter has 334 ohm on its n gate and 12.8 ohm on
+  its p gate. With a private copy of the parameters (in build/, never used by
+  a bench) in which the two devices have equal RINT, or RINT of zero, or both
+  1e-15 or 1e-10, none of 160 runs stopped in each of five such variants.
+  The stops therefore come from the unequal internal gate time constants of
+  the kit's n and p devices (about 0.2 ps against 15 fs), which Newton cannot
+  resolve at some time points of a fast edge. The model is the kit's, so we
+  keep it. Every conversion bench prints tries, adc_dc and adc_slow give
+  each conversion one try, and the power pair runs at the reference
+  tolerances (reltol 1e-4, trtol 1) and races two output steps. A conversion
+  that needs a second try is a listed miss.
 
 Clock delay stage pushed nodes beyond the rails
   The long-channel pair of clkgen_delay coupled its input edge through its
@@ -327,15 +341,27 @@ Extracted int1 still rings in phi2
   strip's shared channel, carry 20 to 90 fF, which upsets its slew-boost and
   common-mode loops. Each OTA must become a compact cell with direct wiring.
 
-Settling hidden by the hold capacitors' start
-  In the committed int1_step the failed operating point leaves the hold
-  capacitors near 0.1 V, which turns the nulling pair off, and the bench gives
-  0.025 % at fast_hot. Started at VCM, as nulling leaves them, and loaded by
-  the real int2, adder and comparator, int1_step gives 0.143 % at fast_hot and
-  0.82 % at the crossing of ff transistors with wcs passives (schematic, with
-  the first cut of the nulling; 0.145 % at fast_hot with the committed slice).
-  The slew-boosted OTA overshoots X to about +1.0 V differential and rings
-  through phi2. Not fixed.
+Slew boost overshot X by about 0.6 V
+  With the hold capacitors started at VCM, as nulling leaves them, and X
+  loaded by the real int2, adder and comparator, int1_step gave 0.125 % at
+  fast_hot and 0.82 % at the crossing of ff transistors with wcs passives.
+  The committed bench had hidden this, because its failed operating point
+  left the hold capacitors near 0.1 V and the nulling pair off. The slew
+  sensors watched the bare folding node, which kept falling for as long as
+  the input pair drew more than the folding source gave, so the boost built
+  up through the slew and outlasted it. A diode clamp on each folding node
+  now takes the pair's excess current and the sensors share its gate, so the
+  boost follows that excess and ends with it. int1_step gives 0.0069 % to
+  0.0137 % at tt, slow_cold and fast_hot, 0.0094 % at ff with wcs passives
+  and 0.0276 % at ss, 1.08 V and 70 C, and ota1_loop gives 80.3 to 85.3
+  degrees (schematic, `signoff sim` and hand-made crossing headers).
+
+int1_step's operating point failed at tt
+  With clkgen in the deck, gmin and source stepping both failed at tt and the
+  transient fallback stopped too, because the two phase lines interlock
+  through P1D and P2D. An .ic on PH1 and PH2 at the state that CLK low sets
+  lets gmin stepping converge at every corner. Any deck that starts with CLK
+  low needs it.
 
 Controller not loaded in the plain conversion deck
   The first version of benches/adc_conversion.sp included the co-simulation

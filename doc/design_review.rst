@@ -136,9 +136,9 @@ covering bench or test does not exist or has not been run in CI.
      - make time-deck deck: 13.0 CPU min per fast conversion at slow_cold (schematic). Not met; listed in signoff/pending (cpu_budget)
    * - V2
      - serious
-     - Conversions stop with "timestep too small" just after the falling clock edge, and a retried conversion can run out of tries.
-     - Cause not found. Reproduced without XSPICE in clkgen and the comparator alone; not the iteration limit, gmin, the shunt or the bridges (design notes, Stops at the falling clock edge). Every conversion bench prints tries; the power pair runs at the reference tolerances and races two output steps, adc_dc and adc_slow give each conversion one try.
-     - tries printed by adc_dc, adc_power and adc_slow; stops counted in the design notes. Not fixed; listed
+     - Conversions stop with "timestep too small" just after a clock edge, and a retried conversion can run out of tries.
+     - Cause traced to the kit's MOS model: the stops need the unequal gate interface resistances (RINT) of the n and p devices, and a private copy of the parameters with equal RINT never stopped (design notes, Stops at the clock edges). No solver setting removes them, and the kit's model stays. Every conversion bench prints tries; the power pair runs at the reference tolerances and races two output steps, adc_dc and adc_slow give each conversion one try.
+     - make stop-census; tries printed by adc_dc, adc_power and adc_slow. Not removed; listed
    * - V3
      - serious
      - CI took about 100 of its 120 minutes.
@@ -152,13 +152,13 @@ covering bench or test does not exist or has not been run in CI.
    * - V5
      - minor
      - int1_step loaded int1 with stand-in capacitors and switches.
-     - Load X in int1_step and int1_glitch with the real int2, adder and comparator.
-     - Not done yet; listed in signoff/pending (bench_loads)
+     - int1_step and int1_wake load X with the real int2, adder and comparator, and take their phases from the real clkgen and their bias from the bias block. With those loads the slew boost overshot X, and ota1 was mended (design notes, Slew boost overshot X).
+     - int1_step and int1_wake at tt, slow_cold and fast_hot (schematic); int1_glitch is listed in signoff/pending (bench_loads) until it carries the same loads
    * - V6
      - minor
      - int1_step, int1_glitch and int1_wake reached their operating point only through the transient fallback.
-     - Give the slice latches a defined start in each deck and say how.
-     - Not done yet; listed in signoff/pending (bench_operating_points)
+     - int1_step and int1_wake set the enable latches, the comparator latch, the hold capacitors and clkgen's PH1 and PH2 by .ic, and say so in the deck; their operating points converge by gmin stepping.
+     - the benches' logs at three corners; int1_glitch is listed in signoff/pending (bench_operating_points)
    * - V7
      - serious
      - A held-out DC input did not convert in any of its three tries.

@@ -36,11 +36,11 @@ stage pushed nodes beyond the rails); the other blocks are the same.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| settling, int1_step | ≤ 0.1 % | 0.0084 % to 0.087 % (slow_cold) | full run, schematic |
-| noise, int1_noise (estimate from .noise plus kT/C) | ≤ 15 µV | 11.8 µV to 12.8 µV (fast_hot) | full run, schematic |
-| wake-up, int1_wake | ≤ 2 µs | 1.37 µs | full run, schematic |
-| ota1 phase margin, ota1_loop | ≥ 60° | 69.8° (fast_hot) to 78.4° | full run, schematic |
-| ota1 CMFB phase margin | ≥ 45° | 87.6° (fast_hot) to 90.6° | full run, schematic |
+| settling, int1_step (X loaded by int2, the adder and the comparator) | ≤ 0.1 % | 0.0069 % to 0.0137 % (slow_cold) | `signoff sim … int1_step` at each corner on commit aa6ea4c, schematic |
+| noise, int1_noise (estimate from .noise plus kT/C) | ≤ 15 µV | 12.28 µV (tt), 13.09 µV (fast_hot); slow_cold not rerun since the ota1 mend (12.8 µV worst in the full run before it) | `signoff sim … int1_noise` on commit aa6ea4c, schematic |
+| wake-up, int1_wake | ≤ 2 µs | 1.374 µs | `signoff sim … int1_wake` at each corner on commit aa6ea4c, schematic |
+| ota1 phase margin, ota1_loop | ≥ 60° | 80.3° (fast_hot) to 85.3° | `signoff sim … ota1_loop` at each corner on commit aa6ea4c, schematic |
+| ota1 CMFB phase margin | ≥ 45° | 87.7° (fast_hot) to 90.6° | as above |
 | ota2 phase margin, ota2_loop | ≥ 60° | 89.5° (fast_hot) to 102.3° | full run, schematic |
 | ota2 CMFB phase margin | ≥ 45° | 85.8° (slow_cold) to 90.2° | full run, schematic |
 | slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 0.30 mV to 4.75 mV (fast_hot, seed 8); 6 of 36 over | full run, schematic; **unmet**, nulling idle |
