@@ -137,7 +137,7 @@ covering bench or test does not exist or has not been run in CI.
    * - V2
      - serious
      - Conversions stop with "timestep too small" just after a clock edge, and a retried conversion can run out of tries.
-     - Cause traced to the kit's MOS model: the stops need the unequal gate interface resistances (RINT) of the n and p devices, and a private copy of the parameters with equal RINT never stopped (design notes, Stops at the clock edges). No solver setting removes them, and the kit's model stays. Every conversion bench prints tries; the power pair runs at the reference tolerances and races two output steps, adc_dc and adc_slow give each conversion one try.
+     - Cause not found. Not the iteration limit, gmin, the shunt, the bridges or the solver settings; node capacitance and the kit's gate resistance move the stop rate without removing it (design notes, Stops at the clock edges). At tt a fast conversion stops about once per 40 to 75 cycles. Every conversion bench prints tries; the power pair races two output steps at reltol 1e-4, adc_dc and adc_slow give each conversion one try, and the power rows are listed until a pair finishes reliably.
      - make stop-census; tries printed by adc_dc, adc_power and adc_slow. Not removed; listed
    * - V3
      - serious

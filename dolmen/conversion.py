@@ -70,9 +70,9 @@ CASE_LINE = ".param vin=0.25 speed=0 slicing=1"
 OPTION_LINE = ".option reltol=1e-3 xtrtol=7 rshunt=1e11"
 HARNESS_LINE = ".include $ROOT/benches/ctrl_cosim.inc"
 
-# The power pair binds rows that are met, so it runs with the tolerances of the reference run
-# (reltol 1e-4, truncation tolerance 1), which ran a whole fast conversion through where the
-# faster settings stopped (design notes, Stops at the falling clock edge).
+# The power pair runs with the tolerances of the reference run (reltol 1e-4, truncation
+# tolerance 1), which stops less often than the faster settings but still stops now and then
+# (design notes, Stops at the clock edges).
 POWER_OPTIONS = "reltol=1e-4 rshunt=1e11"
 
 
@@ -244,7 +244,7 @@ def bench_dc():
     corner = corner_params()
     cases = {f"dc{i}": (vin, "fast", True) for i, vin in enumerate(DC_INPUTS)}
     # One try each, below normal priority, so the power pair keeps its cores when CI runs every
-    # bench at once. A stop is a miss either way (design notes, Stops at the falling clock edge).
+    # bench at once. A stop is a miss either way (design notes, Stops at the clock edges).
     results = run_parallel(cases, corner, niceness=5, steps=OUTPUT_STEPS[:1])
     estimates = [results[f"dc{i}"]["estimate"] for i in range(len(DC_INPUTS))]
     for i, vin in enumerate(DC_INPUTS):
@@ -273,7 +273,7 @@ def bench_slow():
     corner = corner_params()
     vin = 0.79
     # One try: a second 525-cycle run does not fit in CI, and at these tolerances the slow
-    # conversion is expected to stop (design notes, Stops at the falling clock edge).
+    # conversion is expected to stop (design notes, Stops at the clock edges).
     r = run_parallel({"slow": (vin, "slow", True)}, corner, niceness=5, steps=OUTPUT_STEPS[:1])["slow"]
     check_code("slow", r)
     print(f"estimate_v = {r['estimate']:.6f}")

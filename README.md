@@ -48,7 +48,7 @@ stage pushed nodes beyond the rails); the other blocks are the same.
 | clock node excursion beyond the rails, clkgen_phases | (none) | 36.8 mV (tt), 40.3 mV (fast_hot) | `signoff sim … clkgen_phases`, schematic |
 | INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | not measured | **unmet**: conversions stop with 'timestep too small' at falling clock edges (design notes) |
 | slow conversion, adc_slow (tt only) | ≤ 0.25 % FS | not measured | **unmet**: the 525-cycle run is expected to stop before its end |
-| current ratio and power, adc_power (tt only) | ≤ 0.70, ≤ 50 µW | 0.635, 15.0 µW | `signoff sim … adc_power --corner tt` on commit 92f7761, schematic |
+| current ratio and power, adc_power (tt only) | ≤ 0.70, ≤ 50 µW | 0.635, 15.0 µW before the ota1 slew-boost mend | `signoff sim … adc_power --corner tt` on commit 92f7761, schematic; **listed**, because the raced pair of conversions now stops more often than not (below) |
 | model agreement, SNDR | | not built | |
 | controller flow | | not built | |
 
@@ -56,15 +56,15 @@ stage pushed nodes beyond the rails); the other blocks are the same.
 
 Whole-circuit conversions run from the plain deck benches/adc_conversion.sp,
 which dolmen/conversion.py fills with the corner's models and the case (input,
-speed, slicing). They still stop now and then with "timestep too small" a few
-nanoseconds after a falling clock edge. The cause is not found, and the design
-notes list what was ruled out. Each conversion bench prints `tries`. adc_dc
-and adc_slow give each conversion one try at lower priority, and adc_power
-starts two output steps of each conversion at once and runs at the tolerances
-of the reference run (reltol 1e-4, truncation tolerance 1). Stops seen at
-tt and +0.7 V (schematic): a fast conversion with reltol 1e-3 and xtrtol=7
-stopped at cycle 91, one with trap integration at cycle 20, and the reference
-run at reltol 1e-4 and trtol 1 ran its 135 cycles through.
+speed, slicing). They stop now and then with "timestep too small" a few
+nanoseconds after a clock edge, about once per 40 to 75 cycles at tt, and the
+cause is not found (design notes, Stops at the clock edges; `make
+stop-census` counts them on clkgen and the comparator alone). Each conversion
+bench prints `tries`. adc_dc and adc_slow give each conversion one try at
+lower priority, and adc_power starts two output steps of each conversion at
+once at reltol 1e-4 and truncation tolerance 1. The rows that need whole
+conversions are listed in signoff/pending until a conversion runs through
+reliably.
 
 ### CPU time
 
