@@ -228,31 +228,43 @@ Stops at the clock edges
   is only the first unconverged node in its node order (clk, xdut.ckb, bit,
   rst), so it does not point at the device.
 
-  The stop census (`make stop-census`, clkgen and the comparator alone with
-  a 100 ns clock, 120 edges a run, tt, no XSPICE device) reproduces it at a
-  high rate: 47 of 160 runs stopped with the kit's models, about half of
-  them at the first time point of the uic start and the rest 0.6 ns to 6 ns
-  after a clock edge. No solver setting we tried removed it: reltol 1e-4,
-  trapezoidal integration, a truncation tolerance of 7 and the KLU solver all
-  still stopped in 15% to 30% of the runs. A capacitor of 1 aF on every
-  netlist node (cshunt) removed the stops at the first time point but not
-  those at the edges, and 1 fF to 3 fF of wire load on every clkgen gate
-  output gave 2 of 60 and 12 of 49, so node capacitance only moves them.
+  At tt the whole converter stops about once per 40 to 75 cycles. In one
+  adc_power run on commit 4c21ec3, 6 of 8 raced tries with xtrtol=7 stopped
+  (after 20 to 56 cycles), and in another 3 of 4 tries at reltol 1e-4 and
+  trtol 1 stopped (after 40 to 76 cycles), while the reference run of the
+  earlier tree went 135 cycles through. A fast conversion therefore finishes
+  by luck, and the power pair's rows are listed until it does not.
 
-  What decides it is the gate resistance of the kit's MOS model. PSP places
-  the gate charge on an internal gate node behind RG = RINT/(W L), and the
-  kit sets RINT to 1.3e-11 ohm m2 for the n device and 1e-12 ohm m2 for the
-  p device, so a minimum inverter has 334 ohm on its n gate and 12.8 ohm on
-  its p gate. With a private copy of the parameters (in build/, never used by
-  a bench) in which the two devices have equal RINT, or RINT of zero, or both
-  1e-15 or 1e-10, none of 160 runs stopped in each of five such variants.
-  The stops therefore come from the unequal internal gate time constants of
-  the kit's n and p devices (about 0.2 ps against 15 fs), which Newton cannot
-  resolve at some time points of a fast edge. The model is the kit's, so we
-  keep it. Every conversion bench prints tries, adc_dc and adc_slow give
-  each conversion one try, and the power pair runs at the reference
-  tolerances (reltol 1e-4, trtol 1) and races two output steps. A conversion
-  that needs a second try is a listed miss.
+  `make stop-census` runs clkgen and the comparator alone at tt with a
+  100 ns clock (120 edges a run, no XSPICE device, operating point from .ic
+  on the phase latches); its counts are in build/stop_census.txt of the run
+  that made them and are not quoted here until a full census has finished.
+  Earlier census decks started with uic stopped far more often, about half
+  of them at the first time point. In those decks, with trtol=1, no solver
+  setting helped (reltol 1e-4, trapezoidal integration, trtol 7 and KLU all
+  stopped in 15% to 30% of the runs), a capacitance of 1 aF on every netlist
+  node removed only the first-time-point stops, and 1 fF or 3 fF of wire
+  load on every clkgen gate output gave 2 of 60 and 13 of 60. A private copy
+  of the kit's parameters (in build/, never used by a bench) with equal gate
+  resistance RINT on the n and p devices, zero RINT, or RINT of 1e-15 or
+  1e-10 on both gave 0 of 160 stops in each of five such runs with trtol=1.
+  So the gate resistance moves the stops without being their cause.
+
+  With ngdebug set, ngspice reports "non-convergence, node clk is nan" at a
+  stop: the device evaluation of the kit's MOS model (PSP 103 through OSDI)
+  returns NaN, and every device current after the stop is NaN. It is not an
+  ordinary Newton failure, which is why the iteration limits (itl4) have no
+  effect. NaN warnings already appear during the operating point. A copy of
+  the parameters with the induced gate noise switched off (swign=0) stops at
+  the same time point (5.87211 us in census deck 2), so that noise node is
+  not the source. The deterministic reproducer is census deck 2 with the
+  kit's models, which stops at 5.87211 us just after a fall of clk while the
+  comparator regenerates and its clock buffer output crosses VDD.
+
+  Every conversion bench prints tries. adc_dc and adc_slow give each
+  conversion one try, and the power pair runs at reltol 1e-4 and trtol 1 and
+  races two output steps. A conversion that needs a second try is a listed
+  miss.
 
 Clock delay stage pushed nodes beyond the rails
   The long-channel pair of clkgen_delay coupled its input edge through its
