@@ -26,7 +26,7 @@ XL9 latch 0 cap_cmim w=2.5u l=2.5u
 
 .control
 set num_threads=1
-save v(xdut.ckb) v(xdut.ck) v(xdut.ph1) v(xdut.ph1n) v(xdut.din1) v(xdut.late1) v(xdut.pd1n) v(xdut.pd1) v(xdut.ph2) v(xdut.ph2n) v(xdut.din2) v(xdut.late2) v(xdut.pd2n) v(xdut.pd2) v(xdut.latchn) v(xdut.xdel1.b) v(xdut.xdel1.c) v(xdut.xdel1.sp) v(xdut.xdel1.sn) v(xdut.xdel2.b) v(xdut.xdel2.c) v(xdut.xdel2.sp) v(xdut.xdel2.sn)
+save v(xdut.ckb) v(xdut.ck) v(xdut.ph1) v(xdut.ph1n) v(xdut.din1) v(xdut.late1) v(xdut.pd1n) v(xdut.pd1) v(xdut.ph2) v(xdut.ph2n) v(xdut.din2) v(xdut.late2) v(xdut.pd2n) v(xdut.pd2) v(xdut.latchn) v(xdut.xdel1.b) v(xdut.xdel1.c) v(xdut.xdel1.sn) v(xdut.xdel2.b) v(xdut.xdel2.c) v(xdut.xdel2.sn)
 save v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(latch) i(vdd)
 tran 0.5n 4.1u
 
@@ -95,7 +95,7 @@ echo "latch_ns = $&latch_ns"
 echo "i_ua = $&i_ua"
 * worst excursion of an inner clock node beyond either rail
 let excursion = 0
-foreach node xdut.ckb xdut.ck xdut.ph1 xdut.ph1n xdut.din1 xdut.late1 xdut.pd1n xdut.pd1 xdut.ph2 xdut.ph2n xdut.din2 xdut.late2 xdut.pd2n xdut.pd2 xdut.latchn xdut.xdel1.b xdut.xdel1.c xdut.xdel1.sp xdut.xdel1.sn xdut.xdel2.b xdut.xdel2.c xdut.xdel2.sp xdut.xdel2.sn
+foreach node xdut.ckb xdut.ck xdut.ph1 xdut.ph1n xdut.din1 xdut.late1 xdut.pd1n xdut.pd1 xdut.ph2 xdut.ph2n xdut.din2 xdut.late2 xdut.pd2n xdut.pd2 xdut.latchn xdut.xdel1.b xdut.xdel1.c xdut.xdel1.sn xdut.xdel2.b xdut.xdel2.c xdut.xdel2.sn
   let above = vecmax(v($node)) - supply
   let below = -vecmin(v($node))
   if above > excursion

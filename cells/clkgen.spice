@@ -20,15 +20,15 @@ XMPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 .ends clkgen_nand2
 
 * Current-limited stage into a MIM capacitor, then two inverters, so Y is A inverted and
-* delayed. The long limiters sit at the rails with static gates and the input drives only
-* short switches, so the input edge no longer couples through long gates and every node
-* stays within the rails.
-.subckt clkgen_delay A Y VDD VSS l=9.2u
-XLP SP VSS VDD VDD sg13_lv_pmos w=0.15u l={l} ng=1
-XSP B A SP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* delayed. Only the fall of Y (the delayed end of a phase) is used, so only the fall of B
+* is limited, by a long device at the rail with a static gate. The input drives short
+* switches only, so its edge does not couple through long gates and every node stays
+* within the rails.
+.subckt clkgen_delay A Y VDD VSS l=8.1u
+XSP B A VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1  $ B rises in a few ns without kicking C above the rail
 XSN B A SN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XLN SN VDD VSS VSS sg13_lv_nmos w=0.15u l={l} ng=1
-XCB B VSS cap_cmim w=3.2u l=3.2u  $ 22 fF, sets the ramp with the limiters
+XCB B VSS cap_cmim w=3.2u l=3.2u  $ 22 fF, sets the ramp with the limiter
 * narrow and 0.5 um long, so the slow ramp on B draws little crowbar current
 XR1 B C VDD VSS clkgen_inv wn=0.15u wp=0.3u l=0.5u
 XR2 C Y VDD VSS clkgen_inv
@@ -44,8 +44,8 @@ XCK CKB CK VDD VSS clkgen_inv
 XNOR1 CKB P2D PH1 VDD VSS clkgen_nor2
 XPRE1 PH1 PH1N VDD VSS clkgen_inv
 XDIN1 PH1 DIN1 VDD VSS clkgen_inv
-XDEL1 DIN1 LATE1 VDD VSS clkgen_delay l=9.2u
-* lag 5.6 ns tt, 8.1 ns slow_hot, gap 0.5 ns more
+XDEL1 DIN1 LATE1 VDD VSS clkgen_delay l=8.1u
+* lag 5.5 ns tt, 9.3 ns slow_hot, gap 0.5 ns more
 XNORD1 PH1 LATE1 PD1N VDD VSS clkgen_nor2
 XPD1 PD1N PD1 VDD VSS clkgen_inv
 XOUT1 PH1N P1 VDD VSS clkgen_inv wn=1.6u wp=3.2u
@@ -61,8 +61,8 @@ XOUT1DB PD1 P1DB VDD VSS clkgen_inv wn=0.4u wp=0.8u
 XNOR2 CK P1D PH2 VDD VSS clkgen_nor2
 XPRE2 PH2 PH2N VDD VSS clkgen_inv
 XDIN2 PH2 DIN2 VDD VSS clkgen_inv
-XDEL2 DIN2 LATE2 VDD VSS clkgen_delay l=9.2u
-* lag 5.6 ns tt, 8.1 ns slow_hot, gap 0.5 ns more
+XDEL2 DIN2 LATE2 VDD VSS clkgen_delay l=8.1u
+* lag 5.5 ns tt, 9.3 ns slow_hot, gap 0.5 ns more
 XNORD2 PH2 LATE2 PD2N VDD VSS clkgen_nor2
 XPD2 PD2N PD2 VDD VSS clkgen_inv
 XOUT2 PH2N P2 VDD VSS clkgen_inv wn=1.6u wp=3.2u

@@ -69,7 +69,7 @@ def main():
     grid = np.arange(4.0, 20.01, 0.1)
     lag_length = float(grid[int(np.argmax([margin(length) for length in grid]))])
     lags = {c: delay_at(c, lag_length) + LAG_EXTRA for c in CORNERS}
-    print(f"lag stage limiters L = {lag_length:.2f} um (W 0.15/0.15), margin {margin(lag_length):.2f}x: lag "
+    print(f"lag stage limiter L = {lag_length:.2f} um (W 0.15), margin {margin(lag_length):.2f}x: lag "
           + ", ".join(f"{c} {v:.1f}" for c, v in lags.items()) + " ns, gap "
           + ", ".join(f"{c} {v + GAP_EXTRA:.1f}" for c, v in lags.items()) + " ns")
 

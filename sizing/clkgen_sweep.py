@@ -1,5 +1,5 @@
 """Delay of the clkgen delay element (a current-limited stage into a MIM capacitor and two
-inverters) at every sweep corner, over the length of its rail-side limiters.
+inverters) at every sweep corner, over the length of its rail-side limiter.
 
 Usage: python3 sizing/clkgen_sweep.py [OUTDIR]   (default build/tables)
 Writes OUTDIR/clkgen_delay_<corner>.npz.
@@ -15,7 +15,6 @@ from dolmen import kit
 
 LENGTHS = [4.0, 6.0, 8.0, 12.0, 16.0, 20.0]
 WIDTH_N = 0.15
-WIDTH_P = 0.15
 CAP_SIDE = 3.2
 CORNERS = ["tt", "slow_cold", "fast_hot", "tt_hot", "slow_hot"]
 
@@ -32,8 +31,7 @@ xp y a vdd vdd sg13_lv_pmos w={{wp}} l={{l}}
 vsup vdd 0 {vdd}
 vin in 0 pulse(0 {vdd} 5n 0.5n 0.5n 100n 200n)
 xdrive in a vdd 0 inv
-xlp sp 0 vdd vdd sg13_lv_pmos w={WIDTH_P}u l={length}u
-xsp b a sp vdd sg13_lv_pmos w=0.3u l=0.13u
+xsp b a vdd vdd sg13_lv_pmos w=0.15u l=1u
 xsn b a sn 0 sg13_lv_nmos w=0.15u l=0.13u
 xln sn vdd 0 0 sg13_lv_nmos w={WIDTH_N}u l={length}u
 xcb b 0 cap_cmim w={CAP_SIDE}u l={CAP_SIDE}u
@@ -72,7 +70,7 @@ def main(argv):
             rows = list(pool.map(lambda length: one(corner, length, outdir), LENGTHS))
             data = np.array(rows)
             np.savez(outdir / f"clkgen_delay_{corner}.npz", lengths=np.array(LENGTHS),
-                     width_n=WIDTH_N, width_p=WIDTH_P, rise=data[:, 0], fall=data[:, 1],
+                     width_n=WIDTH_N, rise=data[:, 0], fall=data[:, 1],
                      charge=data[:, 2])
             print(corner, " ".join(f"L={l:g}:{r * 1e9:.2f}/{f * 1e9:.2f}ns"
                                    for l, (r, f, _) in zip(LENGTHS, rows)))
