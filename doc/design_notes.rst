@@ -267,6 +267,28 @@ Clock delay stage pushed nodes beyond the rails
   tt, 0.04 uA over its budget, because the ramp on B costs some crowbar
   current in the first inverter.
 
+Clock generator back within its budget
+  Both edges of B were current-limited, so the first inverter after B drew
+  crowbar current on two slow ramps a cycle. Only the fall of the stage
+  output is used (it ends a bottom-plate phase), so the PMOS limiter is gone
+  and B rises through a 0.15 um x 1 um switch alone. The delay table made
+  again with this stage (sizing/clkgen_sweep.py) puts the NMOS limiter at
+  L = 8.1 um instead of 9.2 um, which keeps the lag between 3 ns and 10 ns at
+  every sweep corner. clkgen_phases gives (`signoff sim`, schematic, old
+  cell in parentheses):
+
+  ===========  ==============  ==========  =========  ===============
+  corner       current (uA)    gap (ns)    lag (ns)   excursion (mV)
+  ===========  ==============  ==========  =========  ===============
+  tt           1.49 (1.54)     5.9 (6.2)   5.4 (5.7)  26.2 (36.8)
+  slow_cold    1.43 (1.44)     8.6 (9.0)   7.6 (8.1)  43.8 (57.6)
+  fast_hot     1.65 (1.81)     5.0 (5.2)   4.7 (4.9)  27.7 (40.3)
+  ===========  ==============  ==========  =========  ===============
+
+  The current budget of 1.5 uA is set at tt, so it is met with 0.01 uA to
+  spare. The other blocks were not run again with the new cell, except at
+  the crossings below.
+
 Conversion runtime
   The 10-cycle deck at slow_cold (make time-deck) took 103.7 CPU s with
   trtol=1, the value that the XSPICE devices impose. We measured each lever
