@@ -36,8 +36,17 @@ rinp inp_source inp 1k
 vinn inn_source 0 {vcm - vin/2}
 rinn inn_source inn 1k
 
-* clock with 2 ns edges through 100 ohm, phi1 in the high half
-vclk clk_source 0 pulse(0 {vdd} 0 2n 2n {period/2 - 2n} {period})
+* Clock with 2 ns edges through 100 ohm, phi1 in the high half. The kit's MOS model has no
+* Newton limiting, so a long first step across an edge can send an iteration into overflow,
+* which ends the run (design notes, Stops at the clock edges). Each edge is therefore written
+* as eight segments and followed by corners 0.2 to 6 ns later; the waveform is that of a
+* 2 ns trapezoid, and the corners only bound the step sizes around it.
+vclk clk_source 0 pwl(0 0 0.25n {0.125*vdd} 0.5n {0.25*vdd} 0.75n {0.375*vdd} 1n {0.5*vdd}
++ 1.25n {0.625*vdd} 1.5n {0.75*vdd} 1.75n {0.875*vdd} 2n {vdd} 2.2n {vdd} 2.6n {vdd} 3.4n {vdd}
++ 5n {vdd} 8n {vdd} {period/2} {vdd} {period/2+0.25e-9} {0.875*vdd} {period/2+0.5e-9} {0.75*vdd}
++ {period/2+0.75e-9} {0.625*vdd} {period/2+1e-9} {0.5*vdd} {period/2+1.25e-9} {0.375*vdd}
++ {period/2+1.5e-9} {0.25*vdd} {period/2+1.75e-9} {0.125*vdd} {period/2+2e-9} 0 {period/2+2.2e-9} 0
++ {period/2+2.6e-9} 0 {period/2+3.4e-9} 0 {period/2+5e-9} 0 {period/2+8e-9} 0 {period} 0) r=0
 rclk clk_source clk 100
 
 * controller pins

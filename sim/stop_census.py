@@ -6,7 +6,10 @@ Variants: kit (the kit's models as they are); equal_rint, a private copy of the 
 MOS parameters in build/ with the n device's gate interface resistance set to the p
 device's; no_ign, a copy with the induced gate noise switched off (swign = 0). The
 copies are a diagnosis of the stops only and no bench uses them. A suffix /clkgen
-leaves the comparator out, and /clkload puts 10 fF of wire on the clock input.
+leaves the comparator out, /clkload puts 10 fF of wire on the clock input, and
+/tmax<step> caps the transient step (for example kit/tmax1n), and /ladder gives the clock
+source extra corners after each edge (the same waveform) so that the first steps after an
+edge stay short; /fineladder also cuts each edge into 8 segments.
 """
 
 import os
@@ -62,7 +65,20 @@ def models(variant):
     return head.replace(str(kit.MODELS / "cornerMOSlv.lib"), str(folder / "corner.lib"))
 
 
-def deck(head, index, comparator=True, clock_load=False):
+def ladder_clock(delay, split=1):
+    """The census clock as a repeating PWL with corners 0.2, 0.6, 1.4, 3 and 6 ns after each edge,
+    and each 2 ns edge cut into split equal segments."""
+    points = []
+    for start, level in ((0.0, 0.0), (50e-9, 1.0)):
+        points += [(start + 2e-9 * k / split, level + (1.0 - 2 * level) * k / split) for k in range(split)]
+        points.append((start + 2e-9, 1.0 - level))
+        points += [(start + 2e-9 + step, 1.0 - level) for step in (0.2e-9, 0.6e-9, 1.4e-9, 3e-9, 6e-9)]
+    points.append((PERIOD, 0.0))
+    text = " ".join(f"{time:.4g} {{vdd*{level:g}}}" for time, level in points)
+    return f"pwl({text}) r=0 td={delay:.6g}"
+
+
+def deck(head, index, comparator=True, clock_load=False, max_step="20n", ladder=0):
     delay = 20e-9 + index * 13.7e-15
     split = ((index % 7) - 3) * 1e-3
     cells = kit.ROOT / "cells"
@@ -78,7 +94,7 @@ XCB bit 0 cap_cmim w=5u l=5u
 .include {cells / 'comparator.spice'}
 .option reltol=1e-3 method=gear rshunt=1e11
 VDD vdd 0 {{vdd}}
-VCLK clksrc 0 pulse(0 {{vdd}} {delay} 2n 2n 48n {PERIOD})
+VCLK clksrc 0 {ladder_clock(delay, ladder) if ladder else f"pulse(0 {{vdd}} {delay} 2n 2n 48n {PERIOD})"}
 RCLK clksrc clk 100
 {"XCLK clk 0 cparasitic c=10f" + chr(10) if clock_load else ""}XDUT clk p1 p1b p1d p1db p2 p2b p2d p2db latch vdd 0 clkgen
 XL1 p1 0 cap_cmim w=9.95u l=9.95u
@@ -91,7 +107,7 @@ XL7 p2b 0 cap_cmim w=4.4u l=4.4u
 XL8 p2db 0 cap_cmim w=4.4u l=4.4u
 {comparator_lines if comparator else ""}.ic v(xdut.ph1)=0 v(xdut.ph2)={{vdd}}{ic_comparator if comparator else ""}
 .control
-tran 20n {STOP} 0 20n
+tran 20n {STOP} 0 {max_step}
 .endc
 .end
 """
@@ -99,7 +115,9 @@ tran 20n {STOP} 0 20n
 
 def run_one(folder, index, head, circuit):
     path = folder / f"run{index}.sp"
-    path.write_text(deck(head, index, circuit != "clkgen", circuit == "clkload"))
+    max_step = circuit[4:] if circuit.startswith("tmax") else "20n"
+    path.write_text(deck(head, index, circuit != "clkgen", circuit == "clkload", max_step,
+                         {"ladder": 1, "fineladder": 8}.get(circuit, 0)))
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           timeout=900, env=dict(os.environ, PDK="ihp-sg13g2"))
     log = proc.stdout + proc.stderr
@@ -116,7 +134,7 @@ def census(variant, runs):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.spiceinit_text())
     model_variant, _, circuit = variant.partition("/")
-    if circuit not in ("", "clkgen", "clkload"):
+    if circuit not in ("", "clkgen", "clkload", "ladder", "fineladder") and not re.fullmatch(r"tmax[0-9.]+[pn]", circuit):
         raise SystemExit(f"unknown circuit variant {circuit}")
     head = models(model_variant)
     workers = int(os.environ.get("CENSUS_WORKERS", "2"))
