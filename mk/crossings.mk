@@ -2,7 +2,7 @@
 
 CROSSING_CORNERS ?= ss_hot_low,ff_hot_low,ff_cold_low,ss_passives_bcs,ff_passives_wcs
 CROSSING_BENCHES ?= ota1_loop ota2_loop int1_noise comparator_decide adder_sum int2_step \
-	bias_start clkgen_phases int1_step int1_wake int1_glitch
+	bias_start clkgen_phases ctrl_cosim int1_step int1_wake int1_glitch
 CROSSING_SAMPLES ?= 2
 CROSSINGS_DIR := build/crossings
 
@@ -11,7 +11,8 @@ CROSSINGS_DIR := build/crossings
 # One signoff sim per bench over every crossing, two runs at a time. Only int1_glitch gets
 # mismatch samples. A bench that fails to run leaves its status in its log and the loop goes
 # on, so one broken case hides no other.
-crossings:
+# ctrl_cosim needs the controller image for d_cosim
+crossings: rtl
 	@mkdir -p $(CROSSINGS_DIR); status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 		log=$(CROSSINGS_DIR)/$$bench.log; \
