@@ -406,3 +406,98 @@ Controller not loaded in the plain conversion deck
   puts the harness into the deck as text, and a run whose log says "unable to
   open" fails. The stop counts and CPU figures of that version were dropped.
 
+
+Corner crossings
+----------------
+
+Before the corners count as closed, each block's shortest bench runs once at
+the crossings that the supply and temperature ranges allow, outside CI.
+``make crossings`` runs them on the schematic through ``signoff sim`` with
+sim/crossings.toml, two simulations at a time, and writes
+build/crossings/results.md. The corners are:
+
+===============  =======  ======  ===========  ===============
+corner           process  supply  temperature  res, cap, hbt
+===============  =======  ======  ===========  ===============
+ss_hot_low       ss       1.08 V  70 C         wcs
+ff_hot_low       ff       1.08 V  70 C         bcs
+ff_cold_low      ff       1.08 V  0 C          bcs
+ss_passives_bcs  ss       1.2 V   27 C         bcs
+ff_passives_wcs  ff       1.2 V   27 C         wcs
+===============  =======  ======  ===========  ===============
+
+Every figure below comes from one ``make crossings`` run on the schematic,
+except int1_wake at ss_passives_bcs, which is explained below the table. The
+columns are the corners in the order above. A limit marked "plan" is a
+block target of the architecture, not a row of the specification, and
+"none" means the bench has neither.
+
+==================  ====================  ==============  ======  ======  ======  ======  ======  =======
+bench               figure                limit           ss hot  ff hot  ff     ss,     ff,     met
+                                                          low     low     cold    bcs     wcs
+                                                                          low
+==================  ====================  ==============  ======  ======  ======  ======  ======  =======
+ota1_loop           pm_deg                >= 60           84.3    80.9    80.4    81.6    81.6    yes
+ota1_loop           cm_pm_deg             >= 45           90.9    87.8    87.4    89.2    88.8    yes
+ota2_loop           pm_deg                >= 60           95.6    90.7    90.8    91.3    90.0    yes
+ota2_loop           cm_pm_deg             >= 45           85.4    90.5    91.9    84.6    91.4    yes
+ota2_loop           gain_db (+/-0.3 V)    60, plan,       46.4    46.7    49.3    60.1    57.2    see
+                                          slow_cold                                              below
+int1_noise          noise_uv              <= 15           13.95   13.42   11.37   12.45   12.01   yes
+int1_step           settle_error_pct      <= 0.1          0.0275  0.0327  0.0204  0.0029  0.0094  yes
+int1_wake           wake_us               <= 2.0          1.374   1.374   1.374   1.374   1.374   yes
+int1_glitch         glitch_mv, 2 seeds    <= 2            2.20    2.17    2.07    2.22    2.05    no
+int2_step           settle_error_pct      none            0.319   0.155   0.097   0.074   0.179
+comparator_decide   t_decide_ns, 1 mV     <= 10, plan     1.54    0.76    0.79    1.17    0.62    yes
+comparator_decide   sign_ok               1               1       1       1       1       1       yes
+adder_sum           superposition, %      none            -0.004  -0.007  -0.006  -0.006  -0.005
+clkgen_phases       gap, ns               5 to 20, plan   10.28   6.29    5.01    6.41    5.64    yes
+clkgen_phases       lag, ns               3 to 10, plan   9.34    5.77    4.49    5.74    5.18    yes
+clkgen_phases       i_ua                  1.5 at tt       1.43    1.30    1.24    1.34    1.67
+clkgen_phases       excursion_mv          none            33.1    23.4    25.7    33.4    22.3
+bias_start          kick_pct              none            7.7     8.6     8.7     8.2     8.4
+ctrl_cosim          dout_code, drdy       as at tt        2666,1  2666,1  2666,1  2666,1  2666,1  yes
+==================  ====================  ==============  ======  ======  ======  ======  ======  =======
+
+Every row of the specification holds at the five crossings except glitch,
+and no block stopped working. Nothing was mended.
+
+The glitch misses come from the mismatch draw, not from the crossing. Only
+samples 1 and 2 were run at each crossing (not the 12 of the row), and
+sample 2 misses at every crossing (2.05 mV to 2.22 mV, sample 1 gives
+0.60 mV to 0.63 mV). The same sample gives 2.13 mV at tt (``signoff sim`` with
+``--corner tt --samples 2``). The row stays unmet while the offset nulling is
+idle (Offset nulling, above).
+
+int1_wake stopped at ss_passives_bcs with "timestep too small" at 1.435 us,
+2.4 ns after CLK starts to fall, which is the clock-edge stop described
+under Stops at the clock edges. The deck that signoff wrote, run again by
+hand with a 0.8 ns output step instead of 1 ns, ran through and gave
+1.374 us, the figure in the table. Note that int1_wake reads the slice at
+the phi1 samples only, so 1.374 us at every corner means "settled by the
+second sample after the enable". The next possible value, 2.326 us, would
+miss the row.
+
+int2_step has no row. Its error is 0.319 % at ss_hot_low against 0.091 %
+at tt, 0.161 % at slow_cold and 0.178 % at fast_hot (``signoff sim`` with
+signoff/dolmen_slice.toml, schematic), and it is a gain error of the x2
+update, since both steps come out short. The CoI2 code does not use a2, and
+the loop keeps x2 within 0.37 V, so a gain error of int2 only rescales that
+bounded residue. 0.3 % of 0.37 V, divided by a1 a2 times the CoI2 weight
+sum at M = 128 (0.25 x 0.2 x 8256), is about 3 uV, far below a code step.
+
+ota2's gain over +/-0.3 V per side is planned at slow_cold, where it is
+60.4 dB. At 1.08 V and the other crossings of supply and temperature it
+drops to 46.4 dB to 49.3 dB, as found earlier (ota2 gain at
++/-0.3 V per side, hot and at 1.08 V). Over the +/-0.19 V that x2 uses it
+is 57.2 dB to 64.4 dB at the crossings (gain_state_db), and 58.6 dB at
+fast_hot.
+
+The clock gap at ff_cold_low (5.01 ns) sits at the bottom of the planned
+5 ns to 20 ns, as at fast_hot (5.0 ns). The current budgets of clkgen,
+the comparator and the bias are set at tt, so the crossing currents are
+only recorded.
+
+Not run at the crossings: the whole-circuit conversions (adc_dc, adc_slow,
+adc_power), any extracted netlist, and ss or ff at 1.32 V with the other
+temperature. The figures are the schematic's only.
