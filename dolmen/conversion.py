@@ -2,6 +2,8 @@
 
 Used as the command benches adc_dc, adc_power and adc_slow:
     python3 -m dolmen.conversion dc | power | slow
+and to compare two runs of one fast conversion:
+    python3 -m dolmen.conversion compare RUN_A/conversion.txt RUN_B/conversion.txt
 """
 
 import os
@@ -139,6 +141,36 @@ def analyse(run, speed, vdd, vref, ibias=1e-6):
     return figures
 
 
+def x1_at_phi2_end(run, speed):
+    """First-integrator output (XP - XN) just before each rising clock edge of the conversion."""
+    s = SPEEDS[speed]
+    edges = _edge_times(s["reset"] + s["m"] + 2)
+    for name in ("v(xadc.xp)", "v(xadc.xn)", "v(rst)"):
+        if name not in run:
+            raise measure.MeasureError(f"the run has no {name}")
+    rst = measure.logic_levels(_at(run, "v(rst)", edges + 0.25 * PERIOD), measure_vdd(run))
+    falls = np.flatnonzero((rst[:-1] == 1) & (rst[1:] == 0))
+    if falls.size == 0:
+        raise measure.MeasureError("the integrator reset never fell")
+    first = edges[falls[0] + 1]
+    # phi2 ends at the rising edge; read 1 ns ahead of the source's edge
+    times = first + np.arange(1, s["m"] + 1) * PERIOD - 1e-9
+    if times[-1] > run["time"][-1]:
+        raise measure.MeasureError("the run ends before the last integration cycle")
+    return _at(run, "v(xadc.xp)", times) - _at(run, "v(xadc.xn)", times)
+
+
+def measure_vdd(run):
+    """Supply level read off the clock's high level."""
+    return float(np.max(run["v(clk)"]))
+
+
+def x1_difference_uv(run_a, run_b, speed):
+    """Largest difference of x1 at the end of phi2 between two runs of the same conversion."""
+    a, b = x1_at_phi2_end(run_a, speed), x1_at_phi2_end(run_b, speed)
+    return 1e6 * float(np.max(np.abs(a - b)))
+
+
 def _edge_times(count):
     # rising clock edges from the first one after the reset release
     first = np.ceil(RESET_RELEASE) * PERIOD
@@ -156,8 +188,7 @@ def spiceinit():
 
 # Output steps tried in turn. A conversion that stops with 'timestep too small' is run again with
 # another output step, which moves the time points; the circuit and tolerances stay the same. A
-# second try is printed in 'tries' and listed as a miss (design notes, 'Stops at the falling clock
-# edge').
+# second try is printed in 'tries' and listed as a miss (design notes, Stops at the clock edges).
 OUTPUT_STEPS = ["20n", "13n", "7n"]
 
 
@@ -282,8 +313,21 @@ def bench_slow():
     print(f"tries = {r['tries']}")
 
 
+def compare(path_a, path_b, speed="fast"):
+    """dout and x1 of two runs of one conversion, for the runtime levers against a reference run."""
+    run_a, run_b = read_run(path_a), read_run(path_b)
+    vdd = measure_vdd(run_a)
+    vref = measure.reference(1.0, 0.2)
+    code_a = analyse(run_a, speed, vdd, vref)["code"]
+    code_b = analyse(run_b, speed, vdd, vref)["code"]
+    print(f"dout {code_a} and {code_b}, x1 at the end of phi2 differs by up to "
+          f"{x1_difference_uv(run_a, run_b, speed):.1f} uV")
+
+
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["dc"]:
+    if sys.argv[1:2] == ["compare"] and len(sys.argv) == 4:
+        compare(sys.argv[2], sys.argv[3])
+    elif sys.argv[1:2] == ["dc"]:
         bench_dc()
     elif sys.argv[1:2] == ["power"]:
         bench_power()

@@ -14,3 +14,9 @@ build/psp_diag/psp103_diag.osdi: sim/psp103_diag.patch
 	cp $(PSP_SOURCE)/* build/psp_diag/src/
 	cd build/psp_diag/src && patch -p0 < $(CURDIR)/sim/psp103_diag.patch
 	cd build/psp_diag/src && openvaf -D__NGSPICE__ --target_cpu generic -o ../psp103_diag.osdi psp103.va
+
+# Stops and wild Newton iterates of the whole converter, outside CI (about 60 CPU minutes)
+.PHONY: conversion-census
+conversion-census: venv rtl build/psp_diag/psp103_diag.osdi
+	$(PYTHON) -m sim.conversion_census 4 12 corners:5,8/diag deck/diag | tee build/conversion_census.txt
+	$(PYTHON) -m sim.conversion_census 8 24 corners:5,8 deck | tee -a build/conversion_census.txt

@@ -107,3 +107,52 @@ def test_read_run_rejects_garbled_file(tmp_path):
         conversion.read_run(path)
     with pytest.raises(measure.MeasureError):
         conversion.read_run(tmp_path / "absent.txt")
+
+
+def with_x1(run, step_uv=0.0, step_cycle=None, after_edge_uv=0.0):
+    """A staircase x1 that moves at each rising edge, optionally with one cycle's value offset
+    or a disturbance only in the first 5 ns after each edge."""
+    run = dict(run)
+    time = run["time"]
+    cycle = np.floor(time / PERIOD)
+    x1 = 1e-3 * np.sin(cycle)
+    if step_cycle is not None:
+        x1 = x1 + np.where(cycle == step_cycle, 1e-6 * step_uv, 0.0)
+    x1 = x1 + np.where((time % PERIOD) < 5e-9, 1e-6 * after_edge_uv, 0.0)
+    run["v(xadc.xp)"] = 0.6 + x1 / 2
+    run["v(xadc.xn)"] = 0.6 - x1 / 2
+    return run
+
+
+def fine_run(vin=0.25):
+    run = synthetic_run(vin)
+    time = np.arange(0, run["time"][-1], 0.5e-9)
+    return {name: np.interp(time, run["time"], values) if name != "time" else time
+            for name, values in run.items()}
+
+
+def test_x1_difference_finds_one_cycle_in_either_order():
+    base = fine_run()
+    a = with_x1(base)
+    b = with_x1(base, step_uv=37.0, step_cycle=40)
+    assert conversion.x1_difference_uv(a, b, "fast") == pytest.approx(37.0, abs=0.5)
+    assert conversion.x1_difference_uv(b, a, "fast") == pytest.approx(37.0, abs=0.5)
+    assert conversion.x1_difference_uv(a, a, "fast") == pytest.approx(0.0, abs=1e-9)
+
+
+def test_x1_is_read_before_the_rising_edge():
+    base = fine_run()
+    a = with_x1(base)
+    b = with_x1(base, after_edge_uv=500.0)
+    assert conversion.x1_difference_uv(a, b, "fast") < 1.0
+
+
+def test_x1_difference_needs_its_columns_and_the_whole_run():
+    base = with_x1(fine_run())
+    missing = dict(base)
+    del missing["v(xadc.xn)"]
+    with pytest.raises(measure.MeasureError):
+        conversion.x1_difference_uv(base, missing, "fast")
+    short = {name: values[: len(values) // 2] for name, values in base.items()}
+    with pytest.raises(measure.MeasureError):
+        conversion.x1_difference_uv(base, short, "fast")
