@@ -219,52 +219,76 @@ KLU stops where Sparse goes on
   is not found yet, and it blocks the converter rows.
 
 Stops at the clock edges
-  Conversions still stop with "timestep too small" now and then, 0.4 ns to
-  7 ns after the clock source starts to rise or fall. The step at a stop is
-  the minimum step over 8, so Newton failed at every step size down to the
-  minimum at that instant. Changing itl4, gmin, the 100 Gohm shunt or the
-  controller's bridges left a stop where it was, so it is neither the
-  iteration limit nor the co-simulation. The trouble node that ngspice names
-  is only the first unconverged node in its node order (clk, xdut.ckb, bit,
-  rst), so it does not point at the device.
+  Conversions stopped with "timestep too small" now and then, 0.3 ns to
+  7 ns after the clock source starts to rise or fall. At tt the whole
+  converter stopped about once per 40 to 75 cycles with 2 ns clock ramps,
+  and the step at a stop was the minimum step, so Newton had failed at
+  every step size down to it. Changing itl4, gmin, the 100 Gohm shunt, the
+  solver or the controller's bridges did not remove the stops.
 
-  At tt the whole converter stops about once per 40 to 75 cycles. In one
-  adc_power run on commit 4c21ec3, 6 of 8 raced tries with xtrtol=7 stopped
-  (after 20 to 56 cycles), and in another 3 of 4 tries at reltol 1e-4 and
-  trtol 1 stopped (after 40 to 76 cycles), while the reference run of the
-  earlier tree went 135 cycles through. A fast conversion therefore finishes
-  by luck, and the power pair's rows are listed until it does not.
+  The cause is in the device evaluation. The kit's MOS model (PSP 103,
+  compiled to OSDI) has no Newton limiting, and ngspice's OSDI interface
+  evaluates every device at the last iterate, not at a predicted voltage.
+  When a long step crosses a fast edge, the first iterates put nodes of the
+  phase drivers, the switches they drive and the regenerating latches at
+  5 V to 200 V. A diagnosis copy of the model that prints every evaluation
+  with a terminal voltage beyond 4 V (``make psp-diag``, sim/psp103_diag.patch)
+  shows that Newton usually recovers from them. Now and then the iterates run
+  away to 1e10 V or more, the junction currents of the model overflow to
+  NaN, and every retry of that time point starts from the NaN iterate, so
+  the step shrinks to the minimum. In clkgen and comparator census deck 7
+  the first NaN came at 2.77197 us in the comparator's latch devices, and
+  the later tries at 2.7719 us and 2.77189 us all started from NaN.
 
-  `make stop-census` runs clkgen and the comparator alone at tt with a
-  100 ns clock (120 edges a run, no XSPICE device, operating point from .ic
-  on the phase latches); its counts are in build/stop_census.txt of the run
-  that made them and are not quoted here until a full census has finished.
-  Earlier census decks started with uic stopped far more often, about half
-  of them at the first time point. In those decks, with trtol=1, no solver
-  setting helped (reltol 1e-4, trapezoidal integration, trtol 7 and KLU all
-  stopped in 15% to 30% of the runs), a capacitance of 1 aF on every netlist
-  node removed only the first-time-point stops, and 1 fF or 3 fF of wire
-  load on every clkgen gate output gave 2 of 60 and 13 of 60. A private copy
-  of the kit's parameters (in build/, never used by a bench) with equal gate
-  resistance RINT on the n and p devices, zero RINT, or RINT of 1e-15 or
-  1e-10 on both gave 0 of 160 stops in each of five such runs with trtol=1.
-  So the gate resistance moves the stops without being their cause.
+  The remedy is to keep the steps short wherever the circuit switches. The
+  clock source is written as eight 0.25 ns segments per edge with extra
+  corners after it. ngspice starts the step after each corner at a tenth of
+  the gap to the next one, so the corners bound the steps without changing
+  the waveform. A first version had corners 0.2, 0.6, 1.4, 3 and 6 ns after
+  each edge. The phases of clkgen change 5 ns to 17 ns after the clock
+  edges (gap plus lag, fast_hot to slow_cold), and in that version most
+  wild iterates sat there. The deck now has corners every 1 ns from 4 ns to
+  20 ns after each edge start. ``make conversion-census`` (four 12-cycle
+  fast conversions at tt with the diagnosis model, inputs from -0.75 V to
+  +0.75 V, schematic) gives:
 
-  With ngdebug set, ngspice reports "non-convergence, node clk is nan" at a
-  stop: the device evaluation of the kit's MOS model (PSP 103 through OSDI)
-  returns NaN, and every device current after the stop is NaN. It is not an
-  ordinary Newton failure, which is why the iteration limits (itl4) have no
-  effect. NaN warnings already appear during the operating point. A copy of
-  the parameters with the induced gate noise switched off (swign=0) stops at
-  the same time point (5.87211 us in census deck 2), so that noise node is
-  not the source. The deterministic reproducer is census deck 2 with the
-  kit's models, which stops at 5.87211 us just after a fall of clk while the
-  comparator regenerates and its clock buffer output crosses VDD.
+  ===================  ==========  ==========  ==========  ==========  ========  ===========
+  clock corners        rise        rise        fall        fall        CPU s     time points
+                       0 to 4 ns   4 to 20 ns  0 to 4 ns   4 to 20 ns  a cycle   a cycle
+  ===================  ==========  ==========  ==========  ==========  ========  ===========
+  0.2 to 6 ns          2604        12877       181         23449       14.5      303
+  every 1 ns to 20 ns  5476        53          149         71          17.3      416
+  ===================  ==========  ==========  ==========  ==========  ========  ===========
 
-  Every conversion bench prints tries. adc_dc and adc_slow give each
-  conversion one try, and the power pair runs at reltol 1e-4 and trtol 1 and
-  races two output steps. A conversion that needs a second try is a listed
-  miss.
+  The counts are evaluations beyond 4 V. The wild iterates 4 ns to 20 ns
+  after an edge are almost gone, at 19% more CPU time. Those that remain
+  sit at the end of the rising clock ramp, 2.0 ns after its start, in a
+  few cycles only (cycles 1 and 7 of the deck at tt and at slow_cold alike).
+  Moving the controller's bridge edges (1 ns ramps, or a 0.49 ns delay so
+  that their ramps end with the clock's) left them as they were, so they do
+  not come from the co-simulation, and their cause is not found.
+
+  Newton limiting inside the model was tried by hand as well. A copy of the
+  kit's PSP 103 source with $limit on the gate voltage (fetlim) and on the
+  junction voltages (pnjlim), built with openvaf, gave NaN at the operating
+  point of a single inverter under ngspice 45, and a copy with fetlim alone
+  did not finish the operating point of one NMOS with a resistor load,
+  while a small diode model with pnjlim worked. So limiting is not available for this model here, and no bench
+  uses such a copy.
+
+  The whole converter was run with each clock at tt (``signoff sim`` of
+  adc_dc, four fast conversions of 135 cycles, schematic). With the first
+  corners, the conversion of -0.7 V stopped at 10.9589 us, 6.6 ns after the
+  clock started to fall, and it stops there every time; the other three ran
+  through. A hand run of the same four decks with corners every 1 ns to
+  16 ns had one stop, at 121.905 us, 0.29 ns into a rising edge. With the
+  committed corners (every 1 ns to 20 ns) all four conversions ran through
+  in one try (commit 734289b). That is one stop in about 1,080 cycles with
+  the 1 ns corners, against one in 40 to 75 cycles with plain 2 ns ramps,
+  and the stop that is left sits where the wild iterates still are.
+
+  Every conversion bench prints tries. A conversion that needs a second
+  try is a listed miss (signoff/pending, conversion_stops).
 
 Clock delay stage pushed nodes beyond the rails
   The long-channel pair of clkgen_delay coupled its input edge through its

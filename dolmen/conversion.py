@@ -274,9 +274,10 @@ def check_code(name, r):
 def bench_dc():
     corner = corner_params()
     cases = {f"dc{i}": (vin, "fast", True) for i, vin in enumerate(DC_INPUTS)}
-    # One try each, below normal priority, so the power pair keeps its cores when CI runs every
-    # bench at once. A stop is a miss either way (design notes, Stops at the clock edges).
-    results = run_parallel(cases, corner, niceness=5, steps=OUTPUT_STEPS[:1])
+    # Below normal priority, so the power pair keeps its cores when CI runs every bench at once.
+    # A conversion that stops is run again with the next output step, and tries > 1 is a listed
+    # miss (design notes, Stops at the clock edges).
+    results = run_parallel(cases, corner, niceness=5)
     estimates = [results[f"dc{i}"]["estimate"] for i in range(len(DC_INPUTS))]
     for i, vin in enumerate(DC_INPUTS):
         check_code(f"input {vin:+.3f} V", results[f"dc{i}"])
