@@ -132,13 +132,13 @@ covering bench or test does not exist or has not been run in CI.
    * - V1
      - serious
      - A fast conversion cost 22 to 41 CPU min against the plan's 2.5 (bound 5 until reached), so the converter benches cannot fit in CI with corners and the extracted core.
-     - Conversions run with xtrtol=7 and a plain deck; every solver lever was measured on the 10-cycle deck (design notes, Conversion runtime).
-     - make time-deck deck: 13.0 CPU min per fast conversion at slow_cold (schematic). Not met; listed in signoff/pending (cpu_budget)
+     - Conversions run with xtrtol=7 and a plain deck; every solver lever was measured on the 10-cycle deck (design notes, Conversion runtime). The clock corners that bound the steps (V2) cost about 15% more Newton iterations.
+     - make time-deck: 14.15 CPU min per fast conversion at slow_cold (schematic, commit acb83cd, measured while other runs shared the cores). Not met; listed in signoff/pending (cpu_budget)
    * - V2
      - serious
      - Conversions stop with "timestep too small" just after a clock edge, and a retried conversion can run out of tries.
-     - Cause not found. Not the iteration limit, gmin, the shunt, the bridges or the solver settings; node capacitance and the kit's gate resistance move the stop rate without removing it (design notes, Stops at the clock edges). At tt a fast conversion stops about once per 40 to 75 cycles. Every conversion bench prints tries; the power pair races two output steps at reltol 1e-4, adc_dc and adc_slow give each conversion one try, and the power rows are listed until a pair finishes reliably.
-     - make stop-census; tries printed by adc_dc, adc_power and adc_slow. Not removed; listed
+     - Cause found: the kit's PSP 103 has no Newton limiting and ngspice evaluates OSDI devices at the last iterate, so a long step across a fast edge gives wild iterates that now and then overflow to NaN, from which no retry of the time point recovers. The clock source now bounds the steps with corners every 1 ns from 4 ns to 20 ns after each edge, which removes almost every wild iterate where clkgen's phases change; those at the end of the rising clock ramp remain, cause not found (design notes, Stops at the clock edges). adc_dc retries a stopped conversion with another output step and prints tries.
+     - make conversion-census (wild iterates 39,111 before, 5,749 after, over four 12-cycle conversions at tt); adc_dc at tt ran its four conversions in one try. Not removed everywhere; listed (conversion_stops)
    * - V3
      - serious
      - CI took about 100 of its 120 minutes.

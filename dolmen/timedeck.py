@@ -38,7 +38,7 @@ def main(argv):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     per_conversion = cpu / count * (conversion.cycles("fast") + 4)
     print(f"{count} cycles at {corner}: {cpu:.1f} CPU s, so {per_conversion / 60:.2f} CPU min "
-          f"for one fast conversion (limit 2.5)")
+          f"for one fast conversion (bound 5, plan 2.5)")
     (work / "cpu.txt").write_text(f"{cpu:.2f}\n")
 
 
