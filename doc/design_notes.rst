@@ -339,6 +339,20 @@ Conversion runtime
   fast conversion costs 13.0 CPU min at slow_cold (57.7 CPU s for the 10
   cycles) against the 5 min bound, so the bound is not met and stays listed.
 
+Solver settings against a reference run
+  A fast conversion of +0.25 V at tt (schematic, commit 734289b) was run
+  once with the deck's settings (reltol 1e-3, xtrtol=7, the clock corners)
+  and once as a reference with reltol 1e-4 and the truncation tolerance of 1
+  that the XSPICE devices impose, by hand from the deck that adc_dc wrote.
+  ``python3 -m dolmen.conversion compare`` reads both. dout is 2150 in both.
+  x1 at the end of phi2 agrees within 24.2 uV over the first 32
+  integration cycles. Then the two runs take two pairs of neighbouring
+  decisions the other way round, which leaves D unchanged, and x1 follows
+  another path from there (up to 480 mV apart in a cycle where only one run
+  has taken the other DAC step). The reference took 2340 CPU s and 512,832 Newton iterations,
+  the deck's settings 1265 CPU s and 198,233. adc_power now runs with the
+  deck's settings as well, instead of the reference tolerances.
+
 Offset nulling
 --------------
 

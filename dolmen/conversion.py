@@ -72,10 +72,6 @@ CASE_LINE = ".param vin=0.25 speed=0 slicing=1"
 OPTION_LINE = ".option reltol=1e-3 xtrtol=7 rshunt=1e11"
 HARNESS_LINE = ".include $ROOT/benches/ctrl_cosim.inc"
 
-# The power pair runs with the tolerances of the reference run (reltol 1e-4, truncation
-# tolerance 1), which stops less often than the faster settings but still stops now and then
-# (design notes, Stops at the clock edges).
-POWER_OPTIONS = "reltol=1e-4 rshunt=1e11"
 
 
 def read_run(path):
@@ -290,7 +286,7 @@ def bench_dc():
 def bench_power():
     corner = corner_params()
     results = run_parallel({"scheduled": (0.25, "fast", True), "all_on": (0.25, "fast", False)}, corner,
-                           race=2, options=POWER_OPTIONS)
+                           race=2)
     sched, full = results["scheduled"], results["all_on"]
     check_code("scheduled", sched)
     check_code("all on", full)

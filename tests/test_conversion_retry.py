@@ -61,8 +61,8 @@ def test_deck_carries_the_case():
     text = conversion.deck(-0.7, "slow", False, "/models/header.spice", "/models/cells.spice")
     assert ".param vin=-0.7 speed=1 slicing=0" in text
     assert conversion.OPTION_LINE in text
-    tight = conversion.deck(0.25, "fast", True, "/h", "/c", options=conversion.POWER_OPTIONS)
-    assert f".option {conversion.POWER_OPTIONS}" in tight and conversion.OPTION_LINE not in tight
+    tight = conversion.deck(0.25, "fast", True, "/h", "/c", options="reltol=1e-4 rshunt=1e11")
+    assert ".option reltol=1e-4 rshunt=1e11" in tight and conversion.OPTION_LINE not in tight
     assert ".include /models/header.spice" in text.splitlines()[1]
     assert "$ROOT" not in text
     assert "ctrl.vvp" in text and ".include" not in text.split("ctrl.vvp")[0].splitlines()[-1]

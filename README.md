@@ -56,15 +56,16 @@ stage pushed nodes beyond the rails); the other blocks are the same.
 
 Whole-circuit conversions run from the plain deck benches/adc_conversion.sp,
 which dolmen/conversion.py fills with the corner's models and the case (input,
-speed, slicing). They stop now and then with "timestep too small" a few
-nanoseconds after a clock edge, about once per 40 to 75 cycles at tt, and the
-cause is not found (design notes, Stops at the clock edges; `make
-stop-census` counts them on clkgen and the comparator alone). Each conversion
-bench prints `tries`. adc_dc and adc_slow give each conversion one try at
-lower priority, and adc_power starts two output steps of each conversion at
-once at reltol 1e-4 and truncation tolerance 1. The rows that need whole
-conversions are listed in signoff/pending until a conversion runs through
-reliably.
+speed, slicing). The kit's MOS model has no Newton limiting, so a long time
+step across a fast edge can send an iteration into overflow, and the run
+stops with "timestep too small" (design notes, Stops at the clock edges). The
+deck's clock source therefore carries corners that keep the steps short
+wherever clkgen's phases change. With them a fast conversion stops about once
+in a thousand cycles at tt instead of once in 40 to 75. Each conversion bench
+prints `tries`. adc_dc runs a stopped conversion again with another output
+step, adc_power races two output steps of each conversion, and adc_slow has
+one try. A conversion that needs a second try is a listed miss
+(signoff/pending, conversion_stops).
 
 ### CPU time
 
