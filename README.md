@@ -71,15 +71,13 @@ one try. A conversion that needs a second try is a listed miss
 
 | run | CPU time |
 |---|---|
-| 10-cycle whole-circuit deck, slow_cold (`make time-deck` deck, xtrtol=7, this tree) | 57.7 s, so 13.0 min per fast conversion against the 5 min bound |
-| the same deck with trtol 1 (before) | 103.7 s |
-| one fast conversion, tt, reltol 1e-4 and trtol 1 (reference run) | 37 min (2225 s) |
-| int1_glitch, one seed | about 1.4 min; 36 runs in CI |
+| 10-cycle whole-circuit deck, slow_cold (`make time-deck`, commit acb83cd, other runs sharing the cores) | 62.9 s, so 14.15 min per fast conversion against the 5 min bound |
+| the same deck before the clock corners of the stop remedy (commit d4fc5fe) | 51.4 s to 60.2 s (11.6 to 13.6 min per conversion) |
+| one fast conversion at tt, deck settings (adc_dc, commit 734289b) | 1229 s to 1269 s |
+| one fast conversion at slow_cold, deck settings (adc_dc, commit 734289b) | 1009 s to 1057 s |
+| one fast conversion at tt, reltol 1e-4 and trtol 1 (reference run) | 2340 s |
 
-The power pair, at the reference tolerances, is the critical path of CI
-(about 40 CPU minutes per conversion), so it starts first with the slow
-conversion. The whole of `.ci/run` is over the 30 minutes aimed at.
-
+The slow conversion (529 cycles) is the critical path of CI, so it starts first.
 
 ## Interface
 
