@@ -1,48 +1,73 @@
-int1_glitch: move of X when slices 3, 2 and 1 leave
-* Two reset cycles, then the slices leave in cycles 2, 3 and 4 (EN falls just after the CLK
-* rise, so each still samples in that phi1 and leaves at the next phi2). The same deck runs
-* again with every slice kept on, which keeps the mismatch draw, and each move is the
-* difference of X at the end of the phi1 after the switch-off. The moves are cumulative, so
-* a later one also carries the lasting steps of the earlier ones. The input is at VCM and
-* BIT alternates, so x1 stays small.
+int1_glitch: move of X when slices 3, 2 and 1 leave, after offset nulling
+* The reset cycles are those of a slow conversion: RST is high in cycles 0 to 12 and NULL in
+* cycles 0 to 11, with every slice enabled. The hold capacitors start at VCM, where a slice
+* leaves them while it is disabled, so this is the null of a cold start. We run at slow speed
+* because a fast window (NULL high for two cycles) is shorter than the null loop's time
+* constant, and every window restarts the null from the reset value of the outputs, so the
+* fast speed is not covered here. Slices 3, 2 and 1 then leave in cycles 13, 14 and 15 (EN
+* falls just after the CLK rise, so each still samples in that phi1 and leaves at the next
+* phi2). The same deck runs again with every slice kept on, which keeps the mismatch draw, and
+* each move is the difference of X at the end of the phi1 after the switch-off. The moves are
+* cumulative, so a later one also carries the lasting steps of the earlier ones. The input is
+* at VCM and BIT alternates, so x1 stays small. X is loaded by int2 and the adder, the adder by
+* the comparator, whose decision is not fed back, and the slices take their bias from the bias
+* block.
+*
+* Start: .ic holds every slice's master enable latch at EN (high), its null latch at zero and
+* the comparator's set-reset latch in one state while the operating point is found. At t = 0
+* every phase is low, which leaves the sampling plates, X and the adder's top plates on
+* capacitors alone, so a 100 Gohm shunt on every node (rshunt=1e11) gives them a DC path.
 
 .include $ROOT/cells/int1_slice.spice
 .include $ROOT/cells/int1.spice
+.include $ROOT/cells/int2.spice
 
 .param tper=952n thalf=476n tedge=1.5n
 .param leave=1
-.param t3={2*tper+3n} t2={3*tper+3n} t1={4*tper+3n}
+.param t3={13*tper+3n} t2={14*tper+3n} t1={15*tper+3n}
 
+* supplies, references and bias
 VDD1 vdd1 0 {vdd}
+VDDA vdda 0 {vdd}
 VREFP refp_src 0 {vrefp}
 RREFP refp_src refp 100
 VREFN refn_src 0 {vrefn}
 RREFN refn_src refn 100
 VCM vcm_src 0 {vcm}
 RVCM vcm_src vcm 100
-IB0 ib0 0 {ibias/4}
-IB1 ib1 0 {ibias/4}
-IB2 ib2 0 {ibias/4}
-IB3 ib3 0 {ibias/4}
+IBIAS 0 ibias {ibias}
+XBIAS ibias ib0 ib1 ib2 ib3 ibi2 vdda 0 bias
 VINP inp_src 0 {vcm}
 RINP inp_src inp 1k
 VINN inn_src 0 {vcm}
 RINN inn_src inn 1k
 
-* phases
+* phases and their complements
 VP1 p1_src 0 pulse(0 {vdd} 10n {tedge} {tedge} {thalf-10n-tedge} {tper})
 RP1 p1_src p1 200
+VP1B p1b_src 0 pulse({vdd} 0 10n {tedge} {tedge} {thalf-10n-tedge} {tper})
+RP1B p1b_src p1b 200
 VP1D p1d_src 0 pulse(0 {vdd} 10n {tedge} {tedge} {thalf-5n-tedge} {tper})
 RP1D p1d_src p1d 200
+VP1DB p1db_src 0 pulse({vdd} 0 10n {tedge} {tedge} {thalf-5n-tedge} {tper})
+RP1DB p1db_src p1db 200
 VP2 p2_src 0 pulse(0 {vdd} {thalf+10n} {tedge} {tedge} {thalf-10n-tedge} {tper})
 RP2 p2_src p2 200
+VP2B p2b_src 0 pulse({vdd} 0 {thalf+10n} {tedge} {tedge} {thalf-10n-tedge} {tper})
+RP2B p2b_src p2b 200
 VP2D p2d_src 0 pulse(0 {vdd} {thalf+10n} {tedge} {tedge} {thalf-5n-tedge} {tper})
 RP2D p2d_src p2d 200
+VP2DB p2db_src 0 pulse({vdd} 0 {thalf+10n} {tedge} {tedge} {thalf-5n-tedge} {tper})
+RP2DB p2db_src p2db 200
+VLATCH latch_src 0 pulse(0 {vdd} {thalf-10n} {tedge} {tedge} 230n {tper})
+RLATCH latch_src latch 200
+
+* controller outputs
 VBIT bit_src 0 pulse(0 {vdd} {thalf} {tedge} {tedge} {tper-tedge} {2*tper})
 RBIT bit_src bit 200
-VRST rst_src 0 pwl(0 {vdd} {2*tper+3n} {vdd} {2*tper+3n+tedge} 0)
+VRST rst_src 0 pwl(0 {vdd} {13*tper+3n} {vdd} {13*tper+3n+tedge} 0)
 RRST rst_src rst 200
-VNULL null_src 0 pwl(0 {vdd} {tper+3n} {vdd} {tper+3n+tedge} 0)
+VNULL null_src 0 pwl(0 {vdd} {12*tper+3n} {vdd} {12*tper+3n+tedge} 0)
 RNULL null_src null 200
 VEN0 en0_src 0 {vdd}
 REN0 en0_src en0 200
@@ -55,9 +80,25 @@ REN3 en3_src en3 200
 
 XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null en0 en1 en2 en3 ib0 ib1 ib2 ib3 vdd1 0 int1
 
-* X as int2 and the adder load it in phi1
-XCXP xp 0 cap_cmim w=10u l=10u
-XCXN xn 0 cap_cmim w=10u l=10u
+* next stages, wired as in adc
+XINT2 xp xn yp yn vcm p1 p1b p1d p1db p2 p2b p2d p2db rst ibi2 vdda 0 int2
+XADD inp inn xp xn yp yn cp cn vcm p1 p1b p1d p1db p2 p2b p2d p2db vdda 0 adder
+XCMP cp cn latch cbit cbitb vdda 0 comparator
+XCWXP xp 0 cparasitic c=20f
+XCWXN xn 0 cparasitic c=20f
+XCWYP yp 0 cparasitic c=10f
+XCWYN yn 0 cparasitic c=10f
+XCWBIT cbit 0 cparasitic c=15f
+
+* defined start
+.ic v(xdut.xs0.mq)={vdd} v(xdut.xs1.mq)={vdd} v(xdut.xs2.mq)={vdd} v(xdut.xs3.mq)={vdd}
+.ic v(xdut.xs0.mqb)=0 v(xdut.xs1.mqb)=0 v(xdut.xs2.mqb)=0 v(xdut.xs3.mqb)=0
+.ic v(xdut.xs0.nm)=0 v(xdut.xs1.nm)=0 v(xdut.xs2.nm)=0 v(xdut.xs3.nm)=0
+.ic v(xdut.xs0.nmb)={vdd} v(xdut.xs1.nmb)={vdd} v(xdut.xs2.nmb)={vdd} v(xdut.xs3.nmb)={vdd}
+.ic v(xdut.xs0.hp)={vcm} v(xdut.xs1.hp)={vcm} v(xdut.xs2.hp)={vcm} v(xdut.xs3.hp)={vcm}
+.ic v(xdut.xs0.hn)={vcm} v(xdut.xs1.hn)={vcm} v(xdut.xs2.hn)={vcm} v(xdut.xs3.hn)={vcm}
+.ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
+.option rshunt=1e11
 
 .control
 set num_threads=1
@@ -66,11 +107,11 @@ save v(xp) v(xn)
 * every slice kept on
 alterparam leave=0
 reset
-tran 2n 5.24u
+tran 2n 15.71u
 let vx = v(xp)-v(xn)
-meas tran a3 find vx at=3.328u
-meas tran a2 find vx at=4.280u
-meas tran a1 find vx at=5.232u
+meas tran a3 find vx at=13.800u
+meas tran a2 find vx at=14.752u
+meas tran a1 find vx at=15.704u
 set a3 = $&a3
 set a2 = $&a2
 set a1 = $&a1
@@ -78,11 +119,11 @@ set a1 = $&a1
 * slices 3, 2 and 1 leave
 alterparam leave=1
 reset
-tran 2n 5.24u
+tran 2n 15.71u
 let vx = v(xp)-v(xn)
-meas tran b3 find vx at=3.328u
-meas tran b2 find vx at=4.280u
-meas tran b1 find vx at=5.232u
+meas tran b3 find vx at=13.800u
+meas tran b2 find vx at=14.752u
+meas tran b1 find vx at=15.704u
 let glitch3_mv = 1000*abs(b3 - $a3)
 let glitch2_mv = 1000*abs(b2 - $a2)
 let glitch1_mv = 1000*abs(b1 - $a1)

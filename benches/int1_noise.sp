@@ -5,6 +5,16 @@ int1_noise: input-referred noise of one slow conversion with all slices on
 * noise gain (Cs+Cd)/Cs = 1.2. Sampled kT/C is added as (14/3)kT(Cs+Cd)/Cs^2 per cycle with
 * Cs = 1 pF per side in all, times the CoI2 penalty 4/(3M) at M = 512. The slice contains no
 * rppd resistor, so no resistor noise is missing from the figure.
+*
+* The offset nulling adds its own term, also an estimate. The noise on the hold capacitors at
+* the moment NULL falls stays as a fixed offset for the whole conversion, so CoI2 does not
+* average it. A second slice OTA sits in its nulling network (virtual grounds tied to VCM,
+* outputs crossed onto the hold capacitors), .noise gives the stationary noise across the hold
+* capacitors, and dividing by the DC gain from the OTA gates to them refers it to the gates.
+* It counts from 1 kHz up, because below that the held value follows the same 1/f noise that
+* the in-band term already counts. The in-band term is left as it is, although nulling takes
+* out part of its 1/f noise, so the sum errs high. The four slices are averaged and the noise
+* gain applied as for the in-band term.
 
 VDD1 vdd1 0 {vdd}
 VREFP refp 0 {vrefp}
@@ -101,6 +111,28 @@ VDN gn vgn dc 0 ac -0.5
 EIN vin 0 gp gn 1
 XDUT gp gn op on op on vcm vcm vcm ib 0 vdd1 0 ota1
 
+* one slice in its nulling network
+IBN ibn 0 {ibias/4}
+VDQ gq vgq dc 0 ac 0.5
+VDR gr vgr dc 0 ac -0.5
+XNUL gq gr nop non nop non vcm hp hn ibn 0 vdd1 0 ota1
+XTPN vgq vdd1 vcm 0 sg13_lv_nmos w=2u l=0.5u
+XTPP vgq 0 vcm vdd1 sg13_lv_pmos w=2u l=0.18u
+XTNN vgr vdd1 vcm 0 sg13_lv_nmos w=2u l=0.5u
+XTNP vgr 0 vcm vdd1 sg13_lv_pmos w=2u l=0.18u
+XCWVQ vgq 0 cparasitic c=5f
+XCWVR vgr 0 cparasitic c=5f
+XCNP vgq non cap_cmim w=25.99u l=25.99u
+XCNN vgr nop cap_cmim w=25.99u l=25.99u
+XCWNP non 0 cparasitic c=5f
+XCWNN nop 0 cparasitic c=5f
+XHPN non vdd1 hp 0 sg13_lv_nmos w=0.15u l=2u
+XHPP non 0 hp vdd1 sg13_lv_pmos w=0.15u l=2u
+XHNN nop vdd1 hn 0 sg13_lv_nmos w=0.15u l=2u
+XHNP nop 0 hn vdd1 sg13_lv_pmos w=0.15u l=2u
+XCHP hp 0 cap_cmim w=16.4u l=16.4u
+XCHN hn 0 cap_cmim w=16.4u l=16.4u
+
 * temperature for kT/C
 BTK tk 0 v=temper+273.15
 RTK tk 0 1meg
@@ -114,13 +146,26 @@ noise v(on,op) VDP dec 20 1 1k
 setplot noise2
 let v_ota = inoise_total
 set v_ota = $&v_ota
+
+* nulling
+ac lin 1 1 1
+let held_gain = mag(v(hp)-v(hn))
+set held_gain = $&held_gain
+noise v(hp,hn) VDQ dec 20 1k 10g
+setplot noise4
+let v_null = onoise_total/$held_gain
+set v_null = $&v_null
+
 let v_ktc = sqrt(14/3*1.380649e-23*$tkel*1.2e-12/1e-24*4/(3*512))
-let v_in = sqrt((1.2*$v_ota/2)^2 + v_ktc^2)
+let v_in = sqrt((1.2*$v_ota/2)^2 + v_ktc^2 + (1.2*$v_null/2)^2)
 let noise_uv = v_in*1e6
 let ota_uv = $v_ota*1e6
 let ktc_uv = v_ktc*1e6
+let null_uv = $v_null*1e6
 echo "ota_slice_uv = $&ota_uv"
 echo "ktc_uv = $&ktc_uv"
+echo "null_slice_uv = $&null_uv"
+echo "held_gain = $held_gain"
 echo "noise_uv = $&noise_uv"
 .endc
 .end

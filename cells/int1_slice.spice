@@ -23,9 +23,9 @@ XMP2 Y B X VDD sg13_lv_pmos w=0.6u l=0.5u
 .ends int1_nor2
 
 * transmission gate, lengths from the slow_cold Ron tables
-.subckt int1_tg A B G GB VDD VSS wn=2u wp=2u
-XMN A G B VSS sg13_lv_nmos w={wn} l=0.5u
-XMP A GB B VDD sg13_lv_pmos w={wp} l=0.18u
+.subckt int1_tg A B G GB VDD VSS wn=2u wp=2u nlength=0.5u plength=0.18u
+XMN A G B VSS sg13_lv_nmos w={wn} l={nlength}
+XMP A GB B VDD sg13_lv_pmos w={wp} l={plength}
 .ends int1_tg
 
 .subckt int1_slice INP INN VREFP VREFN VCM XP XN P1 P1D P2 P2D BIT RST NULL EN IB VDD VSS
@@ -56,13 +56,36 @@ XIDS OEN DIS VDD VSS int1_inv
 XG1 DIS P1D G1B VDD VSS int1_nor2
 XJ1 G1B G1 VDD VSS int1_inv
 XG2 DIS P1 G2B VDD VSS int1_nor2
-XG3 P2 ENQ G3B VDD VSS int1_nand2
+XG3 P2 SER G3B VDD VSS int1_nand2
 XJ3 G3B G3 VDD VSS int1_inv
-XGR DIS RST GRB VDD VSS int1_nor2
-XJR GRB GR VDD VSS int1_inv
-XGS SQ NULL SER VDD VSS int1_nor2
-XJS SER SERB VDD VSS int1_inv
+XGRA RST NS RNB VDD VSS int1_nand2
+XGR OEN RNB GR VDD VSS int1_nand2
+XJR GR GRB VDD VSS int1_inv
+* The series switches wait for NQ to fall, half a cycle after NULL, so the hold switches have
+* long opened when the outputs join X.
+XGS SQ NULL SEA VDD VSS int1_nor2
+XGSN SEA NS SERB VDD VSS int1_nand2
+XJS SERB SER VDD VSS int1_inv
 XJN NULL NULLB VDD VSS int1_inv
+
+* null flip-flop, captures NULL and ENQ together at the fall of P1
+* NQ rises one P1 fall after both are high, so a slice that wakes in the reset cycles has had
+* a cycle for its bias before it nulls, and Cint stays shorted until then. NQ falls at the first
+* P1 fall after NULL, which holds the ties for half a cycle after the hold switches open.
+* The hold switches close as soon as NULL and ENQ are both high, so the nulling pair's common
+* mode follows the outputs through a wake and does not step when NQ rises (joined only at NQ,
+* int1_wake read 3.28 us at tt). Each window therefore starts the null afresh from the outputs'
+* reset value.
+XGNE SQ NULLB NE VDD VSS int1_nor2
+XTNM NE NM P1 P1B VDD VSS int1_tg wn=0.3u wp=0.3u
+XINM NM NMB VDD VSS int1_inv
+XMKNN NM NMB VSS VSS sg13_lv_nmos w=0.15u l=1u
+XMKNP NM NMB VDD VDD sg13_lv_pmos w=0.15u l=1u
+XTNS NMB NS P1B P1 VDD VSS int1_tg wn=0.3u wp=0.3u
+XINS NS NQ VDD VSS int1_inv
+XMKNSN NS NQ VSS VSS sg13_lv_nmos w=0.15u l=1u
+XMKNSP NS NQ VDD VDD sg13_lv_pmos w=0.15u l=1u
+XJH NE NEB VDD VSS int1_inv
 
 * OTA
 XOTA VGP VGN OP ON OP ON VCM HP HN IB DIS VDD VSS ota1
@@ -93,12 +116,20 @@ XRSN VGN OP GR GRB VDD VSS int1_tg wn=1u wp=1u
 XSERP ON XP SER SERB VDD VSS int1_tg
 XSERN OP XN SER SERB VDD VSS int1_tg
 
-* hold capacitors for the nulling pair
-* Nulling is idle in this version, so the hold capacitors are only refreshed to VCM while NULL is high.
-XCHP HP VSS cap_cmim w=11.6u l=11.6u  $ 204 fF
-XCHN HN VSS cap_cmim w=11.6u l=11.6u
-XNUP HP NULLB VCM VDD sg13_lv_pmos w=0.3u l=0.18u
-XNUN HN NULLB VCM VDD sg13_lv_pmos w=0.3u l=0.18u
+* offset nulling
+* While NQ is high both virtual grounds sit on VCM and Cint is free, so the OTA integrates its
+* own offset on Cint. The nulling pair closes the loop from the outputs, crossed, onto the hold
+* capacitors (tau 6 to 8 us, see sizing/nulling.py).
+XNVP VGP VCM NQ NS VDD VSS int1_tg wn=2u wp=2u  $ Ron 8.5 kohm at slow_cold
+XNVN VGN VCM NQ NS VDD VSS int1_tg wn=2u wp=2u
+XCHP HP VSS cap_cmim w=16.4u l=16.4u  $ 408 fF, kT/C 1.5 uV at the OTA gates
+XCHN HN VSS cap_cmim w=16.4u l=16.4u
+XNUP ON HP NE NEB VDD VSS int1_tg wn=0.15u wp=0.15u nlength=2u plength=2u  $ hold pole above 0.7 MHz, forty times the loop bandwidth
+XNUN OP HN NE NEB VDD VSS int1_tg wn=0.15u wp=0.15u nlength=2u plength=2u
+* A disabled slice keeps its hold capacitors at VCM, so they join the outputs without a
+* common-mode step when it wakes.
+XNRP HP VCM DIS OEN VDD VSS int1_tg wn=0.15u wp=0.15u nlength=2u plength=2u
+XNRN HN VCM DIS OEN VDD VSS int1_tg wn=0.15u wp=0.15u nlength=2u plength=2u
 
 * wire loads
 XCWVGP VGP VSS cparasitic c=5f  $ 5 fF

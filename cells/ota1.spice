@@ -6,10 +6,13 @@ XM1 FN INP TAIL VSS sg13_lv_nmos w=40u l=1u ng=4  $ 40 um2, 5.8 uV of 1/f, gm/ID
 XM2 FP INN TAIL VSS sg13_lv_nmos w=40u l=1u ng=4
 
 * nulling pair
-* It has its own tail, so it can never take more than an eighth of the folding current.
-XMA1 FN HP TAILA VSS sg13_lv_nmos w=5u l=1u  $ gm_aux = gm/8
-XMA2 FP HN TAILA VSS sg13_lv_nmos w=5u l=1u
-XMTA TAILA BN VSS VSS sg13_lv_nmos w=0.75u l=2u  $ 0.2 uA
+* It has its own tail, so it can never take more than an eighth of the folding current. The
+* pair is long and narrow so that its gm is about gm/90 while it still steers enough current
+* for 6 mV of offset. Its gates sit at VCM, so the tail runs in triode and sets the current
+* as a resistor.
+XMA1 FN HP TAILA VSS sg13_lv_nmos w=0.15u l=80u  $ gm_aux about gm/90, null tau 6 to 8 us
+XMA2 FP HN TAILA VSS sg13_lv_nmos w=0.15u l=80u
+XMTA TAILA BN VSS VSS sg13_lv_nmos w=1u l=2u  $ triode at 30 to 40 mV, wide enough for 6 mV of range
 
 * tail
 XMT TAIL BN VSS VSS sg13_lv_nmos w=6u l=2u ng=2  $ 1.6 uA, sized at the fast_hot DIBL
