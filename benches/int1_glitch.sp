@@ -1,36 +1,37 @@
-int1_glitch: move of X when slices 3, 2 and 1 leave, after offset nulling, slow and fast speed
-* Each speed starts with its reset cycles as the controller drives them: RST high for 13 cycles
-* and NULL for 12 at slow speed, 3 and 2 at fast speed. Slice 0 is on throughout. Slices 1 to 3
-* start disabled, as the schedule leaves them at the end of a conversion, and EN rises with the
-* first reset cycle, so they wake and null within the same reset cycles. Every hold capacitor
-* starts at VCM, where a disabled slice keeps it and where a reset leaves the outputs, so each
-* null starts cold as in operation. Slices 3, 2 and 1 then leave in the three cycles after the
-* reset (EN falls just after the CLK rise, so each still samples in that phi1 and leaves at the
-* next phi2). The same deck runs again with every slice kept on, which keeps the mismatch draw,
-* and each move is the difference of X at the end of the phi1 after the switch-off. The moves
-* are cumulative, so a later one also carries the lasting steps of the earlier ones. glitch_mv
-* is the worst of both speeds. The input is at VCM and BIT alternates, so x1 stays small. X is
-* loaded by int2 and the adder, the adder by the comparator, whose decision is not fed back,
-* and the slices take their bias from the bias block.
+int1_glitch: move of X when slices 3, 2 and 1 leave, from a held null
+* The slices keep their null on the hold capacitors from one conversion to the next, so the
+* bench starts from the state that many conversions leave. RST and NULL are high, every slice
+* is in its null window and the clock is stopped in phi2, so the operating point is the settled
+* null loop. The deck stays there for 4 us and prints how far each held null moves in the last
+* 3 us (held_drift_mv), to show that it is settled. The clock then runs one conversion start as the
+* controller drives it at either speed: NULL for two more reset cycles, then the last reset
+* cycle, then integration. Slices 3, 2 and 1 leave in the first three integration cycles (EN
+* falls 1 ns after the CLK rise, so each still samples in that phi1 and leaves at the next
+* phi2). Both speeds null in the same two cycles before the last reset cycle, so one run covers
+* both. The same deck runs again with every slice kept on, which keeps the mismatch draw, and
+* each move is the difference of X at the end of the phi1 after the switch-off. The moves are
+* cumulative, so a later one also carries the lasting steps of the earlier ones. The input is
+* at VCM and BIT alternates, so x1 stays small.
 *
-* Start: .ic holds the master enable latch of slice 0 at EN (high) and those of slices 1 to 3
-* at the disabled state, every null latch at zero and the comparator's set-reset latch in one
-* state while the operating point is found. At t = 0 every phase is low, which leaves the
-* sampling plates, X and the adder's top plates on capacitors alone, so a 100 Gohm shunt on
-* every node (rshunt=1e11) gives them a DC path. The 20 ns maximum step moved no figure by
-* more than 4 uV against a 2 ns one (seed 1 at tt) and saves about 40% of the run time.
+* Start: .ic sets the clock generator's phase lines as CLK low sets them, every enable latch
+* at EN (high), every null latch with NQ high as NULL high leaves it and the comparator latch
+* in one state. While the slices null, their series
+* switches are open and X sits on capacitors alone, so a 100 Gohm shunt on every node
+* (rshunt=1e11) gives it a DC path. The operating point then converges without the transient
+* fallback.
 
 .include $ROOT/cells/int1_slice.spice
 .include $ROOT/cells/int1.spice
 .include $ROOT/cells/int2.spice
 
-.param tper=952n thalf=476n tedge=1.5n
-.param leave=1 resets=13
-.param t3={resets*tper+3n} t2={(resets+1)*tper+3n} t1={(resets+2)*tper+3n}
+.param tper=952n thalf=476n tedge=2n tpre=4u
+.param leave=1
+.param t3={tpre+3*tper+1n} t2={tpre+4*tper+1n} t1={tpre+5*tper+1n}
 
 * supplies, references and bias
 VDD1 vdd1 0 {vdd}
 VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
 VREFP refp_src 0 {vrefp}
 RREFP refp_src refp 100
 VREFN refn_src 0 {vrefn}
@@ -44,41 +45,34 @@ RINP inp_src inp 1k
 VINN inn_src 0 {vcm}
 RINN inn_src inn 1k
 
-* phases and their complements
-VP1 p1_src 0 pulse(0 {vdd} 10n {tedge} {tedge} {thalf-10n-tedge} {tper})
-RP1 p1_src p1 200
-VP1B p1b_src 0 pulse({vdd} 0 10n {tedge} {tedge} {thalf-10n-tedge} {tper})
-RP1B p1b_src p1b 200
-VP1D p1d_src 0 pulse(0 {vdd} 10n {tedge} {tedge} {thalf-5n-tedge} {tper})
-RP1D p1d_src p1d 200
-VP1DB p1db_src 0 pulse({vdd} 0 10n {tedge} {tedge} {thalf-5n-tedge} {tper})
-RP1DB p1db_src p1db 200
-VP2 p2_src 0 pulse(0 {vdd} {thalf+10n} {tedge} {tedge} {thalf-10n-tedge} {tper})
-RP2 p2_src p2 200
-VP2B p2b_src 0 pulse({vdd} 0 {thalf+10n} {tedge} {tedge} {thalf-10n-tedge} {tper})
-RP2B p2b_src p2b 200
-VP2D p2d_src 0 pulse(0 {vdd} {thalf+10n} {tedge} {tedge} {thalf-5n-tedge} {tper})
-RP2D p2d_src p2d 200
-VP2DB p2db_src 0 pulse({vdd} 0 {thalf+10n} {tedge} {tedge} {thalf-5n-tedge} {tper})
-RP2DB p2db_src p2db 200
-VLATCH latch_src 0 pulse(0 {vdd} {thalf-10n} {tedge} {tedge} 230n {tper})
-RLATCH latch_src latch 200
+* clock, stopped low until tpre
+VCLK clk_src 0 pulse(0 {vdd} {tpre} {tedge} {tedge} {thalf-tedge} {tper})
+RCLK clk_src clk 100
+XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db latch vddd 0 clkgen
 
-* controller outputs
-VBIT bit_src 0 pulse(0 {vdd} {thalf} {tedge} {tedge} {tper-tedge} {2*tper})
-RBIT bit_src bit 200
-VRST rst_src 0 pwl(0 {vdd} {resets*tper+3n} {vdd} {resets*tper+3n+tedge} 0)
-RRST rst_src rst 200
-VNULL null_src 0 pwl(0 {vdd} {(resets-1)*tper+3n} {vdd} {(resets-1)*tper+3n+tedge} 0)
-RNULL null_src null 200
+* controller outputs through their buffers
+VRST rst_src 0 pwl(0 {vdd} {tpre+3*tper+1n} {vdd} {tpre+3*tper+1n+tedge} 0)
+RRST rst_src rst_raw 200
+XBRST rst_raw rst vddd 0 ctrlbuf
+VNULL null_src 0 pwl(0 {vdd} {tpre+2*tper+1n} {vdd} {tpre+2*tper+1n+tedge} 0)
+RNULL null_src null_raw 200
+XBNULL null_raw null vddd 0 ctrlbuf
 VEN0 en0_src 0 {vdd}
-REN0 en0_src en0 200
-VEN1 en1_src 0 pwl(0 0 3n 0 {3n+tedge} {vdd} {t1} {vdd} {t1+tedge} {vdd*(1-leave)})
-REN1 en1_src en1 200
-VEN2 en2_src 0 pwl(0 0 3n 0 {3n+tedge} {vdd} {t2} {vdd} {t2+tedge} {vdd*(1-leave)})
-REN2 en2_src en2 200
-VEN3 en3_src 0 pwl(0 0 3n 0 {3n+tedge} {vdd} {t3} {vdd} {t3+tedge} {vdd*(1-leave)})
-REN3 en3_src en3 200
+REN0 en0_src en0_raw 200
+XBEN0 en0_raw en0 vddd 0 ctrlbuf
+VEN1 en1_src 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} {vdd*(1-leave)})
+REN1 en1_src en1_raw 200
+XBEN1 en1_raw en1 vddd 0 ctrlbuf
+VEN2 en2_src 0 pwl(0 {vdd} {t2} {vdd} {t2+tedge} {vdd*(1-leave)})
+REN2 en2_src en2_raw 200
+XBEN2 en2_raw en2 vddd 0 ctrlbuf
+VEN3 en3_src 0 pwl(0 {vdd} {t3} {vdd} {t3+tedge} {vdd*(1-leave)})
+REN3 en3_src en3_raw 200
+XBEN3 en3_raw en3 vddd 0 ctrlbuf
+
+* comparator decision, alternating
+VBIT bit_src 0 pulse(0 {vdd} {tpre+thalf+5n} {tedge} {tedge} {tper-tedge} {2*tper})
+RBIT bit_src bit 200
 
 XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null en0 en1 en2 en3 ib0 ib1 ib2 ib3 vdd1 0 int1
 
@@ -92,87 +86,69 @@ XCWYP yp 0 cparasitic c=10f
 XCWYN yn 0 cparasitic c=10f
 XCWBIT cbit 0 cparasitic c=15f
 
-* defined start
-.ic v(xdut.xs0.mq)={vdd} v(xdut.xs0.mqb)=0
-.ic v(xdut.xs1.mq)=0 v(xdut.xs2.mq)=0 v(xdut.xs3.mq)=0
-.ic v(xdut.xs1.mqb)={vdd} v(xdut.xs2.mqb)={vdd} v(xdut.xs3.mqb)={vdd}
-.ic v(xdut.xs1.sq)={vdd} v(xdut.xs2.sq)={vdd} v(xdut.xs3.sq)={vdd}
-.ic v(xdut.xs1.enq)=0 v(xdut.xs2.enq)=0 v(xdut.xs3.enq)=0
-.ic v(xdut.xs0.nm)=0 v(xdut.xs1.nm)=0 v(xdut.xs2.nm)=0 v(xdut.xs3.nm)=0
-.ic v(xdut.xs0.nmb)={vdd} v(xdut.xs1.nmb)={vdd} v(xdut.xs2.nmb)={vdd} v(xdut.xs3.nmb)={vdd}
-.ic v(xdut.xs0.hp)={vcm} v(xdut.xs1.hp)={vcm} v(xdut.xs2.hp)={vcm} v(xdut.xs3.hp)={vcm}
-.ic v(xdut.xs0.hn)={vcm} v(xdut.xs1.hn)={vcm} v(xdut.xs2.hn)={vcm} v(xdut.xs3.hn)={vcm}
+* start states
+.ic v(xclk.ph1)=0 v(xclk.ph2)={vdd}
+.ic v(xdut.xs0.mq)={vdd} v(xdut.xs0.mqb)=0 v(xdut.xs0.sq)=0 v(xdut.xs0.enq)={vdd}
+.ic v(xdut.xs1.mq)={vdd} v(xdut.xs1.mqb)=0 v(xdut.xs1.sq)=0 v(xdut.xs1.enq)={vdd}
+.ic v(xdut.xs2.mq)={vdd} v(xdut.xs2.mqb)=0 v(xdut.xs2.sq)=0 v(xdut.xs2.enq)={vdd}
+.ic v(xdut.xs3.mq)={vdd} v(xdut.xs3.mqb)=0 v(xdut.xs3.sq)=0 v(xdut.xs3.enq)={vdd}
+.ic v(xdut.xs0.nm)={vdd} v(xdut.xs0.nmb)=0 v(xdut.xs0.ns)=0 v(xdut.xs0.nq)={vdd}
+.ic v(xdut.xs1.nm)={vdd} v(xdut.xs1.nmb)=0 v(xdut.xs1.ns)=0 v(xdut.xs1.nq)={vdd}
+.ic v(xdut.xs2.nm)={vdd} v(xdut.xs2.nmb)=0 v(xdut.xs2.ns)=0 v(xdut.xs2.nq)={vdd}
+.ic v(xdut.xs3.nm)={vdd} v(xdut.xs3.nmb)=0 v(xdut.xs3.ns)=0 v(xdut.xs3.nq)={vdd}
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 .option rshunt=1e11
 
 .control
 set num_threads=1
-save v(xp) v(xn)
+save v(xp) v(xn) v(xdut.xs0.hp) v(xdut.xs0.hn) v(xdut.xs1.hp) v(xdut.xs1.hn)
++ v(xdut.xs2.hp) v(xdut.xs2.hn) v(xdut.xs3.hp) v(xdut.xs3.hn)
 
-* slow speed, every slice kept on
-alterparam resets=13
+* every slice kept on
 alterparam leave=0
 reset
-tran 2n 15.71u 0 20n
+tran 2n 10.29u 0 20n
 let vx = v(xp)-v(xn)
-meas tran a3 find vx at=13.800u
-meas tran a2 find vx at=14.752u
-meas tran a1 find vx at=15.704u
+meas tran a3 find vx at=8.281u
+meas tran a2 find vx at=9.233u
+meas tran a1 find vx at=10.185u
 set a3 = $&a3
 set a2 = $&a2
 set a1 = $&a1
 
-* slow speed, slices 3, 2 and 1 leave
-alterparam resets=13
+* how far the pre-null window had settled: drift of each held null over its last 3 us
+let h0 = v(xdut.xs0.hp)-v(xdut.xs0.hn)
+let h1 = v(xdut.xs1.hp)-v(xdut.xs1.hn)
+let h2 = v(xdut.xs2.hp)-v(xdut.xs2.hn)
+let h3 = v(xdut.xs3.hp)-v(xdut.xs3.hn)
+meas tran h0a find h0 at=1u
+meas tran h0b find h0 at=3.99u
+meas tran h1a find h1 at=1u
+meas tran h1b find h1 at=3.99u
+meas tran h2a find h2 at=1u
+meas tran h2b find h2 at=3.99u
+meas tran h3a find h3 at=1u
+meas tran h3b find h3 at=3.99u
+let drift_mv = 1000*max(max(abs(h0b-h0a), abs(h1b-h1a)), max(abs(h2b-h2a), abs(h3b-h3a)))
+let held_mv = 1000*max(max(abs(h0b), abs(h1b)), max(abs(h2b), abs(h3b)))
+echo "held_drift_mv = $&drift_mv"
+echo "held_max_mv = $&held_mv"
+
+* slices 3, 2 and 1 leave
 alterparam leave=1
 reset
-tran 2n 15.71u 0 20n
+tran 2n 10.29u 0 20n
 let vx = v(xp)-v(xn)
-meas tran b3 find vx at=13.800u
-meas tran b2 find vx at=14.752u
-meas tran b1 find vx at=15.704u
-let slow3_mv = 1000*abs(b3 - $a3)
-let slow2_mv = 1000*abs(b2 - $a2)
-let slow1_mv = 1000*abs(b1 - $a1)
-let glitch_slow_mv = max(max(slow1_mv, slow2_mv), slow3_mv)
-echo "slow3_mv = $&slow3_mv"
-echo "slow2_mv = $&slow2_mv"
-echo "slow1_mv = $&slow1_mv"
-echo "glitch_slow_mv = $&glitch_slow_mv"
-set slow_val = $&glitch_slow_mv
-
-* fast speed, every slice kept on
-alterparam resets=3
-alterparam leave=0
-reset
-tran 2n 6.19u 0 20n
-let vx = v(xp)-v(xn)
-meas tran c3 find vx at=4.280u
-meas tran c2 find vx at=5.232u
-meas tran c1 find vx at=6.184u
-set c3 = $&c3
-set c2 = $&c2
-set c1 = $&c1
-
-* fast speed, slices 3, 2 and 1 leave
-alterparam resets=3
-alterparam leave=1
-reset
-tran 2n 6.19u 0 20n
-let vx = v(xp)-v(xn)
-meas tran d3 find vx at=4.280u
-meas tran d2 find vx at=5.232u
-meas tran d1 find vx at=6.184u
-let fast3_mv = 1000*abs(d3 - $c3)
-let fast2_mv = 1000*abs(d2 - $c2)
-let fast1_mv = 1000*abs(d1 - $c1)
-let glitch_fast_mv = max(max(fast1_mv, fast2_mv), fast3_mv)
-echo "fast3_mv = $&fast3_mv"
-echo "fast2_mv = $&fast2_mv"
-echo "fast1_mv = $&fast1_mv"
-echo "glitch_fast_mv = $&glitch_fast_mv"
-
-let glitch_mv = max(glitch_fast_mv, $slow_val)
+meas tran b3 find vx at=8.281u
+meas tran b2 find vx at=9.233u
+meas tran b1 find vx at=10.185u
+let move3_mv = 1000*abs(b3 - $a3)
+let move2_mv = 1000*abs(b2 - $a2)
+let move1_mv = 1000*abs(b1 - $a1)
+echo "move3_mv = $&move3_mv"
+echo "move2_mv = $&move2_mv"
+echo "move1_mv = $&move1_mv"
+let glitch_mv = max(max(move1_mv, move2_mv), move3_mv)
 echo "glitch_mv = $&glitch_mv"
 .endc
 .end

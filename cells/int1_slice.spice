@@ -70,12 +70,8 @@ XJN NULL NULLB VDD VSS int1_inv
 
 * null flip-flop, captures NULL and ENQ together at the fall of P1
 * NQ rises one P1 fall after both are high, so a slice that wakes in the reset cycles has had
-* a cycle for its bias before it nulls, and Cint stays shorted until then. NQ falls at the first
-* P1 fall after NULL, which holds the ties for half a cycle after the hold switches open.
-* The hold switches close as soon as NULL and ENQ are both high, so the nulling pair's common
-* mode follows the outputs through a wake and does not step when NQ rises (joined only at NQ,
-* int1_wake read 3.28 us at tt). Each window therefore starts the null afresh from the outputs'
-* reset value.
+* a cycle for its bias before it nulls. NQ falls at the first P1 fall after NULL, which holds
+* the ties for half a cycle after the hold switches open.
 XGNE SQ NULLB NE VDD VSS int1_nor2
 XTNM NE NM P1 P1B VDD VSS int1_tg wn=0.3u wp=0.3u
 XINM NM NMB VDD VSS int1_inv
@@ -85,7 +81,11 @@ XTNS NMB NS P1B P1 VDD VSS int1_tg wn=0.3u wp=0.3u
 XINS NS NQ VDD VSS int1_inv
 XMKNSN NS NQ VSS VSS sg13_lv_nmos w=0.15u l=1u
 XMKNSP NS NQ VDD VDD sg13_lv_pmos w=0.15u l=1u
-XJH NE NEB VDD VSS int1_inv
+* The hold switches close only once the reset switches have opened, and open as NULL falls.
+* The OTA output then never drives the hold capacitors in unity gain, so they keep the null
+* from one window to the next and through a disabled spell.
+XGH GR NULLB NH VDD VSS int1_nor2
+XJH NH NHB VDD VSS int1_inv
 
 * OTA
 XOTA VGP VGN OP ON OP ON VCM HP HN IB DIS VDD VSS ota1
@@ -106,8 +106,12 @@ XS3N CTN VGN G3 G3B VDD VSS int1_tg
 XDAC CBP CBN CTP CTN VREFP VREFN VCM G1B P2D BIT ENQ VDD VSS refdac
 
 * integrating capacitors
-XCIP VGP ON cap_cmim w=25.99u l=25.99u  $ 1.02 pF, twenty units
-XCIN VGN OP cap_cmim w=25.99u l=25.99u
+XCIP VGP CIP cap_cmim w=25.99u l=25.99u  $ 1.02 pF, twenty units
+XCIN VGN CIN cap_cmim w=25.99u l=25.99u
+* Cint leaves the outputs while the slice nulls. Reset clears its charge, and the hold
+* capacitors would lose about 40 % of the held null to it at every window.
+XCSWP CIP ON NS NQ VDD VSS int1_tg  $ Ron 8.5 kohm at slow_cold, zero near 19 MHz
+XCSWN CIN OP NS NQ VDD VSS int1_tg
 * Full gates, because a slice that wakes from either rail must still close its loop.
 XRSP VGP ON GR GRB VDD VSS int1_tg wn=1u wp=1u
 XRSN VGN OP GR GRB VDD VSS int1_tg wn=1u wp=1u
@@ -117,19 +121,16 @@ XSERP ON XP SER SERB VDD VSS int1_tg
 XSERN OP XN SER SERB VDD VSS int1_tg
 
 * offset nulling
-* While NQ is high both virtual grounds sit on VCM and Cint is free, so the OTA integrates its
-* own offset on Cint. The nulling pair closes the loop from the outputs, crossed, onto the hold
-* capacitors (tau 6 to 8 us, see sizing/nulling.py).
+* While NQ is high both virtual grounds sit on VCM and Cint is out, so the OTA integrates its
+* own offset on the hold capacitors, which hang on its outputs crossed onto the nulling pair.
+* The null is held between windows, so each window only corrects what has drifted since the
+* last one (tau 7 us, see sizing/nulling.py).
 XNVP VGP VCM NQ NS VDD VSS int1_tg wn=2u wp=2u  $ Ron 8.5 kohm at slow_cold
 XNVN VGN VCM NQ NS VDD VSS int1_tg wn=2u wp=2u
-XCHP HP VSS cap_cmim w=16.4u l=16.4u  $ 408 fF, kT/C 1.5 uV at the OTA gates
-XCHN HN VSS cap_cmim w=16.4u l=16.4u
-XNUP ON HP NE NEB VDD VSS int1_tg wn=0.15u wp=0.15u nlength=2u plength=2u  $ hold pole above 0.7 MHz, forty times the loop bandwidth
-XNUN OP HN NE NEB VDD VSS int1_tg wn=0.15u wp=0.15u nlength=2u plength=2u
-* A disabled slice keeps its hold capacitors at VCM, so they join the outputs without a
-* common-mode step when it wakes.
-XNRP HP VCM DIS OEN VDD VSS int1_tg wn=0.15u wp=0.15u nlength=2u plength=2u
-XNRN HN VCM DIS OEN VDD VSS int1_tg wn=0.15u wp=0.15u nlength=2u plength=2u
+XCHP HP VSS cap_cmim w=32.5u l=32.5u  $ 1.60 pF, sets the null loop bandwidth with the pair's gm
+XCHN HN VSS cap_cmim w=32.5u l=32.5u
+XNUP ON HP NH NHB VDD VSS int1_tg wn=0.3u wp=0.3u nlength=1u plength=1u  $ hold pole near 0.7 MHz, thirty times the loop
+XNUN OP HN NH NHB VDD VSS int1_tg wn=0.3u wp=0.3u nlength=1u plength=1u
 
 * wire loads
 XCWVGP VGP VSS cparasitic c=5f  $ 5 fF
@@ -142,5 +143,6 @@ XCWG2B G2B VSS cparasitic c=2f  $ 2 fF
 XCWG3 G3 VSS cparasitic c=2f  $ 2 fF
 XCWG3B G3B VSS cparasitic c=2f  $ 2 fF
 XCWSER SER VSS cparasitic c=2f  $ 2 fF
+XCWNH NH VSS cparasitic c=2f  $ 2 fF
 XCWDIS DIS VSS cparasitic c=2f  $ 2 fF
 .ends int1_slice

@@ -47,6 +47,7 @@ module ctrl (
     logic [18:0] sum_n;
     logic [8:0]  last_reset;
     logic [8:0]  last_count;
+    logic [8:0]  null_start;
     logic [8:0]  null_end;
     logic [8:0]  k1, k2, k3;
 
@@ -78,6 +79,9 @@ module ctrl (
             weight_n = weight - 10'd1;
         end
 
+        // Nulling runs in the two reset cycles before the last one at either speed. The held
+        // null then averages over many windows, and its sampled noise is that of a slow loop.
+        null_start = speed_n ? 9'(SLOW_R - 3) : 9'(FAST_R - 3);
         null_end = speed_n ? 9'(SLOW_R - 1) : 9'(FAST_R - 1);
         k1 = speed_n ? 9'(SLOW_K1) : 9'(FAST_K1);
         k2 = speed_n ? 9'(SLOW_K2) : 9'(FAST_K2);
@@ -115,7 +119,7 @@ module ctrl (
             drdy <= 1'b0;
         end else begin
             int_reset <= !integrating_n;
-            null_en <= !integrating_n && count_n != null_end;
+            null_en <= !integrating_n && count_n >= null_start && count_n != null_end;
             slice_en[0] <= 1'b1;
             slice_en[1] <= !(slicing_n && integrating_n && count_n >= k3);
             slice_en[2] <= !(slicing_n && integrating_n && count_n >= k2);

@@ -148,10 +148,12 @@ module ctrl_tb;
     task automatic check_outputs();
         logic in_reset;
         logic last_reset;
+        logic nulling;
         in_reset = idle || cycle < model_r;
         last_reset = !idle && cycle == model_r - 1;
+        nulling = idle || (cycle < model_r - 1 && cycle >= model_r - 3);
         `CHECK(int_reset === in_reset, ("int_reset %b at cycle %0d", int_reset, cycle))
-        `CHECK(null_en === (in_reset && !last_reset), ("null_en %b at cycle %0d", null_en, cycle))
+        `CHECK(null_en === nulling, ("null_en %b at cycle %0d", null_en, cycle))
         `CHECK(slice_en === expected_slices(), ("slice_en %b, expected %b at cycle %0d", slice_en, expected_slices(), cycle))
         `CHECK(drdy === expect_drdy, ("drdy %b at cycle %0d", drdy, cycle))
         `CHECK(dout === expected_sum[18:0], ("dout %0d, expected %0d", $signed(dout), expected_sum))
