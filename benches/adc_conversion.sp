@@ -47,6 +47,11 @@ vslicing slicing 0 {slicing*vdd}
 
 xadc inp inn vrefp vrefn vcm ibias clk rst null en0 en1 en2 en3 bit vdd1 vdda vddd 0 adc
 
+* The hold capacitors keep their null between conversions, so they start where a null with no
+* offset leaves them.
+.ic v(xadc.xint1.xs0.hp)={vcm} v(xadc.xint1.xs0.hn)={vcm} v(xadc.xint1.xs1.hp)={vcm} v(xadc.xint1.xs1.hn)={vcm}
+.ic v(xadc.xint1.xs2.hp)={vcm} v(xadc.xint1.xs2.hn)={vcm} v(xadc.xint1.xs3.hp)={vcm} v(xadc.xint1.xs3.hn)={vcm}
+
 .control
 set num_threads=1
 set wr_singlescale

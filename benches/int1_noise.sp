@@ -14,7 +14,10 @@ int1_noise: input-referred noise of one slow conversion with all slices on
 * It counts from 1 kHz up, because below that the held value follows the same 1/f noise that
 * the in-band term already counts. The in-band term is left as it is, although nulling takes
 * out part of its 1/f noise, so the sum errs high. The four slices are averaged and the noise
-* gain applied as for the in-band term.
+* gain applied as for the in-band term. Cint is switched off the outputs while a slice nulls,
+* so the hold capacitors alone load the null loop. The figure is that of a loop running without
+* a break. The real null runs only in short windows and is held in between, so it averages
+* over several windows and the figure errs high there too.
 
 VDD1 vdd1 0 {vdd}
 VREFP refp 0 {vrefp}
@@ -47,46 +50,50 @@ XCWVP vgp 0 cparasitic c=5f
 XCWVN vgn 0 cparasitic c=5f
 
 * integrating capacitors
-XCIP1 vgp on cap_cmim w=5.77u l=5.77u
-XCIP2 vgp on cap_cmim w=5.77u l=5.77u
-XCIP3 vgp on cap_cmim w=5.77u l=5.77u
-XCIP4 vgp on cap_cmim w=5.77u l=5.77u
-XCIP5 vgp on cap_cmim w=5.77u l=5.77u
-XCIP6 vgp on cap_cmim w=5.77u l=5.77u
-XCIP7 vgp on cap_cmim w=5.77u l=5.77u
-XCIP8 vgp on cap_cmim w=5.77u l=5.77u
-XCIP9 vgp on cap_cmim w=5.77u l=5.77u
-XCIP10 vgp on cap_cmim w=5.77u l=5.77u
-XCIP11 vgp on cap_cmim w=5.77u l=5.77u
-XCIP12 vgp on cap_cmim w=5.77u l=5.77u
-XCIP13 vgp on cap_cmim w=5.77u l=5.77u
-XCIP14 vgp on cap_cmim w=5.77u l=5.77u
-XCIP15 vgp on cap_cmim w=5.77u l=5.77u
-XCIP16 vgp on cap_cmim w=5.77u l=5.77u
-XCIP17 vgp on cap_cmim w=5.77u l=5.77u
-XCIP18 vgp on cap_cmim w=5.77u l=5.77u
-XCIP19 vgp on cap_cmim w=5.77u l=5.77u
-XCIP20 vgp on cap_cmim w=5.77u l=5.77u
-XCIN1 vgn op cap_cmim w=5.77u l=5.77u
-XCIN2 vgn op cap_cmim w=5.77u l=5.77u
-XCIN3 vgn op cap_cmim w=5.77u l=5.77u
-XCIN4 vgn op cap_cmim w=5.77u l=5.77u
-XCIN5 vgn op cap_cmim w=5.77u l=5.77u
-XCIN6 vgn op cap_cmim w=5.77u l=5.77u
-XCIN7 vgn op cap_cmim w=5.77u l=5.77u
-XCIN8 vgn op cap_cmim w=5.77u l=5.77u
-XCIN9 vgn op cap_cmim w=5.77u l=5.77u
-XCIN10 vgn op cap_cmim w=5.77u l=5.77u
-XCIN11 vgn op cap_cmim w=5.77u l=5.77u
-XCIN12 vgn op cap_cmim w=5.77u l=5.77u
-XCIN13 vgn op cap_cmim w=5.77u l=5.77u
-XCIN14 vgn op cap_cmim w=5.77u l=5.77u
-XCIN15 vgn op cap_cmim w=5.77u l=5.77u
-XCIN16 vgn op cap_cmim w=5.77u l=5.77u
-XCIN17 vgn op cap_cmim w=5.77u l=5.77u
-XCIN18 vgn op cap_cmim w=5.77u l=5.77u
-XCIN19 vgn op cap_cmim w=5.77u l=5.77u
-XCIN20 vgn op cap_cmim w=5.77u l=5.77u
+XCIP1 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP2 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP3 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP4 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP5 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP6 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP7 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP8 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP9 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP10 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP11 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP12 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP13 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP14 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP15 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP16 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP17 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP18 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP19 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP20 vgp cip cap_cmim w=5.77u l=5.77u
+XCIN1 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN2 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN3 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN4 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN5 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN6 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN7 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN8 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN9 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN10 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN11 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN12 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN13 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN14 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN15 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN16 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN17 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN18 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN19 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN20 vgn cin cap_cmim w=5.77u l=5.77u
+XCSPN cip vdd1 on 0 sg13_lv_nmos w=2u l=0.5u
+XCSPP cip 0 on vdd1 sg13_lv_pmos w=2u l=0.18u
+XCSNN cin vdd1 op 0 sg13_lv_nmos w=2u l=0.5u
+XCSNP cin 0 op vdd1 sg13_lv_pmos w=2u l=0.18u
 * The virtual grounds are closed through the reset switches. In operation they are refreshed
 * every cycle, and left floating in .noise they would integrate gate-leakage current noise
 * down to 1 Hz, which the sampled circuit never does.
@@ -122,16 +129,14 @@ XTNN vgr vdd1 vcm 0 sg13_lv_nmos w=2u l=0.5u
 XTNP vgr 0 vcm vdd1 sg13_lv_pmos w=2u l=0.18u
 XCWVQ vgq 0 cparasitic c=5f
 XCWVR vgr 0 cparasitic c=5f
-XCNP vgq non cap_cmim w=25.99u l=25.99u
-XCNN vgr nop cap_cmim w=25.99u l=25.99u
 XCWNP non 0 cparasitic c=5f
 XCWNN nop 0 cparasitic c=5f
-XHPN non vdd1 hp 0 sg13_lv_nmos w=0.15u l=2u
-XHPP non 0 hp vdd1 sg13_lv_pmos w=0.15u l=2u
-XHNN nop vdd1 hn 0 sg13_lv_nmos w=0.15u l=2u
-XHNP nop 0 hn vdd1 sg13_lv_pmos w=0.15u l=2u
-XCHP hp 0 cap_cmim w=16.4u l=16.4u
-XCHN hn 0 cap_cmim w=16.4u l=16.4u
+XHPN non vdd1 hp 0 sg13_lv_nmos w=0.3u l=1u
+XHPP non 0 hp vdd1 sg13_lv_pmos w=0.3u l=1u
+XHNN nop vdd1 hn 0 sg13_lv_nmos w=0.3u l=1u
+XHNP nop 0 hn vdd1 sg13_lv_pmos w=0.3u l=1u
+XCHP hp 0 cap_cmim w=32.5u l=32.5u
+XCHN hn 0 cap_cmim w=32.5u l=32.5u
 
 * temperature for kT/C
 BTK tk 0 v=temper+273.15

@@ -345,6 +345,75 @@ Slices started disabled in int1_glitch
   plates a DC path, lets the operating point converge without the transient
   fallback.
 
+Null held between windows
+  A null window in the reset cycles is at most 1.4 us at fast speed, and a
+  loop that settles in it samples about 39 uV per slice. Two things set the
+  sampled noise: the loop bandwidth, and how much of the OTA's 1/f noise lies
+  above 1 kHz. The OTA's input noise is 195 nV/rtHz at 1 kHz and 47 nV/rtHz
+  white (tt, .noise of sizing/nulling.py), so the 1/f corner is near 15 kHz.
+  The held value referred to the gates has a variance of about kT/(C r),
+  where C is the loop capacitance and r = gm/gm_aux. The range fixes r,
+  because the outputs carry r times the offset while a slice nulls. The
+  offset sigma is 1.0 mV at tt (20 seeds, sizing/nulling.py), so r near 95
+  keeps six sigma inside +/-0.6 V differential at 1.08 V. C is then the only
+  lever, and the hold capacitor's own kT/C is divided by r squared and does
+  not matter.
+
+  The null is therefore kept on the hold capacitors from one window to the
+  next. A window only corrects what has drifted, so the loop may be slow and
+  its time constant no longer has to fit in a window. Three changes make
+  that work:
+
+  * Cint leaves the outputs while a slice nulls (a switch in series with
+    each Cint, open while NQ is high). Reset has emptied Cint, so with Cint
+    on the outputs a 408 fF hold capacitor kept only 29 % of its null at the
+    start of every window.
+  * The hold switches close only after the reset switches have opened, and
+    open as NULL falls, half a cycle before the ties and Cint are restored.
+    A disabled slice no longer resets its hold capacitors to VCM, so it
+    wakes into its held null.
+  * ctrl raises null_en only in the two reset cycles before the last one at
+    either speed (cycles 10 and 11 of 13 at slow speed). A slow window of
+    11 us re-nulled the slice almost from scratch at every conversion, so
+    the held value carried the 1/f noise up to the loop bandwidth. Short
+    windows make the held value an average over several conversions, and a
+    woken slice has ten cycles for its bias before it nulls.
+
+  The hold capacitors are 1.60 pF per side, so the loop time constant is
+  7.2 us to 8.3 us over the corners. After power-up the null converges over
+  about 25 conversions (exp(-1.4 us/7.6 us) per window), so the first few
+  milliseconds carry the raw slice offsets. The hold capacitors add
+  12.8 pF to int1 (about 8,400 um2 of MIM). Leakage of the held voltage over
+  a slow conversion is divided by r before it reaches the gates, and it is
+  not simulated.
+
+Noise row with the nulling working
+  int1_noise counts the held noise as a continuous null loop gives it from
+  1 kHz up, divided by the DC gain to the hold capacitors. The first cut
+  (attempt 1, Cint on the outputs and tau near 0.5 us) gave 23.4 uV to
+  31.8 uV over the three corners. The next two give, in uV (schematic,
+  `signoff sim`):
+
+  =====================================================  ======  =========  ========
+  attempt                                                tt      slow_cold  fast_hot
+  =====================================================  ======  =========  ========
+  2: Cint on the outputs, nulling pair gm/90, 408 fF     14.75   14.00      15.90
+  3: held null, Cint switched off, 1.60 pF               14.64   13.99      15.74
+  =====================================================  ======  =========  ========
+
+  Attempt 2 cannot null at fast speed, because its null starts from zero in
+  each 1.4 us window and its time constant is 6 us to 8 us. Its glitch at
+  fast speed was not run. After three attempts the row still misses at
+  fast_hot, by 0.74 uV, with the held noise at 14.7 uV per slice against
+  the 12.4 uV that fits. The continuous-loop figure hardly falls with C,
+  because most of it is 1/f noise between 1 kHz and the loop bandwidth
+  (2.68 pF gives 12.6 uV per slice, sizing sweep at fast_hot). The real
+  null runs only in the two windows and averages over several conversions.
+  Weighting the same .noise spectrum with the held windows (sizing/nulling.py,
+  fast_hot) gives 11.5 uV per slice with 1.6 pF at slow speed, which would
+  meet the row at 14.6 uV. int1_noise does not use that weighting yet,
+  because it needs a post-processing step of its own with tests.
+
 First-integrator layout
 -----------------------
 

@@ -1,50 +1,37 @@
-"""Nulling pair, hold capacitors and hold switches of the slice offset nulling."""
+"""Nulling pair and hold capacitors of the slice offset nulling, with the null held between windows."""
 
 import re
 
 import numpy as np
 
-from dolmen import gmid, kit
+from dolmen import kit
 
 T_CLOCK = 952e-9
-# NQ rises at the first fall of P1 with NULL high, and NULL stays high for 12 slow cycles.
-# A slice woken in the reset cycles starts a cycle later.
-HOLD_TIME = {"awake": 11.5 * T_CLOCK, "woken": 10.5 * T_CLOCK}
-C_HOLD = 408e-15            # cap_cmim w=l=16.4u
-W_PAIR = 0.15
-L_PAIR = [30, 50, 80, 120]
-W_TAIL = 1.0
-W_SWITCH = 0.15             # hold switch, both devices
-L_SWITCH = 2.0
-RESIDUAL_TARGET = 0.25e-3   # sigma of the offset left after a cold-start slow window
-# A 2-to-1 switch-off leaves 0.71 sigma/beta at X. With beta 0.6 a 4-sigma glitch stays
-# inside the 2 mV row up to this residual.
-RESIDUAL_MAX = 0.42e-3
-NOISE_ROW = 15e-6
-NOISE_GAIN = 1.2            # (Cs + Cd)/Cs
-SLICES = 4
+# NQ rises at the first fall of P1 with NULL high, and NULL stays high for two cycles.
+WINDOW = 1.5 * T_CLOCK
+CONVERSION = {"slow": 525 * T_CLOCK, "fast": 131 * T_CLOCK}
+HOLD_SIDE = 32.5            # cap_cmim w = l, um: 1.60 pF
+CMIM = 1.517e-15            # F/um2, from the 204 fF and 408 fF squares
+PAIR = (0.15, 80)           # nulling pair w, l in um
 SEEDS = 20
 CORNERS = ("tt", "slow_cold", "fast_hot")
-# int1_noise with the nulling pair of this sizing (schematic): ota_slice_uv and ktc_uv
-IN_BAND = {"tt": (15.78, 7.77), "slow_cold": (15.23, 7.42), "fast_hot": (16.15, 8.31)}
+VH_RANGE = 0.6              # differential swing of the outputs at 1.08 V while nulling
 
 
-def ota_text(l_pair):
+def ota_text():
     text = (kit.ROOT / "cells" / "ota1.spice").read_text()
-    text = re.sub(r"(XMA[12] \S+ \S+ TAILA VSS sg13_lv_nmos) w=\S+ l=\S+",
-                  rf"\1 w={W_PAIR}u l={l_pair}u", text)
-    return re.sub(r"(XMTA TAILA BN VSS VSS sg13_lv_nmos) w=\S+ l=\S+", rf"\1 w={W_TAIL}u l=2u", text)
+    w, l = PAIR
+    return re.sub(r"(XMA[12] \S+ \S+ TAILA VSS sg13_lv_nmos) w=\S+ l=\S+", rf"\1 w={w}u l={l}u", text)
 
 
-def loop_deck(corner, l_pair, body, seed=None):
-    """One slice OTA in its nulling network: ties, Cint, hold switches and hold capacitors."""
+def loop_deck(corner, body, side=HOLD_SIDE, seed=None):
+    """One slice OTA in its null configuration: ties, no Cint, hold switches and capacitors."""
     head = kit.header(corner)
     if seed is not None:
         process = kit.CORNERS[corner]["process"]
         head = head.replace(f"mos_{process}\n", f"mos_{process}_mismatch\n") + f".option seed={seed}\n"
-    side = 16.4 * np.sqrt(C_HOLD / 408e-15)
-    return f"""* nulling loop
-{head}{ota_text(l_pair)}
+    return f"""* null loop
+{head}{ota_text()}
 vdd vdd 0 {{vdd}}
 vcm vcm 0 0.6
 ib ib 0 0.25u
@@ -55,21 +42,21 @@ xtpn vgp vdd vcm 0 sg13_lv_nmos w=2u l=0.5u
 xtpp vgp 0 vcm vdd sg13_lv_pmos w=2u l=0.18u
 xtnn vgn vdd vcm 0 sg13_lv_nmos w=2u l=0.5u
 xtnp vgn 0 vcm vdd sg13_lv_pmos w=2u l=0.18u
-xcip vgp on cap_cmim w=25.99u l=25.99u
-xcin vgn op cap_cmim w=25.99u l=25.99u
-xhpn on vdd hp 0 sg13_lv_nmos w={W_SWITCH}u l={L_SWITCH}u
-xhpp on 0 hp vdd sg13_lv_pmos w={W_SWITCH}u l={L_SWITCH}u
-xhnn op vdd hn 0 sg13_lv_nmos w={W_SWITCH}u l={L_SWITCH}u
-xhnp op 0 hn vdd sg13_lv_pmos w={W_SWITCH}u l={L_SWITCH}u
-xchp hp 0 cap_cmim w={side:.2f}u l={side:.2f}u
-xchn hn 0 cap_cmim w={side:.2f}u l={side:.2f}u
+xcwp on 0 cparasitic c=15f
+xcwn op 0 cparasitic c=15f
+xhpn on vdd hp 0 sg13_lv_nmos w=0.3u l=1u
+xhpp on 0 hp vdd sg13_lv_pmos w=0.3u l=1u
+xhnn op vdd hn 0 sg13_lv_nmos w=0.3u l=1u
+xhnp op 0 hn vdd sg13_lv_pmos w=0.3u l=1u
+xchp hp 0 cap_cmim w={side}u l={side}u
+xchn hn 0 cap_cmim w={side}u l={side}u
 {body}.end
 """
 
 
-def run_loop(corner, l_pair):
-    """DC gain from the gates to the hold capacitors, loop time constant, held noise, range."""
-    work = kit.ROOT / "build" / "sizing" / "nulling" / f"{corner}_{l_pair}"
+def run_loop(corner, side=HOLD_SIDE):
+    """DC gain to the hold capacitors, loop time constant, continuous held noise and the gate spectrum."""
+    work = kit.ROOT / "build" / "sizing" / "nulling" / f"{corner}_{side}"
     body = """.control
 set num_threads=1
 op
@@ -80,31 +67,23 @@ wrdata loop_ac.txt h
 noise v(hp,hn) vdp dec 20 1k 10g
 setplot noise2
 echo "held_noise $&onoise_total"
-dc vdp -10m 10m 0.5m
-let held = v(hp)-v(hn)
-set wr_singlescale
-wrdata loop_dc.txt held
+noise v(hp,hn) vdp dec 50 1 1g
+setplot noise3
+wrdata gate_psd.txt inoise_spectrum
 .endc
 """
-    log = kit.run(loop_deck(corner, l_pair, body), work, name="loop")
+    log = kit.run(loop_deck(corner, body, side), work, name="loop")
     ac = kit.read_wrdata(work / "loop_ac.txt", 1)
     freq, gain = ac[:, 0], ac[:, 1]
     f3 = float(np.interp(-gain[0] / np.sqrt(2), -gain, freq))
     held = float(re.search(r"held_noise (\S+)", log).group(1))
-
-    # The loop nulls as long as the held voltage still rises with the offset. It stops
-    # where the outputs clip, and the range is the offset at half the small-signal slope.
-    dc = kit.read_wrdata(work / "loop_dc.txt", 1)
-    offset, volts = dc[:, 0], dc[:, 1]
-    slope = np.gradient(volts, offset)
-    inside = np.abs(slope) >= 0.5 * np.abs(slope[len(slope) // 2])
-    reach = float(np.min(np.abs(offset[~inside]))) if np.any(~inside) else float(offset.max())
-    return gain[0], 1 / (2 * np.pi * f3), held / gain[0], reach
+    psd = kit.read_wrdata(work / "gate_psd.txt", 1)
+    return gain[0], 1 / (2 * np.pi * f3), held / gain[0], (psd[:, 0], psd[:, 1] ** 2)
 
 
-def offset_sigma(corner, l_pair):
+def offset_sigma(corner):
     """Input offset of the slice OTA over mismatch seeds, read from the nulled hold voltage."""
-    gain, _, _, _ = run_loop(corner, l_pair)
+    gain, _, _, _ = run_loop(corner)
     held = []
     for seed in range(1, SEEDS + 1):
         body = """.control
@@ -115,59 +94,60 @@ echo "held $&held"
 .endc
 """
         work = kit.ROOT / "build" / "sizing" / "nulling" / "seeds"
-        log = kit.run(loop_deck(corner, l_pair, body, seed=seed), work, name="seed")
+        log = kit.run(loop_deck(corner, body, seed=seed), work, name="seed")
         held.append(float(re.search(r"held (\S+)", log).group(1)))
     offsets = np.array(held) / gain
     return float(np.std(offsets)), float(np.max(np.abs(offsets)))
 
 
-def hold_pole(corner):
-    """Pole (Hz) of the hold switch with its capacitor, at the worst hold voltage of 0.45 to 0.75 V.
+def held_weight_squared(freq, tau, window, period):
+    """|G(f)|^2 of the held null: each window pulls the held value toward the gate noise with tau.
 
-    The Ron tables stop at 0.5 um, and a triode channel scales with its length.
+    The held value at the end of the last window weights gate noise in window j before it by
+    exp(-(j window + time to the window's end)/tau)/tau, so windows far back still count.
     """
-    scale = L_SWITCH / 0.5
-    worst = 0.0
-    for vin in (0.45, 0.6, 0.75):
-        g = W_SWITCH / gmid.ron(corner, "nmos", 0.5, vin) + W_SWITCH / gmid.ron(corner, "pmos", 0.5, vin)
-        worst = max(worst, scale / g)
-    return 1 / (2 * np.pi * worst * C_HOLD)
+    omega = 2 * np.pi * freq
+    beta = 1 / tau - 1j * omega
+    weight = np.zeros_like(freq, dtype=complex)
+    for j in range(int(np.ceil(12 * tau / window))):
+        end = -j * period
+        weight += (np.exp(-j * window / tau) / tau
+                   * (np.exp(-1j * omega * end) - np.exp(-window / tau) * np.exp(-1j * omega * (end - window))) / beta)
+    return np.abs(weight) ** 2
+
+
+def held_noise(spectrum, tau, window, period, low=1e3):
+    """rms of the held null at the gates from 'low' up, with the gate noise spectrum (f, V^2/Hz)."""
+    freq_table, density = spectrum
+    grid = np.concatenate([np.arange(low, 2e6, 5.0), np.geomspace(2e6, 1e9, 4000)[1:]])
+    density_grid = np.exp(np.interp(np.log(grid), np.log(freq_table), np.log(density)))
+    total = 0.0
+    step = 50000
+    for start in range(0, len(grid) - 1, step):
+        part = grid[start:start + step + 1]
+        total += np.trapezoid(density_grid[start:start + step + 1] * held_weight_squared(part, tau, window, period), part)
+    return float(np.sqrt(total))
 
 
 def main():
-    sigma, largest = offset_sigma("tt", L_PAIR[-1])
+    sigma, largest = offset_sigma("tt")
     print(f"slice OTA offset: sigma {sigma*1e3:.2f} mV over {SEEDS} seeds at tt, largest {largest*1e3:.2f} mV")
 
-    # hold switches: their pole must sit well above the loop
     for corner in CORNERS:
-        print(f"hold switch w={W_SWITCH}u l={L_SWITCH:g}u at {corner}: pole {hold_pole(corner)/1e3:.0f} kHz")
+        gain, tau, continuous, spectrum = run_loop(corner)
+        freq, density = spectrum
+        at = lambda f: np.sqrt(np.interp(f, freq, density)) * 1e9
+        print(f"{corner:9s} gm/gm_aux {gain:5.1f}, range {VH_RANGE/gain*1e3:.1f} mV, tau {tau*1e6:.2f} us, "
+              f"gate noise {at(1e3):.0f} nV/rtHz at 1 kHz and {at(1e6):.0f} at 1 MHz")
+        print(f"          held noise per slice from 1 kHz: continuous loop {continuous*1e6:.2f} uV, "
+              f"held windows slow {held_noise(spectrum, tau, WINDOW, CONVERSION['slow'])*1e6:.2f} uV, "
+              f"fast {held_noise(spectrum, tau, WINDOW, CONVERSION['fast'])*1e6:.2f} uV")
 
-    # nulling pair: residual of a cold-start window against the noise row
-    picked, best = None, None
-    for l_pair in L_PAIR:
-        print(f"nulling pair w={W_PAIR}u l={l_pair}u, tail w={W_TAIL}u")
-        worst_residual, worst_noise = 0.0, 0.0
-        for corner in CORNERS:
-            gain, tau, v_null, reach = run_loop(corner, l_pair)
-            residual = sigma * np.exp(-HOLD_TIME["woken"] / tau)
-            ota, ktc = IN_BAND[corner]
-            v_in = np.sqrt((NOISE_GAIN * ota * 1e-6 / 2) ** 2 + (ktc * 1e-6) ** 2
-                           + (NOISE_GAIN * v_null / np.sqrt(SLICES)) ** 2)
-            print(f"  {corner:9s} gain {gain:5.1f}, tau {tau*1e6:.2f} us, range {reach*1e3:.1f} mV, "
-                  f"residual {residual*1e3:.3f} mV, held noise {v_null*1e6:.1f} uV per slice, "
-                  f"conversion noise {v_in*1e6:.2f} uV")
-            worst_residual = max(worst_residual, residual)
-            worst_noise = max(worst_noise, v_in)
-        if worst_residual <= RESIDUAL_MAX and (best is None or worst_noise < best):
-            picked, best = l_pair, worst_noise
+    # A larger hold capacitor buys little in the continuous figure, which is mostly 1/f noise
+    for side in (36.3, 42.0):
+        gain, tau, continuous, _ = run_loop("fast_hot", side)
+        print(f"fast_hot with {CMIM*side*side*1e12:.2f} pF: tau {tau*1e6:.2f} us, continuous held noise {continuous*1e6:.2f} uV")
 
-    # Within one window the held noise is mostly 1/f between 1 kHz and the loop bandwidth, so
-    # a longer pair buys little noise for a large loss in residual.
-    if picked is None:
-        print("no nulling pair keeps the residual within the glitch budget")
-        return
-    print(f"picked l={picked}u: worst conversion noise {best*1e6:.2f} uV against {NOISE_ROW*1e6:.0f} uV, "
-          f"residual target {RESIDUAL_TARGET*1e3:.2f} mV")
 
 if __name__ == "__main__":
     main()
