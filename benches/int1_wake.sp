@@ -4,8 +4,12 @@ int1_wake: one slice woken from either rail, X loaded by int2, the adder and the
 * value; wake_us is the later of the two, from EN rising, worst of the two starting rails.
 * Both are read at the end of every phi1, so clock ripple does not count, and the figure
 * includes up to one cycle of latency, because EN is taken at the next fall of P1.
+* A disabled slice keeps its held null, so a first run wakes the slice and nulls it for 12 us,
+* and the hold capacitors start the two measured runs at the voltages it leaves (hold_p, hold_n).
+* Started at VCM instead, the hold capacitors pull the output common mode by the CMFB's own
+* offset (8 mV at tt) while the slice nulls, and it settles on 1.6 pF for about 3 us.
 * The start is set by .ic: the enable latch in the disabled state that EN holds at t = 0, the
-* outputs and virtual grounds at the starting rail, the hold capacitors at VCM, the clock
+* outputs and virtual grounds at the starting rail, the hold capacitors as above, the clock
 * generator's phase lines as CLK low sets them and the comparator latch in one state. The
 * operating point then converges by gmin stepping, without the transient fallback.
 
@@ -13,7 +17,7 @@ int1_wake: one slice woken from either rail, X loaded by int2, the adder and the
 .include $ROOT/cells/int2.spice
 
 .param tper=952n thalf=476n tedge=2n tclk=5n ton=1.003u
-.param vstart=0
+.param vstart=0 hold_p=0.6 hold_n=0.6
 
 * supplies, references and bias
 VDD1 vdd1 0 {vdd}
@@ -72,13 +76,25 @@ XCWBIT cbit 0 cparasitic c=15f
 * start states
 .ic v(xdut.op)={vstart*vdd} v(xdut.on)={vstart*vdd} v(xdut.vgp)={vstart*vdd} v(xdut.vgn)={vstart*vdd}
 .ic v(xdut.mq)=0 v(xdut.mqb)={vdd} v(xdut.sq)={vdd} v(xdut.enq)=0
-.ic v(xdut.hp)={vcm} v(xdut.hn)={vcm}
+.ic v(xdut.hp)={hold_p} v(xdut.hn)={hold_n}
 .ic v(xclk.ph1)=0 v(xclk.ph2)={vdd}
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
 .control
 set num_threads=1
-save v(xdut.xota.bn) v(xdut.op) v(xdut.on)
+save v(xdut.xota.bn) v(xdut.op) v(xdut.on) v(xdut.hp) v(xdut.hn)
+
+* held null
+alterparam vstart=0
+reset
+tran 1n 13u
+meas tran hp_end find v(xdut.hp) at=12.9u
+meas tran hn_end find v(xdut.hn) at=12.9u
+set hold_p_value = $&hp_end
+set hold_n_value = $&hn_end
+alterparam hold_p = $hold_p_value
+alterparam hold_n = $hold_n_value
+
 set wake_val = 0
 foreach rail 0 1
   alterparam vstart=$rail

@@ -414,6 +414,26 @@ Noise row with the nulling working
   meet the row at 14.6 uV. int1_noise does not use that weighting yet,
   because it needs a post-processing step of its own with tests.
 
+Held null against the other rows
+  With the held null, int1_glitch (schematic, `signoff sim`, 2 seeds at tt)
+  gives 0.14 mV and 0.30 mV, and the held nulls reach 327 mV differential,
+  which is 3.4 mV of offset. The 12 seeds at the three corners were not run.
+  The deck includes the bias block, so the kick on the other sinks when a
+  slice is cut is inside these figures. It was not isolated.
+
+  int1_step gives 0.0151 % at tt, 0.0328 % at slow_cold and 0.0092 % at
+  fast_hot with the Cint switch in place (schematic, `signoff sim`).
+
+  int1_wake misses. It holds NULL high throughout, so the woken slice nulls
+  as soon as NQ rises, and it reads 4.23 us at tt with the hold capacitors
+  started at VCM (1.37 us at slow_cold). Started at the voltages that a
+  first null leaves, it still reads 3.28 us at tt, with the output common
+  mode 6 mV low at one sample inside the null window. The cause is not
+  isolated yet. The controller now nulls only in the two reset cycles
+  before the last one, so at slow speed a woken slice has ten cycles before
+  it nulls, but at fast speed it nulls from the first reset cycle, which is
+  the case the bench shows.
+
 First-integrator layout
 -----------------------
 
