@@ -350,11 +350,11 @@ Null held between windows
   loop that settles in it samples about 39 uV per slice. Two things set the
   sampled noise: the loop bandwidth, and how much of the OTA's 1/f noise lies
   above 1 kHz. The OTA's input noise is 195 nV/rtHz at 1 kHz and 47 nV/rtHz
-  white (tt, .noise of sizing/nulling.py), so the 1/f corner is near 15 kHz.
+  white (tt, .noise of the null-loop deck that sizing/nulling.py writes), so the 1/f corner is near 15 kHz.
   The held value referred to the gates has a variance of about kT/(C r),
   where C is the loop capacitance and r = gm/gm_aux. The range fixes r,
   because the outputs carry r times the offset while a slice nulls. The
-  offset sigma is 1.0 mV at tt (20 seeds, sizing/nulling.py), so r near 95
+  offset sigma is 1.0 mV at tt (20 seeds, same deck), so r near 95
   keeps six sigma inside +/-0.6 V differential at 1.08 V. C is then the only
   lever, and the hold capacitor's own kT/C is divided by r squared and does
   not matter.
@@ -409,9 +409,11 @@ Noise row with the nulling working
   because most of it is 1/f noise between 1 kHz and the loop bandwidth
   (2.68 pF gives 12.6 uV per slice, sizing sweep at fast_hot). The real
   null runs only in the two windows and averages over several conversions.
-  Weighting the same .noise spectrum with the held windows (sizing/nulling.py,
-  fast_hot) gives 11.5 uV per slice with 1.6 pF at slow speed, which would
-  meet the row at 14.6 uV. int1_noise does not use that weighting yet,
+  Weighting the same .noise spectrum with the held windows (fast_hot,
+  1.4 us windows every 500 us, tau 6.5 us) gives 11.5 uV per slice at slow
+  speed, which would meet the row at 14.6 uV. These figures came from
+  working copies of the decks in sizing/nulling.py. The script in its
+  committed form has not been run from end to end. int1_noise does not use that weighting yet,
   because it needs a post-processing step of its own with tests.
 
 Held null against the other rows
