@@ -4,10 +4,12 @@ int1_wake: one slice woken from either rail, X loaded by int2, the adder and the
 * value; wake_us is the later of the two, from EN rising, worst of the two starting rails.
 * Both are read at the end of every phi1, so clock ripple does not count, and the figure
 * includes up to one cycle of latency, because EN is taken at the next fall of P1.
-* A disabled slice keeps its held null, so a first run wakes the slice and nulls it for 12 us,
-* and the hold capacitors start the two measured runs at the voltages it leaves (hold_p, hold_n).
-* Started at VCM instead, the hold capacitors pull the output common mode by the CMFB's own
-* offset (8 mV at tt) while the slice nulls, and it settles on 1.6 pF for about 3 us.
+* A disabled slice keeps its held null, so a first run wakes the slice, nulls it for 11 us, ends
+* the null and then disables the slice, as the controller does. The hold capacitors start the two
+* measured runs at the voltages this leaves (hold_p, hold_n). They must be read after the disable,
+* because the nulling pair's channel charge returns to its gates when the tail is cut and the
+* hold capacitors rise by about 17 mV (tt). Read while the slice still nulls, they drop by that
+* much at the wake, and the CMFB takes about 2 us to restore them through the null loop.
 * The start is set by .ic: the enable latch in the disabled state that EN holds at t = 0, the
 * outputs and virtual grounds at the starting rail, the hold capacitors as above, the clock
 * generator's phase lines as CLK low sets them and the comparator latch in one state. The
@@ -17,7 +19,7 @@ int1_wake: one slice woken from either rail, X loaded by int2, the adder and the
 .include $ROOT/cells/int2.spice
 
 .param tper=952n thalf=476n tedge=2n tclk=5n ton=1.003u
-.param vstart=0 hold_p=0.6 hold_n=0.6
+.param vstart=0 hold_p=0.6 hold_n=0.6 tnull=100u toff=100u
 
 * supplies, references and bias
 VDD1 vdd1 0 {vdd}
@@ -50,10 +52,10 @@ XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db latch vddd 0 clkgen
 VRST rst_src 0 {vdd}
 RRST rst_src rst_raw 200
 XBRST rst_raw rst vddd 0 ctrlbuf
-VNULL null_src 0 {vdd}
+VNULL null_src 0 pwl(0 {vdd} {tnull} {vdd} {tnull+tedge} 0)
 RNULL null_src null_raw 200
 XBNULL null_raw null vddd 0 ctrlbuf
-VEN en_src 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd})
+VEN en_src 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
 REN en_src en_raw 200
 XBEN en_raw en vddd 0 ctrlbuf
 
@@ -84,16 +86,20 @@ XCWBIT cbit 0 cparasitic c=15f
 set num_threads=1
 save v(xdut.xota.bn) v(xdut.op) v(xdut.on) v(xdut.hp) v(xdut.hn)
 
-* held null
+* held null, left by a disable
 alterparam vstart=0
+alterparam tnull=13.333u
+alterparam toff=14.285u
 reset
-tran 1n 13u
-meas tran hp_end find v(xdut.hp) at=12.9u
-meas tran hn_end find v(xdut.hn) at=12.9u
+tran 1n 16.2u
+meas tran hp_end find v(xdut.hp) at=16.1u
+meas tran hn_end find v(xdut.hn) at=16.1u
 set hold_p_value = $&hp_end
 set hold_n_value = $&hn_end
 alterparam hold_p = $hold_p_value
 alterparam hold_n = $hold_n_value
+alterparam tnull=100u
+alterparam toff=100u
 
 set wake_val = 0
 foreach rail 0 1
