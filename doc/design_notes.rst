@@ -426,15 +426,43 @@ Held null against the other rows
   int1_step gives 0.0151 % at tt, 0.0328 % at slow_cold and 0.0092 % at
   fast_hot with the Cint switch in place (schematic, `signoff sim`).
 
-  int1_wake misses. It holds NULL high throughout, so the woken slice nulls
-  as soon as NQ rises, and it reads 4.23 us at tt with the hold capacitors
-  started at VCM (1.37 us at slow_cold). Started at the voltages that a
-  first null leaves, it still reads 3.28 us at tt, with the output common
-  mode 6 mV low at one sample inside the null window. The cause is not
-  isolated yet. The controller now nulls only in the two reset cycles
-  before the last one, so at slow speed a woken slice has ten cycles before
-  it nulls, but at fast speed it nulls from the first reset cycle, which is
-  the case the bench shows.
+  int1_wake is met at tt and slow_cold and misses at fast_hot (next two
+  entries).
+
+Wake read 3.28 us from hold voltages of a nulling slice
+  int1_wake gave 3.28 us at tt, with the output common mode 6 mV low at the
+  first sample inside the null window. The bench started the disabled slice
+  with the hold voltages that a first run read while the slice was still
+  nulling (0.6078 V per side at tt). A slice that is disabled after its null
+  holds more than that, because the nulling pair's channel charge goes back
+  to its gates when the tail is cut, and the hold capacitors rise by 17 mV.
+  When the slice woke, the pair drew that charge again and pulled the hold
+  capacitors 20 mV low. Once NQ rose, the CMFB had to recharge 1.6 pF per
+  side through the null loop, which took about 2 us (hand-run copy of the
+  signoff deck at tt, schematic: the hold common mode fell from 0.6078 V to
+  0.5874 V as the slice woke and was back at 0.6059 V only at 4.3 us). The
+  first run of int1_wake now ends the null (NULL falls at 13.3 us) and then
+  disables the slice (EN falls at 14.3 us), as the controller does, and the
+  hold voltages are read at 16.1 us. int1_wake then gives 1.374 us at tt and
+  at slow_cold (schematic, `signoff sim`), the second sample after the
+  enable.
+
+Wake at fast_hot reads one sample late
+  With the fix above, int1_wake gives 2.326 us at fast_hot (schematic,
+  `signoff sim`), one sample later than at tt. Bias is settled at the second
+  sample, but the output common mode there is 3.2 mV above its final value.
+  That sample falls in the reset state, a cycle before NQ rises, and the
+  final value is that of the null state. The two states differ in the input
+  common mode. In reset the virtual grounds follow the outputs, which sit
+  19 mV below VCM at fast_hot, and while nulling they are tied to VCM. The
+  OTA's output common mode moves by 0.17 mV to 0.2 mV per mV of input common
+  mode, so the tie moves it by 3.3 mV (.op of ota1 alone in both states:
+  +1.2 mV at tt, +5.5 mV at slow_cold and -3.3 mV at fast_hot). At slow_cold
+  the bench passes although the step in the .op is larger, which we have not
+  explained. Four times the W/L of the CMFB pairs (XMC1 to XMC4) brings the
+  step to +0.3 mV, +1.9 mV and -1.5 mV in the same .op, but it halves their
+  linear range. That change was not made, because it moves every row of ota1
+  and was not run in any bench. The row stays listed at 2.326 us.
 
 First-integrator layout
 -----------------------
