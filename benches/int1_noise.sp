@@ -8,16 +8,18 @@ int1_noise: input-referred noise of one slow conversion with all slices on
 *
 * The offset nulling adds its own term, also an estimate. The noise on the hold capacitors at
 * the moment NULL falls stays as a fixed offset for the whole conversion, so CoI2 does not
-* average it. A second slice OTA sits in its nulling network (virtual grounds tied to VCM,
-* outputs crossed onto the hold capacitors), .noise gives the stationary noise across the hold
-* capacitors, and dividing by the DC gain from the OTA gates to them refers it to the gates.
-* It counts from 1 kHz up, because below that the held value follows the same 1/f noise that
-* the in-band term already counts. The in-band term is left as it is, although nulling takes
-* out part of its 1/f noise, so the sum errs high. The four slices are averaged and the noise
-* gain applied as for the in-band term. Cint is switched off the outputs while a slice nulls,
-* so the hold capacitors alone load the null loop. The figure is that of a loop running without
-* a break. The real null runs only in short windows and is held in between, so it averages
-* over several windows and the figure errs high there too.
+* average it. A second slice OTA sits in its nulling network (virtual grounds tied to VCM, Cint
+* off, outputs crossed onto the hold capacitors). The deck writes the loop's gain to the hold
+* capacitors and its noise there and referred to the gates, and dolmen.null_noise, run after
+* the deck, turns them into the held noise. The null runs only in a 1.5-cycle window once per
+* conversion and is held in between, so the held value is the gate noise weighted by the
+* windows of all past conversions (a first-order loop with the tau of the gain table). That
+* weighting has teeth at multiples of the conversion rate, and it counts from 1 kHz up, between
+* the tooth at DC and the first one at 2 kHz. Near DC the held value follows the same 1/f noise
+* that the in-band term already counts. The in-band term is left as it is, although nulling
+* takes out part of its 1/f noise, so the sum errs high. The four slices are averaged and the
+* noise gain applied as for the in-band term. null_loop_slice_uv is the held noise of a loop
+* that never stops, for comparison only.
 
 VDD1 vdd1 0 {vdd}
 VREFP refp 0 {vrefp}
@@ -156,21 +158,19 @@ set v_ota = $&v_ota
 ac lin 1 1 1
 let held_gain = mag(v(hp)-v(hn))
 set held_gain = $&held_gain
-noise v(hp,hn) VDQ dec 20 1k 10g
-setplot noise4
-let v_null = onoise_total/$held_gain
-set v_null = $&v_null
+ac dec 40 10 100meg
+let null_gain = mag(v(hp)-v(hn))
+set wr_singlescale
+wrdata null_gain.txt null_gain
+noise v(hp,hn) VDQ dec 50 100 1g
+setplot noise3
+wrdata null_noise.txt inoise_spectrum onoise_spectrum
 
 let v_ktc = sqrt(14/3*1.380649e-23*$tkel*1.2e-12/1e-24*4/(3*512))
-let v_in = sqrt((1.2*$v_ota/2)^2 + v_ktc^2 + (1.2*$v_null/2)^2)
-let noise_uv = v_in*1e6
 let ota_uv = $v_ota*1e6
 let ktc_uv = v_ktc*1e6
-let null_uv = $v_null*1e6
 echo "ota_slice_uv = $&ota_uv"
 echo "ktc_uv = $&ktc_uv"
-echo "null_slice_uv = $&null_uv"
 echo "held_gain = $held_gain"
-echo "noise_uv = $&noise_uv"
 .endc
 .end

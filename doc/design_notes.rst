@@ -408,13 +408,48 @@ Noise row with the nulling working
   the 12.4 uV that fits. The continuous-loop figure hardly falls with C,
   because most of it is 1/f noise between 1 kHz and the loop bandwidth
   (2.68 pF gives 12.6 uV per slice, sizing sweep at fast_hot). The real
-  null runs only in the two windows and averages over several conversions.
-  Weighting the same .noise spectrum with the held windows (fast_hot,
-  1.4 us windows every 500 us, tau 6.5 us) gives 11.5 uV per slice at slow
-  speed, which would meet the row at 14.6 uV. These figures came from
-  working copies of the decks in sizing/nulling.py. The script in its
-  committed form has not been run from end to end. int1_noise does not use that weighting yet,
-  because it needs a post-processing step of its own with tests.
+  null runs only in the two windows and averages over several conversions,
+  and the next entry counts it that way.
+
+Noise row counted the null as a loop that never stops
+  The held null is taken in one window of 1.5 cycles per conversion and
+  held for the rest of it, but int1_noise counted it as a loop that runs
+  without a break. For white noise the two agree, because a first-order
+  loop holds S0/(4 tau) whatever its windows. Most of the continuous figure
+  is 1/f noise between 1 kHz and the loop bandwidth near 22 kHz, though,
+  and with a window every 500 us the held value sees that noise only in
+  narrow teeth at multiples of 2.0 kHz. The deck now writes the null loop's
+  gain and its noise (at the hold capacitors and referred to the gates), and
+  dolmen.null_noise, which signoff runs after the deck, weights the gate
+  noise with the windows of all past conversions:
+
+  .. math::
+
+     |G(f)|^2 = \frac{|1 - r e^{j \omega T_w}|^2}
+                     {(1 + \omega^2 \tau^2)\,|1 - r e^{j \omega T_c}|^2},
+     \qquad r = e^{-T_w/\tau}
+
+  with T_w = 1.5 clock periods, T_c = 525 clock periods and tau from the
+  3 dB point of the gain table. The circuit is that of attempt 3. In uV
+  per slice and at the input (schematic, `signoff sim`):
+
+  =========  ======  ==================  ============  ========
+  corner     tau,    held noise,         held noise,   noise_uv
+             us      continuous loop     windows
+  =========  ======  ==================  ============  ========
+  tt         7.57    13.34               9.73          13.58
+  slow_cold  8.24    12.61               11.78         13.73
+  fast_hot   7.18    14.71               11.08         14.63
+  =========  ======  ==================  ============  ========
+
+  The continuous column is the old bench's figure, and with it noise_uv
+  would again be 14.64 uV at tt. Weighting the gate noise with a first-order
+  loop in place of the loop's own gain errs high by 0.3 % at tt, 0.2 % at
+  fast_hot and 3.4 % at slow_cold (the continuous figure from either
+  spectrum of the same runs).
+  The sum still errs high in the in-band term, from which the null takes
+  out part of the 1/f noise. Leakage of the hold capacitors between windows
+  is not in the figure.
 
 Held null against the other rows
   With the held null, int1_glitch (schematic, `signoff sim`, 2 seeds at tt)

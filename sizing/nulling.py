@@ -4,12 +4,11 @@ import re
 
 import numpy as np
 
-from dolmen import kit
+from dolmen import kit, null_noise
+from dolmen.conversion import PERIOD, cycles
 
-T_CLOCK = 952e-9
-# NQ rises at the first fall of P1 with NULL high, and NULL stays high for two cycles.
-WINDOW = 1.5 * T_CLOCK
-CONVERSION = {"slow": 525 * T_CLOCK, "fast": 131 * T_CLOCK}
+WINDOW = null_noise.WINDOW
+CONVERSION = {speed: cycles(speed) * PERIOD for speed in ("slow", "fast")}
 HOLD_SIDE = 32.5            # cap_cmim w = l, um: 1.60 pF
 CMIM = 1.517e-15            # F/um2, from the 204 fF and 408 fF squares
 PAIR = (0.15, 80)           # nulling pair w, l in um
@@ -100,33 +99,10 @@ echo "held $&held"
     return float(np.std(offsets)), float(np.max(np.abs(offsets)))
 
 
-def held_weight_squared(freq, tau, window, period):
-    """|G(f)|^2 of the held null: each window pulls the held value toward the gate noise with tau.
-
-    The held value at the end of the last window weights gate noise in window j before it by
-    exp(-(j window + time to the window's end)/tau)/tau, so windows far back still count.
-    """
-    omega = 2 * np.pi * freq
-    beta = 1 / tau - 1j * omega
-    weight = np.zeros_like(freq, dtype=complex)
-    for j in range(int(np.ceil(12 * tau / window))):
-        end = -j * period
-        weight += (np.exp(-j * window / tau) / tau
-                   * (np.exp(-1j * omega * end) - np.exp(-window / tau) * np.exp(-1j * omega * (end - window))) / beta)
-    return np.abs(weight) ** 2
-
-
-def held_noise(spectrum, tau, window, period, low=1e3):
-    """rms of the held null at the gates from 'low' up, with the gate noise spectrum (f, V^2/Hz)."""
-    freq_table, density = spectrum
-    grid = np.concatenate([np.arange(low, 2e6, 5.0), np.geomspace(2e6, 1e9, 4000)[1:]])
-    density_grid = np.exp(np.interp(np.log(grid), np.log(freq_table), np.log(density)))
-    total = 0.0
-    step = 50000
-    for start in range(0, len(grid) - 1, step):
-        part = grid[start:start + step + 1]
-        total += np.trapezoid(density_grid[start:start + step + 1] * held_weight_squared(part, tau, window, period), part)
-    return float(np.sqrt(total))
+def held_noise(spectrum, tau, window, period):
+    """rms of the held null at the gates from 1 kHz up, with the gate noise spectrum (f, V^2/Hz)."""
+    freq, density = spectrum
+    return float(np.sqrt(null_noise.held_variance(freq, density, tau, window, period)))
 
 
 def main():
