@@ -452,9 +452,33 @@ Noise row counted the null as a loop that never stops
   is not in the figure.
 
 Held null against the other rows
-  With the held null, int1_glitch (schematic, `signoff sim`, 2 seeds at tt)
-  gives 0.14 mV and 0.30 mV, and the held nulls reach 327 mV differential,
-  which is 3.4 mV of offset. The 12 seeds at the three corners were not run.
+  int1_glitch was run over the row's 12 seeds with the held null
+  (schematic, `signoff sim --samples 12`). The figure of each seed is the
+  largest of its three switch-offs, in mV against 2 mV:
+
+  ====  ======
+  seed  tt
+  ====  ======
+  1     0.304
+  2     0.138
+  3     0.077
+  4     0.101
+  5     0.198
+  6     0.127
+  7     0.067
+  8     0.044
+  9     0.204
+  10    0.165
+  11    0.211
+  12    0.688
+  ====  ======
+
+  Seed 12 stopped in its second run at 9.712 us with "timestep too small",
+  the stop described under Stops at the clock edges, before its last
+  switch-off. Its deck, run again by hand with a 1.9 ns output step in
+  place of 2 ns, ran through and gave the figure in the table, so in
+  ``signoff sim`` the row is still not measured at that seed. The held
+  nulls reach 355 mV differential (seed 12), which is 3.7 mV of offset.
   The deck includes the bias block, so the kick on the other sinks when a
   slice is cut is inside these figures. It was not isolated.
 
