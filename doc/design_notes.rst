@@ -456,29 +456,35 @@ Held null against the other rows
   (schematic, `signoff sim --samples 12`). The figure of each seed is the
   largest of its three switch-offs, in mV against 2 mV:
 
-  ====  ======
-  seed  tt
-  ====  ======
-  1     0.304
-  2     0.138
-  3     0.077
-  4     0.101
-  5     0.198
-  6     0.127
-  7     0.067
-  8     0.044
-  9     0.204
-  10    0.165
-  11    0.211
-  12    0.688
-  ====  ======
+  ====  =====  =========  ========
+  seed  tt     slow_cold  fast_hot
+  ====  =====  =========  ========
+  1     0.304  0.293      stops
+  2     0.138  0.190      0.164
+  3     0.077  0.056      0.063
+  4     0.101  0.167      0.093
+  5     0.198  0.232      0.238
+  6     0.127  0.140      0.136
+  7     0.067  0.012      0.079
+  8     0.044  0.070      0.075
+  9     0.204  0.244      0.204
+  10    0.165  0.165      0.093
+  11    0.211  0.298      0.316
+  12    0.688  1.353      0.818
+  ====  =====  =========  ========
 
-  Seed 12 stopped in its second run at 9.712 us with "timestep too small",
-  the stop described under Stops at the clock edges, before its last
-  switch-off. Its deck, run again by hand with a 1.9 ns output step in
-  place of 2 ns, ran through and gave the figure in the table, so in
-  ``signoff sim`` the row is still not measured at that seed. The held
-  nulls reach 355 mV differential (seed 12), which is 3.7 mV of offset.
+  One seed a corner stopped with "timestep too small", a stop of the kind
+  described under Stops at the clock edges. Seed 12 at tt stopped at 9.712 us, before
+  its last switch-off, and its deck run again by hand with a 1.9 ns output
+  step in place of 2 ns gave the figure in the table. Seed 2 at slow_cold
+  stopped at 5.911 us, again at 6.383 us with 1.9 ns, and ran through with
+  a 1.5 ns step and a 15 ns maximum step. Seed 1 at fast_hot stopped at
+  5.909 us with all three settings, 2 ns after the NULL source has
+  finished falling, so it has no figure. In ``signoff sim`` the row is therefore not measured at one
+  seed of each corner. Seed 12 gives the largest glitch at every corner,
+  and its held null is 355 mV differential at tt, which is 3.7 mV of
+  offset.
+
   The deck includes the bias block, so the kick on the other sinks when a
   slice is cut is inside these figures. It was not isolated.
 

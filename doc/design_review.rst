@@ -42,10 +42,14 @@ covering bench or test does not exist or has not been run in CI.
      - The glitch budget left out 1/beta. When the second-to-last slice leaves,
        X keeps 0.71 sigma_os (Cint + Cs + Cp)/Cint, and the 2 mV row fails in
        10% to 40% of mismatch draws.
-     - Each slice OTA has an auxiliary nulling pair on hold capacitors,
-       refreshed in the reset cycles.
-     - int1_glitch, 12 seeds at three corners: 6 of 36 seeds exceed 2 mV
-       (worst 4.75 mV) with the nulling idle. Not fixed yet; listed
+     - Each slice OTA has an auxiliary nulling pair (gm/90) on 1.60 pF hold
+       capacitors per side. It nulls in two reset cycles of every conversion
+       and holds the null in between.
+     - int1_glitch, 12 seeds (schematic): 0.04 mV to 0.69 mV at tt,
+       0.01 mV to 1.35 mV at slow_cold and 0.06 mV to 0.82 mV at fast_hot.
+       One seed a corner stops with "timestep too small" in signoff sim
+       (two ran through by hand, seed 1 at fast_hot has no figure), so the
+       row stays listed
    * - D4
      - serious
      - Full scale equalled the DAC reference, so +/-0.8 V is u = +/-1 where the
@@ -111,10 +115,14 @@ covering bench or test does not exist or has not been run in CI.
        tied and Cint loading the outputs, the term follows the null loop's
        time constant rather than the hold capacitor: 39 uV per slice at tt
        for a loop that settles in the two fast reset cycles.
-     - Not fixed. A first cut of the nulling meets the glitch row but gives
-       int1_noise 23.4 uV to 31.8 uV; the null windows, the main pair's gm or
-       the scheme must change before the nulling enters the product.
-     - signoff/pending (nulling); int1_noise of the first cut
+     - The null is held on the hold capacitors from one window to the next,
+       and Cint leaves the outputs while a slice nulls, so a window only
+       corrects drift and the loop can be slow (tau 7.2 us to 8.2 us).
+       int1_noise weights the held noise with the real windows, one per
+       conversion (design notes, Noise row counted the null as a loop that
+       never stops).
+     - int1_noise: 13.58 uV at tt, 13.73 uV at slow_cold and 14.63 uV at
+       fast_hot (schematic); tests/test_null_noise.py
    * - R2
      - serious
      - The reset cycle in which drdy pulses was not defined. A host that takes

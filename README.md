@@ -37,13 +37,13 @@ stage pushed nodes beyond the rails); the other blocks are the same.
 | row | limit | figure | run |
 |---|---|---|---|
 | settling, int1_step (X loaded by int2, the adder and the comparator) | ≤ 0.1 % | 0.0069 % to 0.0137 % (slow_cold) | `signoff sim … int1_step` at each corner on commit aa6ea4c, schematic |
-| noise, int1_noise (estimate from .noise plus kT/C) | ≤ 15 µV | 12.28 µV (tt), 13.09 µV (fast_hot); slow_cold not rerun since the ota1 mend (12.8 µV worst in the full run before it) | `signoff sim … int1_noise` on commit aa6ea4c, schematic |
-| wake-up, int1_wake | ≤ 2 µs | 1.374 µs | `signoff sim … int1_wake` at each corner on commit aa6ea4c, schematic |
+| noise, int1_noise (estimate from .noise plus kT/C, held null weighted with its windows) | ≤ 15 µV | 13.58 µV (tt), 13.73 µV (slow_cold), 14.63 µV (fast_hot) | `signoff sim … int1_noise` at each corner on commit c9db1a8, schematic |
+| wake-up, int1_wake | ≤ 2 µs | 1.374 µs (tt, slow_cold), 2.326 µs (fast_hot) | `signoff sim … int1_wake` at each corner on commit 48c3ce1, schematic; **unmet** at fast_hot (design notes, Wake at fast_hot reads one sample late) |
 | ota1 phase margin, ota1_loop | ≥ 60° | 80.3° (fast_hot) to 85.3° | `signoff sim … ota1_loop` at each corner on commit aa6ea4c, schematic |
 | ota1 CMFB phase margin | ≥ 45° | 87.7° (fast_hot) to 90.6° | as above |
 | ota2 phase margin, ota2_loop | ≥ 60° | 89.5° (fast_hot) to 102.3° | full run, schematic |
 | ota2 CMFB phase margin | ≥ 45° | 85.8° (slow_cold) to 90.2° | full run, schematic |
-| slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 0.30 mV to 4.75 mV (fast_hot, seed 8); 6 of 36 over | full run, schematic; **unmet**, nulling idle |
+| slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 0.01 mV to 1.35 mV (slow_cold, seed 12) with the held null | `signoff sim … int1_glitch --samples 12` at each corner on commit b6b707a, schematic; **listed**: one seed a corner stops with 'timestep too small', two of them ran through by hand and seed 1 at fast_hot has no figure |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | full run, RTL |
 | clock node excursion beyond the rails, clkgen_phases | (none) | 36.8 mV (tt), 40.3 mV (fast_hot) | `signoff sim … clkgen_phases`, schematic |
 | INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | not measured | **unmet**: conversions stop with 'timestep too small' at falling clock edges (design notes) |
