@@ -383,6 +383,190 @@ Slices started disabled in int1_glitch
   plates a DC path, lets the operating point converge without the transient
   fallback.
 
+Null held between windows
+  A null window in the reset cycles is at most 1.4 us at fast speed, and a
+  loop that settles in it samples about 39 uV per slice. Two things set the
+  sampled noise: the loop bandwidth, and how much of the OTA's 1/f noise lies
+  above 1 kHz. The OTA's input noise is 195 nV/rtHz at 1 kHz and 47 nV/rtHz
+  white (tt, .noise of the null-loop deck that sizing/nulling.py writes), so the 1/f corner is near 15 kHz.
+  The held value referred to the gates has a variance of about kT/(C r),
+  where C is the loop capacitance and r = gm/gm_aux. The range fixes r,
+  because the outputs carry r times the offset while a slice nulls. The
+  offset sigma is 1.0 mV at tt (20 seeds, same deck), so r near 95
+  keeps six sigma inside +/-0.6 V differential at 1.08 V. C is then the only
+  lever, and the hold capacitor's own kT/C is divided by r squared and does
+  not matter.
+
+  The null is therefore kept on the hold capacitors from one window to the
+  next. A window only corrects what has drifted, so the loop may be slow and
+  its time constant no longer has to fit in a window. Three changes make
+  that work:
+
+  * Cint leaves the outputs while a slice nulls (a switch in series with
+    each Cint, open while NQ is high). Reset has emptied Cint, so with Cint
+    on the outputs a 408 fF hold capacitor kept only 29 % of its null at the
+    start of every window.
+  * The hold switches close only after the reset switches have opened, and
+    open as NULL falls, half a cycle before the ties and Cint are restored.
+    A disabled slice no longer resets its hold capacitors to VCM, so it
+    wakes into its held null.
+  * ctrl raises null_en only in the two reset cycles before the last one at
+    either speed (cycles 10 and 11 of 13 at slow speed). A slow window of
+    11 us re-nulled the slice almost from scratch at every conversion, so
+    the held value carried the 1/f noise up to the loop bandwidth. Short
+    windows make the held value an average over several conversions, and a
+    woken slice has ten cycles for its bias before it nulls.
+
+  The hold capacitors are 1.60 pF per side, so the loop time constant is
+  7.2 us to 8.3 us over the corners. After power-up the null converges over
+  about 25 conversions (exp(-1.4 us/7.6 us) per window), so the first few
+  milliseconds carry the raw slice offsets. The hold capacitors add
+  12.8 pF to int1 (about 8,400 um2 of MIM). Leakage of the held voltage over
+  a slow conversion is divided by r before it reaches the gates, and it is
+  not simulated.
+
+Noise row with the nulling working
+  int1_noise counts the held noise as a continuous null loop gives it from
+  1 kHz up, divided by the DC gain to the hold capacitors. The first cut
+  (attempt 1, Cint on the outputs and tau near 0.5 us) gave 23.4 uV to
+  31.8 uV over the three corners. The next two give, in uV (schematic,
+  `signoff sim`):
+
+  =====================================================  ======  =========  ========
+  attempt                                                tt      slow_cold  fast_hot
+  =====================================================  ======  =========  ========
+  2: Cint on the outputs, nulling pair gm/90, 408 fF     14.75   14.00      15.90
+  3: held null, Cint switched off, 1.60 pF               14.64   13.99      15.74
+  =====================================================  ======  =========  ========
+
+  Attempt 2 cannot null at fast speed, because its null starts from zero in
+  each 1.4 us window and its time constant is 6 us to 8 us. Its glitch at
+  fast speed was not run. After three attempts the row still misses at
+  fast_hot, by 0.74 uV, with the held noise at 14.7 uV per slice against
+  the 12.4 uV that fits. The continuous-loop figure hardly falls with C,
+  because most of it is 1/f noise between 1 kHz and the loop bandwidth
+  (2.68 pF gives 12.6 uV per slice, sizing sweep at fast_hot). The real
+  null runs only in the two windows and averages over several conversions,
+  and the next entry counts it that way.
+
+Noise row counted the null as a loop that never stops
+  The held null is taken in one window of 1.5 cycles per conversion and
+  held for the rest of it, but int1_noise counted it as a loop that runs
+  without a break. For white noise the two agree, because a first-order
+  loop holds S0/(4 tau) whatever its windows. Most of the continuous figure
+  is 1/f noise between 1 kHz and the loop bandwidth near 22 kHz, though,
+  and with a window every 500 us the held value sees that noise only in
+  narrow teeth at multiples of 2.0 kHz. The deck now writes the null loop's
+  gain and its noise (at the hold capacitors and referred to the gates), and
+  dolmen.null_noise, which signoff runs after the deck, weights the gate
+  noise with the windows of all past conversions:
+
+  .. math::
+
+     |G(f)|^2 = \frac{|1 - r e^{j \omega T_w}|^2}
+                     {(1 + \omega^2 \tau^2)\,|1 - r e^{j \omega T_c}|^2},
+     \qquad r = e^{-T_w/\tau}
+
+  with T_w = 1.5 clock periods, T_c = 525 clock periods and tau from the
+  3 dB point of the gain table. The circuit is that of attempt 3. In uV
+  per slice and at the input (schematic, `signoff sim`):
+
+  =========  ======  ==================  ============  ========
+  corner     tau,    held noise,         held noise,   noise_uv
+             us      continuous loop     windows
+  =========  ======  ==================  ============  ========
+  tt         7.57    13.34               9.73          13.58
+  slow_cold  8.24    12.61               11.78         13.73
+  fast_hot   7.18    14.71               11.08         14.63
+  =========  ======  ==================  ============  ========
+
+  The continuous column is the old bench's figure, and with it noise_uv
+  would again be 14.64 uV at tt. Weighting the gate noise with a first-order
+  loop in place of the loop's own gain errs high by 0.3 % at tt, 0.2 % at
+  fast_hot and 3.4 % at slow_cold (the continuous figure from either
+  spectrum of the same runs).
+  The sum still errs high in the in-band term, from which the null takes
+  out part of the 1/f noise. Leakage of the hold capacitors between windows
+  is not in the figure.
+
+Held null against the other rows
+  int1_glitch was run over the row's 12 seeds with the held null
+  (schematic, `signoff sim --samples 12`). The figure of each seed is the
+  largest of its three switch-offs, in mV against 2 mV:
+
+  ====  =====  =========  ========
+  seed  tt     slow_cold  fast_hot
+  ====  =====  =========  ========
+  1     0.304  0.293      stops
+  2     0.138  0.190      0.164
+  3     0.077  0.056      0.063
+  4     0.101  0.167      0.093
+  5     0.198  0.232      0.238
+  6     0.127  0.140      0.136
+  7     0.067  0.012      0.079
+  8     0.044  0.070      0.075
+  9     0.204  0.244      0.204
+  10    0.165  0.165      0.093
+  11    0.211  0.298      0.316
+  12    0.688  1.353      0.818
+  ====  =====  =========  ========
+
+  One seed a corner stopped with "timestep too small", a stop of the kind
+  described under Stops at the clock edges. Seed 12 at tt stopped at 9.712 us, before
+  its last switch-off, and its deck run again by hand with a 1.9 ns output
+  step in place of 2 ns gave the figure in the table. Seed 2 at slow_cold
+  stopped at 5.911 us, again at 6.383 us with 1.9 ns, and ran through with
+  a 1.5 ns step and a 15 ns maximum step. Seed 1 at fast_hot stopped at
+  5.909 us with all three settings, 2 ns after the NULL source has
+  finished falling, so it has no figure. In ``signoff sim`` the row is therefore not measured at one
+  seed of each corner. Seed 12 gives the largest glitch at every corner,
+  and its held null is 355 mV differential at tt, which is 3.7 mV of
+  offset.
+
+  The deck includes the bias block, so the kick on the other sinks when a
+  slice is cut is inside these figures. It was not isolated.
+
+  int1_step gives 0.0151 % at tt, 0.0328 % at slow_cold and 0.0092 % at
+  fast_hot with the Cint switch in place (schematic, `signoff sim`).
+
+  int1_wake is met at tt and slow_cold and misses at fast_hot (next two
+  entries).
+
+Wake read 3.28 us from hold voltages of a nulling slice
+  int1_wake gave 3.28 us at tt, with the output common mode 6 mV low at the
+  first sample inside the null window. The bench started the disabled slice
+  with the hold voltages that a first run read while the slice was still
+  nulling (0.6078 V per side at tt). A slice that is disabled after its null
+  holds more than that, because the nulling pair's channel charge goes back
+  to its gates when the tail is cut, and the hold capacitors rise by 17 mV.
+  When the slice woke, the pair drew that charge again and pulled the hold
+  capacitors 20 mV low. Once NQ rose, the CMFB had to recharge 1.6 pF per
+  side through the null loop, which took about 2 us (hand-run copy of the
+  signoff deck at tt, schematic: the hold common mode fell from 0.6078 V to
+  0.5874 V as the slice woke and was back at 0.6059 V only at 4.3 us). The
+  first run of int1_wake now ends the null (NULL falls at 13.3 us) and then
+  disables the slice (EN falls at 14.3 us), as the controller does, and the
+  hold voltages are read at 16.1 us. int1_wake then gives 1.374 us at tt and
+  at slow_cold (schematic, `signoff sim`), the second sample after the
+  enable.
+
+Wake at fast_hot reads one sample late
+  With the fix above, int1_wake gives 2.326 us at fast_hot (schematic,
+  `signoff sim`), one sample later than at tt. Bias is settled at the second
+  sample, but the output common mode there is 3.2 mV above its final value.
+  That sample falls in the reset state, a cycle before NQ rises, and the
+  final value is that of the null state. The two states differ in the input
+  common mode. In reset the virtual grounds follow the outputs, which sit
+  19 mV below VCM at fast_hot, and while nulling they are tied to VCM. The
+  OTA's output common mode moves by 0.17 mV to 0.2 mV per mV of input common
+  mode, so the tie moves it by 3.3 mV (.op of ota1 alone in both states:
+  +1.2 mV at tt, +5.5 mV at slow_cold and -3.3 mV at fast_hot). At slow_cold
+  the bench passes although the step in the .op is larger, which we have not
+  explained. Four times the W/L of the CMFB pairs (XMC1 to XMC4) brings the
+  step to +0.3 mV, +1.9 mV and -1.5 mV in the same .op, but it halves their
+  linear range. That change was not made, because it moves every row of ota1
+  and was not run in any bench. The row stays listed at 2.326 us.
+
 First-integrator layout
 -----------------------
 
