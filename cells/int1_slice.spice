@@ -100,16 +100,4 @@ XCHN HN VSS cap_cmim w=11.6u l=11.6u
 XNUP HP NULLB VCM VDD sg13_lv_pmos w=0.3u l=0.18u
 XNUN HN NULLB VCM VDD sg13_lv_pmos w=0.3u l=0.18u
 
-* wire loads
-XCWVGP VGP VSS cparasitic c=5f  $ 5 fF
-XCWVGN VGN VSS cparasitic c=5f  $ 5 fF
-XCWON ON VSS cparasitic c=5f  $ 5 fF
-XCWOP OP VSS cparasitic c=5f  $ 5 fF
-XCWG1 G1 VSS cparasitic c=2f  $ 2 fF
-XCWG1B G1B VSS cparasitic c=2f  $ 2 fF
-XCWG2B G2B VSS cparasitic c=2f  $ 2 fF
-XCWG3 G3 VSS cparasitic c=2f  $ 2 fF
-XCWG3B G3B VSS cparasitic c=2f  $ 2 fF
-XCWSER SER VSS cparasitic c=2f  $ 2 fF
-XCWDIS DIS VSS cparasitic c=2f  $ 2 fF
 .ends int1_slice
