@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 
 .PHONY: all venv tables test clean
 
-all: venv tables rtl
+all: venv tables rtl int1-layout
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt

@@ -6,8 +6,6 @@ int1_glitch: move of X when slices 3, 2 and 1 leave
 * a later one also carries the lasting steps of the earlier ones. The input is at VCM and
 * BIT alternates, so x1 stays small.
 
-.include $ROOT/cells/int1_slice.spice
-.include $ROOT/cells/int1.spice
 
 .param tper=952n thalf=476n tedge=1.5n
 .param leave=1

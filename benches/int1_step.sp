@@ -7,8 +7,6 @@ int1_step: worst charge step, all slices on, loaded by int2, the adder and the c
 * they sank toward ground and turned the pair off, which hid the overshoot of the earlier
 * slew boost (0.025 % against 0.145 % at fast_hot, schematic).
 
-.include $ROOT/cells/int1_slice.spice
-.include $ROOT/cells/int1.spice
 .include $ROOT/cells/int2.spice
 
 .param tper=952n thalf=476n tedge=2n tclk=5n

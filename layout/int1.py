@@ -661,7 +661,22 @@ def build(top_name, out_path):
             kit.mos_name(device)
     kit.tap_name("ptap1")
     kit.tap_name("ntap1")
-    dummy = Device("dummy", "sg13_lv_nmos", ["VSS"] * 4, {"w": "10u", "l": "1u"})
+    # Each input device is drawn as two halves, so that a slice's two devices can share a
+    # centroid. LVS merges the halves again.
+    halves = {}
+    for device in devices:
+        if device.role in CORE_PAIR:
+            if device.ng % 2:
+                raise SystemExit(f"{device.path}: {device.ng} fingers cannot be halved")
+            for part in "ab":
+                params = {"w": f"{device.w / 2:g}u", "l": f"{device.l:g}u", "ng": str(device.ng // 2)}
+                half = Device(device.path + part, device.model, device.nets, params)
+                half.slice, half.role = device.slice, device.role
+                halves[(device.slice, device.role, part)] = half
+                kit.mos_name(half)
+    some_half = next(iter(halves.values()))
+    dummy = Device("dummy", "sg13_lv_nmos", ["VSS"] * 4,
+                   {"w": f"{some_half.w:g}u", "l": f"{some_half.l:g}u", "ng": str(some_half.ng)})
     kit.mos_name(dummy)
     kit.load()
 
@@ -690,16 +705,26 @@ def build(top_name, out_path):
     cs_upper, cs_lower = cap_rows(CORE_CS)
     cd_upper, cd_lower = cap_rows(CORE_CD)
 
+    # Input pairs in two rows, read as slices A to D and devices 1 (XM1) and 2 (XM2):
+    #   upper  A1 A2 B1 B2 C1 C2 D1 D2
+    #   lower  D2 D1 C2 C1 B2 B1 A2 A1
+    # Every slice's XM1 and XM2 then share the array's centroid, so a linear gradient across
+    # the array gives no slice an offset. A dummy closes each row end.
     ptap = kit.tap("ptap1")
     dummy_item = kit.mos(kit.mos_name(dummy))
-    pair_row = [Placed(ptap, ["VSS"]), Placed(dummy_item, ["VSS"] * 3)]
-    order = [(index, CORE_PAIR[0]) for index in slices] + [(index, CORE_PAIR[1]) for index in slices[::-1]]
-    for index, role in order:
-        device = by_role[(index, role)]
-        pair_row += [Placed(ptap, ["VSS"]), Placed(items[device.path], mos_nets(device, items[device.path]))]
-    pair_row += [Placed(ptap, ["VSS"]), Placed(dummy_item, ["VSS"] * 3), Placed(ptap, ["VSS"])]
+    dummy_nets = ["VSS"] * len(dummy_item.terminals)
+    upper_order = [(index, role) for index in slices for role in CORE_PAIR]
+    pair_rows = []
+    for order in (upper_order, upper_order[::-1]):
+        row = [Placed(ptap, ["VSS"]), Placed(dummy_item, dummy_nets)]
+        for index, role in order:
+            half = halves[(index, role, "a" if order is upper_order else "b")]
+            item = kit.mos(kit.mos_name(half))
+            row += [Placed(ptap, ["VSS"]), Placed(item, mos_nets(half, item))]
+        row += [Placed(ptap, ["VSS"]), Placed(dummy_item, dummy_nets), Placed(ptap, ["VSS"])]
+        pair_rows.append(row)
 
-    pair = Region("pair", [], pair_row, urgent=lambda net: kind(net) in INNER)
+    pair = Region("pair", pair_rows[1], pair_rows[0], urgent=lambda net: kind(net) in INNER)
     cs_cd = Region("cs_cd", cs_lower + cd_lower, cs_upper + cd_upper)
     cint = Region("cint", cint_lower, cint_upper)
 
@@ -737,11 +762,10 @@ def build(top_name, out_path):
                 lower.append(spacer(upper_end - lower_end))
         strips[index] = Region(f"slice{index}", lower, upper)
 
-    half = len(slices) // 2
-    if top_name == "int1":
-        regions = [cs_cd] + [strips[i] for i in slices[:half]] + [pair] + [strips[i] for i in slices[half:]] + [cint]
-    else:
-        regions = [cs_cd, strips[0], pair, cint]
+    # matched core in the middle, two slice strips on either side
+    half = (len(slices) + 1) // 2
+    core = [cs_cd, pair, cint]
+    regions = [strips[i] for i in slices[:half]] + core + [strips[i] for i in slices[half:]]
 
     top, _ = assemble(top_name, regions, ports, labels=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
