@@ -5,6 +5,19 @@ int1_noise: input-referred noise of one slow conversion with all slices on
 * noise gain (Cs+Cd)/Cs = 1.2. Sampled kT/C is added as (14/3)kT(Cs+Cd)/Cs^2 per cycle with
 * Cs = 1 pF per side in all, times the CoI2 penalty 4/(3M) at M = 512. The slice contains no
 * rppd resistor, so no resistor noise is missing from the figure.
+*
+* The offset nulling adds its own term, also an estimate. The noise on the hold capacitors at
+* the moment NULL falls stays as a fixed offset for the whole conversion, so CoI2 does not
+* average it. A second slice OTA sits in its nulling network (virtual grounds tied to VCM,
+* outputs crossed onto the hold capacitors), .noise gives the stationary noise across the hold
+* capacitors, and dividing by the DC gain from the OTA gates to them refers it to the gates.
+* It counts from 1 kHz up, because below that the held value follows the same 1/f noise that
+* the in-band term already counts. The in-band term is left as it is, although nulling takes
+* out part of its 1/f noise, so the sum errs high. The four slices are averaged and the noise
+* gain applied as for the in-band term. Cint is switched off the outputs while a slice nulls,
+* so the hold capacitors alone load the null loop. The figure is that of a loop running without
+* a break. The real null runs only in short windows and is held in between, so it averages
+* over several windows and the figure errs high there too.
 
 VDD1 vdd1 0 {vdd}
 VREFP refp 0 {vrefp}
@@ -37,46 +50,50 @@ XCWVP vgp 0 cparasitic c=5f
 XCWVN vgn 0 cparasitic c=5f
 
 * integrating capacitors
-XCIP1 vgp on cap_cmim w=5.77u l=5.77u
-XCIP2 vgp on cap_cmim w=5.77u l=5.77u
-XCIP3 vgp on cap_cmim w=5.77u l=5.77u
-XCIP4 vgp on cap_cmim w=5.77u l=5.77u
-XCIP5 vgp on cap_cmim w=5.77u l=5.77u
-XCIP6 vgp on cap_cmim w=5.77u l=5.77u
-XCIP7 vgp on cap_cmim w=5.77u l=5.77u
-XCIP8 vgp on cap_cmim w=5.77u l=5.77u
-XCIP9 vgp on cap_cmim w=5.77u l=5.77u
-XCIP10 vgp on cap_cmim w=5.77u l=5.77u
-XCIP11 vgp on cap_cmim w=5.77u l=5.77u
-XCIP12 vgp on cap_cmim w=5.77u l=5.77u
-XCIP13 vgp on cap_cmim w=5.77u l=5.77u
-XCIP14 vgp on cap_cmim w=5.77u l=5.77u
-XCIP15 vgp on cap_cmim w=5.77u l=5.77u
-XCIP16 vgp on cap_cmim w=5.77u l=5.77u
-XCIP17 vgp on cap_cmim w=5.77u l=5.77u
-XCIP18 vgp on cap_cmim w=5.77u l=5.77u
-XCIP19 vgp on cap_cmim w=5.77u l=5.77u
-XCIP20 vgp on cap_cmim w=5.77u l=5.77u
-XCIN1 vgn op cap_cmim w=5.77u l=5.77u
-XCIN2 vgn op cap_cmim w=5.77u l=5.77u
-XCIN3 vgn op cap_cmim w=5.77u l=5.77u
-XCIN4 vgn op cap_cmim w=5.77u l=5.77u
-XCIN5 vgn op cap_cmim w=5.77u l=5.77u
-XCIN6 vgn op cap_cmim w=5.77u l=5.77u
-XCIN7 vgn op cap_cmim w=5.77u l=5.77u
-XCIN8 vgn op cap_cmim w=5.77u l=5.77u
-XCIN9 vgn op cap_cmim w=5.77u l=5.77u
-XCIN10 vgn op cap_cmim w=5.77u l=5.77u
-XCIN11 vgn op cap_cmim w=5.77u l=5.77u
-XCIN12 vgn op cap_cmim w=5.77u l=5.77u
-XCIN13 vgn op cap_cmim w=5.77u l=5.77u
-XCIN14 vgn op cap_cmim w=5.77u l=5.77u
-XCIN15 vgn op cap_cmim w=5.77u l=5.77u
-XCIN16 vgn op cap_cmim w=5.77u l=5.77u
-XCIN17 vgn op cap_cmim w=5.77u l=5.77u
-XCIN18 vgn op cap_cmim w=5.77u l=5.77u
-XCIN19 vgn op cap_cmim w=5.77u l=5.77u
-XCIN20 vgn op cap_cmim w=5.77u l=5.77u
+XCIP1 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP2 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP3 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP4 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP5 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP6 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP7 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP8 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP9 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP10 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP11 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP12 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP13 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP14 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP15 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP16 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP17 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP18 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP19 vgp cip cap_cmim w=5.77u l=5.77u
+XCIP20 vgp cip cap_cmim w=5.77u l=5.77u
+XCIN1 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN2 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN3 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN4 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN5 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN6 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN7 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN8 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN9 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN10 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN11 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN12 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN13 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN14 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN15 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN16 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN17 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN18 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN19 vgn cin cap_cmim w=5.77u l=5.77u
+XCIN20 vgn cin cap_cmim w=5.77u l=5.77u
+XCSPN cip vdd1 on 0 sg13_lv_nmos w=2u l=0.5u
+XCSPP cip 0 on vdd1 sg13_lv_pmos w=2u l=0.18u
+XCSNN cin vdd1 op 0 sg13_lv_nmos w=2u l=0.5u
+XCSNP cin 0 op vdd1 sg13_lv_pmos w=2u l=0.18u
 * The virtual grounds are closed through the reset switches. In operation they are refreshed
 * every cycle, and left floating in .noise they would integrate gate-leakage current noise
 * down to 1 Hz, which the sampled circuit never does.
@@ -101,6 +118,26 @@ VDN gn vgn dc 0 ac -0.5
 EIN vin 0 gp gn 1
 XDUT gp gn op on op on vcm vcm vcm ib 0 vdd1 0 ota1
 
+* one slice in its nulling network
+IBN ibn 0 {ibias/4}
+VDQ gq vgq dc 0 ac 0.5
+VDR gr vgr dc 0 ac -0.5
+XNUL gq gr nop non nop non vcm hp hn ibn 0 vdd1 0 ota1
+XTPN vgq vdd1 vcm 0 sg13_lv_nmos w=2u l=0.5u
+XTPP vgq 0 vcm vdd1 sg13_lv_pmos w=2u l=0.18u
+XTNN vgr vdd1 vcm 0 sg13_lv_nmos w=2u l=0.5u
+XTNP vgr 0 vcm vdd1 sg13_lv_pmos w=2u l=0.18u
+XCWVQ vgq 0 cparasitic c=5f
+XCWVR vgr 0 cparasitic c=5f
+XCWNP non 0 cparasitic c=5f
+XCWNN nop 0 cparasitic c=5f
+XHPN non vdd1 hp 0 sg13_lv_nmos w=0.3u l=1u
+XHPP non 0 hp vdd1 sg13_lv_pmos w=0.3u l=1u
+XHNN nop vdd1 hn 0 sg13_lv_nmos w=0.3u l=1u
+XHNP nop 0 hn vdd1 sg13_lv_pmos w=0.3u l=1u
+XCHP hp 0 cap_cmim w=32.5u l=32.5u
+XCHN hn 0 cap_cmim w=32.5u l=32.5u
+
 * temperature for kT/C
 BTK tk 0 v=temper+273.15
 RTK tk 0 1meg
@@ -114,13 +151,26 @@ noise v(on,op) VDP dec 20 1 1k
 setplot noise2
 let v_ota = inoise_total
 set v_ota = $&v_ota
+
+* nulling
+ac lin 1 1 1
+let held_gain = mag(v(hp)-v(hn))
+set held_gain = $&held_gain
+noise v(hp,hn) VDQ dec 20 1k 10g
+setplot noise4
+let v_null = onoise_total/$held_gain
+set v_null = $&v_null
+
 let v_ktc = sqrt(14/3*1.380649e-23*$tkel*1.2e-12/1e-24*4/(3*512))
-let v_in = sqrt((1.2*$v_ota/2)^2 + v_ktc^2)
+let v_in = sqrt((1.2*$v_ota/2)^2 + v_ktc^2 + (1.2*$v_null/2)^2)
 let noise_uv = v_in*1e6
 let ota_uv = $v_ota*1e6
 let ktc_uv = v_ktc*1e6
+let null_uv = $v_null*1e6
 echo "ota_slice_uv = $&ota_uv"
 echo "ktc_uv = $&ktc_uv"
+echo "null_slice_uv = $&null_uv"
+echo "held_gain = $held_gain"
 echo "noise_uv = $&noise_uv"
 .endc
 .end

@@ -23,9 +23,9 @@ XMP2 Y B X VDD sg13_lv_pmos w=0.6u l=0.5u
 .ends int1_nor2
 
 * transmission gate, lengths from the slow_cold Ron tables
-.subckt int1_tg A B G GB VDD VSS wn=2u wp=2u
-XMN A G B VSS sg13_lv_nmos w={wn} l=0.5u
-XMP A GB B VDD sg13_lv_pmos w={wp} l=0.18u
+.subckt int1_tg A B G GB VDD VSS wn=2u wp=2u nlength=0.5u plength=0.18u
+XMN A G B VSS sg13_lv_nmos w={wn} l={nlength}
+XMP A GB B VDD sg13_lv_pmos w={wp} l={plength}
 .ends int1_tg
 
 .subckt int1_slice INP INN VREFP VREFN VCM XP XN P1 P1D P2 P2D BIT RST NULL EN IB VDD VSS
@@ -56,13 +56,36 @@ XIDS OEN DIS VDD VSS int1_inv
 XG1 DIS P1D G1B VDD VSS int1_nor2
 XJ1 G1B G1 VDD VSS int1_inv
 XG2 DIS P1 G2B VDD VSS int1_nor2
-XG3 P2 ENQ G3B VDD VSS int1_nand2
+XG3 P2 SER G3B VDD VSS int1_nand2
 XJ3 G3B G3 VDD VSS int1_inv
-XGR DIS RST GRB VDD VSS int1_nor2
-XJR GRB GR VDD VSS int1_inv
-XGS SQ NULL SER VDD VSS int1_nor2
-XJS SER SERB VDD VSS int1_inv
+XGRA RST NS RNB VDD VSS int1_nand2
+XGR OEN RNB GR VDD VSS int1_nand2
+XJR GR GRB VDD VSS int1_inv
+* The series switches wait for NQ to fall, half a cycle after NULL, so the hold switches have
+* long opened when the outputs join X.
+XGS SQ NULL SEA VDD VSS int1_nor2
+XGSN SEA NS SERB VDD VSS int1_nand2
+XJS SERB SER VDD VSS int1_inv
 XJN NULL NULLB VDD VSS int1_inv
+
+* null flip-flop, captures NULL and ENQ together at the fall of P1
+* NQ rises one P1 fall after both are high, so a slice that wakes in the reset cycles has had
+* a cycle for its bias before it nulls. NQ falls at the first P1 fall after NULL, which holds
+* the ties for half a cycle after the hold switches open.
+XGNE SQ NULLB NE VDD VSS int1_nor2
+XTNM NE NM P1 P1B VDD VSS int1_tg wn=0.3u wp=0.3u
+XINM NM NMB VDD VSS int1_inv
+XMKNN NM NMB VSS VSS sg13_lv_nmos w=0.15u l=1u
+XMKNP NM NMB VDD VDD sg13_lv_pmos w=0.15u l=1u
+XTNS NMB NS P1B P1 VDD VSS int1_tg wn=0.3u wp=0.3u
+XINS NS NQ VDD VSS int1_inv
+XMKNSN NS NQ VSS VSS sg13_lv_nmos w=0.15u l=1u
+XMKNSP NS NQ VDD VDD sg13_lv_pmos w=0.15u l=1u
+* The hold switches close only once the reset switches have opened, and open as NULL falls.
+* The OTA output then never drives the hold capacitors in unity gain, so they keep the null
+* from one window to the next and through a disabled spell.
+XGH GR NULLB NH VDD VSS int1_nor2
+XJH NH NHB VDD VSS int1_inv
 
 * OTA
 XOTA VGP VGN OP ON OP ON VCM HP HN IB DIS VDD VSS ota1
@@ -83,8 +106,12 @@ XS3N CTN VGN G3 G3B VDD VSS int1_tg
 XDAC CBP CBN CTP CTN VREFP VREFN VCM G1B P2D BIT ENQ VDD VSS refdac
 
 * integrating capacitors
-XCIP VGP ON cap_cmim w=25.99u l=25.99u  $ 1.02 pF, twenty units
-XCIN VGN OP cap_cmim w=25.99u l=25.99u
+XCIP VGP CIP cap_cmim w=25.99u l=25.99u  $ 1.02 pF, twenty units
+XCIN VGN CIN cap_cmim w=25.99u l=25.99u
+* Cint leaves the outputs while the slice nulls. Reset clears its charge, and the hold
+* capacitors would lose about 40 % of the held null to it at every window.
+XCSWP CIP ON NS NQ VDD VSS int1_tg  $ Ron 8.5 kohm at slow_cold, zero near 19 MHz
+XCSWN CIN OP NS NQ VDD VSS int1_tg
 * Full gates, because a slice that wakes from either rail must still close its loop.
 XRSP VGP ON GR GRB VDD VSS int1_tg wn=1u wp=1u
 XRSN VGN OP GR GRB VDD VSS int1_tg wn=1u wp=1u
@@ -93,11 +120,15 @@ XRSN VGN OP GR GRB VDD VSS int1_tg wn=1u wp=1u
 XSERP ON XP SER SERB VDD VSS int1_tg
 XSERN OP XN SER SERB VDD VSS int1_tg
 
-* hold capacitors for the nulling pair
-* Nulling is idle in this version, so the hold capacitors are only refreshed to VCM while NULL is high.
-XCHP HP VSS cap_cmim w=11.6u l=11.6u  $ 204 fF
-XCHN HN VSS cap_cmim w=11.6u l=11.6u
-XNUP HP NULLB VCM VDD sg13_lv_pmos w=0.3u l=0.18u
-XNUN HN NULLB VCM VDD sg13_lv_pmos w=0.3u l=0.18u
-
+* offset nulling
+* While NQ is high both virtual grounds sit on VCM and Cint is out, so the OTA integrates its
+* own offset on the hold capacitors, which hang on its outputs crossed onto the nulling pair.
+* The null is held between windows, so each window only corrects what has drifted since the
+* last one (tau 7 us, see sizing/nulling.py).
+XNVP VGP VCM NQ NS VDD VSS int1_tg wn=2u wp=2u  $ Ron 8.5 kohm at slow_cold
+XNVN VGN VCM NQ NS VDD VSS int1_tg wn=2u wp=2u
+XCHP HP VSS cap_cmim w=32.5u l=32.5u  $ 1.60 pF, sets the null loop bandwidth with the pair's gm
+XCHN HN VSS cap_cmim w=32.5u l=32.5u
+XNUP ON HP NH NHB VDD VSS int1_tg wn=0.3u wp=0.3u nlength=1u plength=1u  $ hold pole near 0.7 MHz, thirty times the loop
+XNUN OP HN NH NHB VDD VSS int1_tg wn=0.3u wp=0.3u nlength=1u plength=1u
 .ends int1_slice
