@@ -484,19 +484,25 @@ CORE = CORE_PAIR + CORE_CS + CORE_CD + CORE_CINT
 # The OTA of a slice is one compact block beside its strip's channel, so its inner nets stay
 # within the block. Rows from the bottom, where the block's pins are, each in the order given;
 # a device that no row names goes to the last one. The slew sensors sit over their boost diodes,
-# because every fF on NDN, NDP or SB slows the boost's release after slewing. The nulling pair is
-# a row of its own, so a change to it stays there.
+# because every fF on NDN, NDP or SB slows the boost's release after slewing. The nulling
+# devices are 80 um long, so each half of the pair has a row of its own, which keeps the block
+# narrow, and their drains face the block's pins (DRAIN_FIRST).
 OTA_ROWS = (("boost", ("XMS1", "XMS3", "XMSE", "XMS4", "XMS2", "XMLN", "XMDN", "XMB1", "XMB2", "XMDP", "XMLP")),
             ("fold", ("XM3", "XM5", "XM6", "XM4", "XM7", "XM9", "XMT", "XM10", "XM8")),
-            ("nulling", ("XMA1", "XMTA", "XMA2")),
+            ("nulling_p", ("XMA1", "XMTA")),
+            ("nulling_n", ("XMA2",)),
             ("cmfb", ("XMCA", "XMCB", "XMC1", "XMC2", "XMCT1", "XMC3", "XMC4", "XMCT2", "XMDC")),
             ("bias", ("XMP0", "XMPN", "XMSX", "XMNC", "XMNT", "XMPD")))
+DRAIN_FIRST = {"XMA1", "XMA2"}
 
-# Blocks of a strip, left to right after the OTA. Each has its PMOS in the upper row and its NMOS
-# and capacitors in the lower row; devices that no block names go to the last one.
-STRIP_BLOCKS = (("switches", ("XS1P", "XS2P", "XS3P", "XS1N", "XS2N", "XS3N", "XRSP", "XRSN", "XSERP", "XSERN")),
-                ("nulling", ("XCHP", "XCHN", "XNUP", "XNUN", "XNVP", "XNVN", "XJN", "XMNDP", "XMNDN", "XCND",
-                             "XJD1", "XJD2", "XGN", "XJDN")),
+# Blocks of a strip, left to right. Each has its PMOS in the upper row and its NMOS and
+# capacitors in the lower row; devices that no block names go to the last one. The switches
+# on the virtual grounds, the sampling plates and the outputs come first, next to the spines,
+# so those nets stay short; the hold capacitors sit under the OTA block.
+STRIP_BLOCKS = (("switches", ("XS3P", "XS3N", "XRSP", "XRSN", "XNVP", "XNVN", "XCSWP", "XCSWN", "XNUP", "XNUN",
+                              "XSERP", "XSERN", "XS2P", "XS2N", "XS1P", "XS1N")),
+                ("ota", ()),
+                ("hold", ("XCHP", "XCHN")),
                 ("dac", ("XDAC",)),
                 ("logic", ()))
 
@@ -615,6 +621,8 @@ def with_taps(kit, devices, items):
 
 def mos_nets(device, item):
     drain, gate, source, _ = device.nets
+    if kind(device.role) in DRAIN_FIRST:
+        drain, source = source, drain
     nets = [gate]
     for index in range(len(item.terminals) - 1):
         nets.append(source if index % 2 == 0 else drain)
@@ -735,7 +743,7 @@ def build(top_name, out_path):
         other = {net for device in devices if device.path not in paths for net in device.nets}
         return [net for net in ports if net in own] + sorted((own & other) - set(ports))
 
-    # per-slice strips, each led by its OTA block
+    # per-slice strips
     strips = {}
     for index in slices:
         own = [d for d in devices if d.slice == index and d.role not in CORE]
@@ -745,11 +753,23 @@ def build(top_name, out_path):
         regions = [Region(f"ota{index}_{name}", *rows_of(kit, rows[name], items)) for name, _ in OTA_ROWS
                    if rows[name]]
         block, pins = assemble(f"ota{index}", regions, leaving(ota))
-        # Nothing sits under the block's pins, so their stubs cross no other stub.
-        upper, lower = [Placed(block, pins)], [spacer(block.pin_edge)]
 
+        upper, lower = [], []
         blocks = group([d for d in own if d not in ota], STRIP_BLOCKS)
+        after_ota = False
         for name, _ in STRIP_BLOCKS:
+            if name == "ota":
+                # Nothing sits under the block's pins, so their stubs cross no other stub. The
+                # spacer is wider than the pins by the largest gap before the block.
+                upper_end, lower_end = place_row(upper, 0.0), place_row(lower, 0.0)
+                if upper_end < lower_end:
+                    upper.append(spacer(lower_end - upper_end))
+                elif lower_end < upper_end:
+                    lower.append(spacer(upper_end - lower_end))
+                upper.append(Placed(block, pins))
+                lower.append(spacer(block.pin_edge + 2.0))
+                after_ota = True
+                continue
             if not blocks[name]:
                 continue
             block_lower, block_upper = rows_of(kit, blocks[name], items)
@@ -758,8 +778,9 @@ def build(top_name, out_path):
             upper_end, lower_end = place_row(upper, 0.0), place_row(lower, 0.0)
             if upper_end < lower_end:
                 upper.append(spacer(lower_end - upper_end))
-            elif lower_end < upper_end and name != STRIP_BLOCKS[0][0]:
+            elif lower_end < upper_end and not after_ota:
                 lower.append(spacer(upper_end - lower_end))
+            after_ota = False
         strips[index] = Region(f"slice{index}", lower, upper)
 
     # matched core in the middle, two slice strips on either side
