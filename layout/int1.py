@@ -484,10 +484,12 @@ CORE = CORE_PAIR + CORE_CS + CORE_CD + CORE_CINT
 # The OTA of a slice is one compact block beside its strip's channel, so its inner nets stay
 # within the block. Rows from the bottom, where the block's pins are, each in the order given;
 # a device that no row names goes to the last one. The slew sensors sit over their boost diodes,
-# because every fF on NDN, NDP or SB slows the boost's release after slewing. The nulling
+# because every fF on NDN, NDP or SB slows the boost's release after slewing, and the folding-node
+# clamps sit with them, low in the block, so FN and FP stay short. The nulling
 # devices are 80 um long, so each half of the pair has a row of its own, which keeps the block
 # narrow, and their drains face the block's pins (DRAIN_FIRST).
-OTA_ROWS = (("boost", ("XMS1", "XMS3", "XMSE", "XMS4", "XMS2", "XMLN", "XMDN", "XMB1", "XMB2", "XMDP", "XMLP")),
+OTA_ROWS = (("boost", ("XMKN", "XMS1", "XMS3", "XMSE", "XMS4", "XMS2", "XMKP", "XMLN", "XMDN", "XMB1", "XMB2",
+                       "XMDP", "XMLP")),
             ("fold", ("XM3", "XM5", "XM6", "XM4", "XM7", "XM9", "XMT", "XM10", "XM8")),
             ("nulling_p", ("XMA1", "XMTA")),
             ("nulling_n", ("XMA2",)),
@@ -506,8 +508,8 @@ STRIP_BLOCKS = (("switches", ("XS3P", "XS3N", "XRSP", "XRSN", "XNVP", "XNVN", "X
                 ("dac", ("XDAC",)),
                 ("logic", ()))
 
-# The two sides of the differential path. Their spines sit at opposite ends of a spine group,
-# with the supplies and static nets between them.
+# The two sides of the differential path. Their spine groups sit next to the rows, with quiet
+# spines between them, so that no P net runs beside its N twin.
 P_SIDE = {"INP", "XP", "VGP", "ON", "CTP", "CBP", "CDP", "HP", "FN", "SN", "NDN", "CT1"}
 N_SIDE = {"INN", "XN", "VGN", "OP", "CTN", "CBN", "CDN", "HN", "FP", "SP", "NDP", "CT2"}
 QUIET = {"VDD", "VSS", "VCM", "VREFP", "VREFN", "IB", "IB0", "IB1", "IB2", "IB3", "EN", "EN0", "EN1", "EN2",
@@ -542,18 +544,25 @@ def band(net):
     return 1 if quiet(net) else 2
 
 
+# Side nets by how much capacitance they may carry, the least tolerant last, so that they get the
+# spines nearest the rows and the shortest tracks.
+SIDE_RANK = ("INP", "INN", "XP", "XN", "CBP", "CBN", "CDP", "CDN", "CT1", "CT2", "NDN", "NDP", "SN", "SP",
+             "HP", "HN", "ON", "OP", "CTP", "CTN", "VGP", "VGN")
+
+
 def spine_order(nets):
-    """P nets, quiet nets, other signals, quiet nets, N nets, quiet nets, then the OTA nets."""
+    """Quiet nets, other signals, quiet nets, N nets, quiet nets, P nets, then the OTA nets."""
     def key(net):
-        return (kind(net), net)
+        name = kind(net)
+        return (SIDE_RANK.index(name) if name in SIDE_RANK else -1, name, net)
     inner = sorted((n for n in nets if kind(n) in INNER), key=lambda n: (INNER.index(kind(n)), n))
     rest = [n for n in nets if n not in inner]
     p_side = sorted((n for n in rest if kind(n) in P_SIDE), key=key)
-    n_side = sorted((n for n in rest if kind(n) in N_SIDE), key=key, reverse=True)
+    n_side = sorted((n for n in rest if kind(n) in N_SIDE), key=key)
     calm = sorted((n for n in rest if quiet(n)), key=key)
     other = sorted((n for n in rest if n not in p_side and n not in n_side and n not in calm), key=key)
     third = (len(calm) + 2) // 3
-    return p_side + calm[:third] + other + calm[third:2 * third] + n_side + calm[2 * third:] + inner
+    return calm[:third] + other + calm[third:2 * third] + n_side + calm[2 * third:] + p_side + inner
 
 
 def assemble(name, regions, external, labels=False):
