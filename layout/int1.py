@@ -500,7 +500,7 @@ DRAIN_FIRST = {"XMA1", "XMA2"}
 # Blocks of a strip, left to right. Each has its PMOS in the upper row and its NMOS and
 # capacitors in the lower row; devices that no block names go to the last one. The switches
 # on the virtual grounds, the sampling plates and the outputs come first, next to the spines,
-# so those nets stay short; the hold capacitors sit under the OTA block.
+# so those nets stay short. The hold capacitors sit under the OTA block.
 STRIP_BLOCKS = (("switches", ("XS3P", "XS3N", "XRSP", "XRSN", "XNVP", "XNVN", "XCSWP", "XCSWN", "XNUP", "XNUN",
                               "XSERP", "XSERN", "XS2P", "XS2N", "XS1P", "XS1N")),
                 ("ota", ()),
