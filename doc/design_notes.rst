@@ -439,11 +439,23 @@ Held null against the other rows
 First-integrator layout
 -----------------------
 
-The first cut of layout/int1.py places the four slices with each slice's
-input pair, Cs, Cd and Cint point-symmetric about the array centre, dummies at
-both ends of every row, and the rest of each slice in its own strip. It was
-drawn for the first cut of the nulling, so it stays out of the product with
-it.
+layout/int1.py draws int1 from the cell netlists with gdstk and the kit's
+PCells. The matched core sits in the middle: the Cs, Cd and Cint of every
+slice, and the input pairs, each XM1 and XM2 drawn as two halves so that
+every slice's pair shares the centroid of the array. Dummies close every row.
+Each slice has a strip of its own, two above the core and two below, which
+holds from left to right the switches on the virtual grounds, the sampling
+plates and the outputs, the OTA as one block with its own rows and wiring,
+the DAC and the logic. The hold capacitors of the held null (1.60 pF per
+side) sit under the OTA block, and its hold, tie and Cint switches are drawn
+with the other switches. Nets run on Metal3 tracks in the channels and on
+Metal4 spines between them.
+
+The figures below come from ``signoff sim`` with signoff/int1.toml, which
+simulates int1 extracted (capacitance only) and the blocks around it as
+schematics. The kit's DRC deck finds no error and LVS matches 756 devices
+after each change listed here (``signoff run signoff/int1.toml --only
+drawn``).
 
 Slivers of buried layer beside NWell ties
   The ntap1 PCell draws its own nBuLay, and the DRC deck merged it with the
@@ -460,11 +472,36 @@ Extracted int1 settled to 32 %
   With the two sides at opposite ends of the spine region and wider spacing
   for signal nets int1_step gave 4.9 % at tt (extracted).
 
-Extracted int1 still rings in phi2
-  With block placement int1_step gives 2.70 % at tt (extracted) against
-  0.0081 % on the schematic. The OTA's internal nets, routed through the
-  strip's shared channel, carry 20 to 90 fF, which upsets its slew-boost and
-  common-mode loops. Each OTA must become a compact cell with direct wiring.
+Extracted int1 rang in phi2
+  With the OTA's devices placed in the strip and its inner nets routed
+  through the strip's shared channel, those nets carried 20 to 90 fF and
+  int1_step gave 2.70 % at tt (extracted) against 0.0081 % on the
+  schematic. Each OTA is now one block with its own rows and channels. That
+  version was not simulated before the held null was drawn.
+
+Extracted int1 missed the settling row at the extremes
+  With the held null drawn, int1_step gave 0.053 % at tt, 0.100 % at
+  slow_cold and 0.186 % at fast_hot (extracted), against 0.0151 %, 0.0328 %
+  and 0.0092 % on the schematic. X overshot at fast_hot and was short at
+  slow_cold. In the deck that signoff wrote at fast_hot, removing the
+  extracted capacitors on FN, FP and TAIL alone gave 0.087 %, and removing
+  those on the virtual grounds, outputs, Cint plates and hold nodes alone
+  also gave 0.087 % (hand runs of the same deck). Two changes to the
+  drawing followed, each simulated at the corners that it could move:
+
+  1. The Cint switches and the tie switches had gone to the logic block at
+     the far end of the strip, so VGP, ON and CIP crossed the whole strip.
+     They now sit with the other switches at the start of the strip, the
+     80 um nulling devices get a row each with their drains at the block's
+     pins, and the OTA block, now half as wide, follows the switches.
+     VGP fell from about 150 fF to 125 fF and ON from 105 fF to 65 fF.
+     int1_step gave 0.021 % at slow_cold and 0.139 % at fast_hot.
+  2. The folding-node clamps were in no row of the OTA block, so they went to
+     its top row, and FN, FP and SB climbed the whole block. They now sit in
+     the boost row beside the slew sensors. The spines of the two sides are
+     moved next to the rows, with the virtual grounds nearest. SB fell from
+     46 fF to 14 fF, FN by 6 fF to 10 fF and VGP by a further 25 fF.
+     int1_step gave 0.028 % at tt and 0.034 % at fast_hot.
 
 Slew boost overshot X by about 0.6 V
   With the hold capacitors started at VCM, as nulling leaves them, and X
