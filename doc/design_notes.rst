@@ -501,7 +501,15 @@ Extracted int1 missed the settling row at the extremes
      the boost row beside the slew sensors. The spines of the two sides are
      moved next to the rows, with the virtual grounds nearest. SB fell from
      46 fF to 14 fF, FN by 6 fF to 10 fF and VGP by a further 25 fF.
-     int1_step gave 0.028 % at tt and 0.034 % at fast_hot.
+     int1_step gives 0.028 % at tt, 0.027 % at slow_cold and 0.034 % at
+     fast_hot (extracted, ``signoff run signoff/int1.toml``).
+
+The settling row read as schematic
+  signoff/int1.toml listed the bias, clock generator, buffers, int2's OTA, the
+  adder and the comparator as cells with no layout, so ``signoff run`` judged
+  the extracted int1_step as "met on the schematic" and failed the row. Only
+  int1 is listed now, and the other blocks come in through spice.include as
+  the bench's source and load. They are judged in signoff/dolmen_slice.toml.
 
 Slew boost overshot X by about 0.6 V
   With the hold capacitors started at VCM, as nulling leaves them, and X
