@@ -1,6 +1,7 @@
 """Device cells from the IHP SG13G2 PCells, written to one GDS for gdstk."""
 import os
 import sys
+import tempfile
 
 KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 os.environ.setdefault("KLAYOUT_PATH", KLAYOUT_TECH)
@@ -19,7 +20,15 @@ def _library():
     if not kdb.Technology.has_technology("sg13g2"):
         tech = kdb.Technology.create_technology("sg13g2")
         tech.load(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyt"))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The library writes its preprocessed modules under fixed names in the temporary folder and
+    # deletes them, so two builds at once (planted faults) delete each other's files. Each
+    # build gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="sg13g2-pcells-") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = None
     return kdb.Library.library_by_name("SG13_dev")
 
 
