@@ -20,8 +20,6 @@ int1_glitch: move of X when slices 3, 2 and 1 leave, from a held null
 * (rshunt=1e11) gives it a DC path. The operating point then converges without the transient
 * fallback.
 
-.include $ROOT/cells/int1_slice.spice
-.include $ROOT/cells/int1.spice
 .include $ROOT/cells/int2.spice
 
 .param tper=952n thalf=476n tedge=2n tpre=4u

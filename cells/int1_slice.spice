@@ -131,18 +131,4 @@ XCHP HP VSS cap_cmim w=32.5u l=32.5u  $ 1.60 pF, sets the null loop bandwidth wi
 XCHN HN VSS cap_cmim w=32.5u l=32.5u
 XNUP ON HP NH NHB VDD VSS int1_tg wn=0.3u wp=0.3u nlength=1u plength=1u  $ hold pole near 0.7 MHz, thirty times the loop
 XNUN OP HN NH NHB VDD VSS int1_tg wn=0.3u wp=0.3u nlength=1u plength=1u
-
-* wire loads
-XCWVGP VGP VSS cparasitic c=5f  $ 5 fF
-XCWVGN VGN VSS cparasitic c=5f  $ 5 fF
-XCWON ON VSS cparasitic c=5f  $ 5 fF
-XCWOP OP VSS cparasitic c=5f  $ 5 fF
-XCWG1 G1 VSS cparasitic c=2f  $ 2 fF
-XCWG1B G1B VSS cparasitic c=2f  $ 2 fF
-XCWG2B G2B VSS cparasitic c=2f  $ 2 fF
-XCWG3 G3 VSS cparasitic c=2f  $ 2 fF
-XCWG3B G3B VSS cparasitic c=2f  $ 2 fF
-XCWSER SER VSS cparasitic c=2f  $ 2 fF
-XCWNH NH VSS cparasitic c=2f  $ 2 fF
-XCWDIS DIS VSS cparasitic c=2f  $ 2 fF
 .ends int1_slice
