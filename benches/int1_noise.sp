@@ -10,10 +10,10 @@ int1_noise: input-referred noise of one slow conversion with all slices on
 * the moment NULL falls stays as a fixed offset for the whole conversion, so CoI2 does not
 * average it. A second slice OTA sits in its nulling network (virtual grounds tied to VCM, Cint
 * off, outputs crossed onto the hold capacitors). The deck writes the loop's gain to the hold
-* capacitors and its noise there and referred to the gates, and dolmen.null_noise, run after
-* the deck, turns them into the held noise. The null runs only in a 1.5-cycle window once per
-* conversion and is held in between, so the held value is the gate noise weighted by the
-* windows of all past conversions (a first-order loop with the tau of the gain table). That
+* capacitors and its noise there, and dolmen.null_noise, run after the deck, turns them into
+* the held noise referred to the gates. The null runs only in a 1.5-cycle window once per
+* conversion and is held in between, so the noise of the loop is weighted by the windows of
+* all past conversions (each a first-order pull with the tau of the gain table). That
 * weighting has teeth at multiples of the conversion rate, and it counts from 1 kHz up, between
 * the tooth at DC and the first one at 2 kHz. Near DC the held value follows the same 1/f noise
 * that the in-band term already counts. The in-band term is left as it is, although nulling
@@ -164,7 +164,7 @@ set wr_singlescale
 wrdata null_gain.txt null_gain
 noise v(hp,hn) VDQ dec 50 100 1g
 setplot noise3
-wrdata null_noise.txt inoise_spectrum onoise_spectrum
+wrdata null_noise.txt onoise_spectrum
 
 let v_ktc = sqrt(14/3*1.380649e-23*$tkel*1.2e-12/1e-24*4/(3*512))
 let ota_uv = $v_ota*1e6

@@ -419,37 +419,40 @@ Noise row counted the null as a loop that never stops
   is 1/f noise between 1 kHz and the loop bandwidth near 22 kHz, though,
   and with a window every 500 us the held value sees that noise only in
   narrow teeth at multiples of 2.0 kHz. The deck now writes the null loop's
-  gain and its noise (at the hold capacitors and referred to the gates), and
-  dolmen.null_noise, which signoff runs after the deck, weights the gate
-  noise with the windows of all past conversions:
+  gain and its noise on the hold capacitors, and dolmen.null_noise, which
+  signoff runs after the deck, refers that noise to the gates by the DC gain
+  and weights it with the windows of all past conversions:
 
   .. math::
 
-     |G(f)|^2 = \frac{|1 - r e^{j \omega T_w}|^2}
-                     {(1 + \omega^2 \tau^2)\,|1 - r e^{j \omega T_c}|^2},
+     w(f) = \frac{|1 - r e^{j \omega T_w}|^2}{|1 - r e^{j \omega T_c}|^2},
      \qquad r = e^{-T_w/\tau}
 
   with T_w = 1.5 clock periods, T_c = 525 clock periods and tau from the
-  3 dB point of the gain table. The circuit is that of attempt 3. In uV
-  per slice and at the input (schematic, `signoff sim`):
+  3 dB point of the gain table. The weight is 1 when the window fills the
+  period, so the loop's own gain sets the roll-off and the continuous
+  figure is the case without breaks. A first try weighted the gate-referred
+  noise with a first-order loop instead. Above 100 MHz, where the real loop
+  falls faster, that counted noise the loop does not pass (11.78 uV per
+  slice at slow_cold against 8.72 uV, most of it between 100 MHz and 1 GHz).
+  The circuit is that of attempt 3. In uV per slice and at the input
+  (schematic, `signoff sim`):
 
   =========  ======  ==================  ============  ========
   corner     tau,    held noise,         held noise,   noise_uv
              us      continuous loop     windows
   =========  ======  ==================  ============  ========
-  tt         7.57    13.34               9.73          13.58
-  slow_cold  8.24    12.61               11.78         13.73
-  fast_hot   7.18    14.71               11.08         14.63
+  tt         7.57    13.34               9.44          13.50
+  slow_cold  8.24    12.61               8.72          12.88
+  fast_hot   7.18    14.71               10.87         14.57
   =========  ======  ==================  ============  ========
 
   The continuous column is the old bench's figure, and with it noise_uv
-  would again be 14.64 uV at tt. Weighting the gate noise with a first-order
-  loop in place of the loop's own gain errs high by 0.3 % at tt, 0.2 % at
-  fast_hot and 3.4 % at slow_cold (the continuous figure from either
-  spectrum of the same runs).
-  The sum still errs high in the in-band term, from which the null takes
-  out part of the 1/f noise. Leakage of the hold capacitors between windows
-  is not in the figure.
+  would again be 14.64 uV at tt. sizing/nulling.py, run from end to end
+  with its own copy of the loop (15 fF on each output), gives 9.41 uV,
+  8.69 uV and 10.84 uV per slice in the windows. The sum still errs high
+  in the in-band term, from which the null takes out part of the 1/f noise.
+  Leakage of the hold capacitors between windows is not in the figure.
 
 Held null against the other rows
   int1_glitch was run over the row's 12 seeds with the held null

@@ -121,7 +121,7 @@ covering bench or test does not exist or has not been run in CI.
        int1_noise weights the held noise with the real windows, one per
        conversion (design notes, Noise row counted the null as a loop that
        never stops).
-     - int1_noise: 13.58 uV at tt, 13.73 uV at slow_cold and 14.63 uV at
+     - int1_noise: 13.50 uV at tt, 12.88 uV at slow_cold and 14.57 uV at
        fast_hot (schematic); tests/test_null_noise.py
    * - R2
      - serious

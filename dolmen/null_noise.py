@@ -53,28 +53,38 @@ def _on_grid(freq, density, grid):
     return np.exp(np.interp(np.log(grid), np.log(freq), np.log(density)))
 
 
-def held_gain_squared(freq, tau, window, period):
-    """|G(f)|^2 from gate noise to the held null.
+def window_weight(freq, tau, window, period):
+    """Weight of the null windows on the noise that a loop running without a break would hold.
 
     Each window of length 'window' pulls the held value toward the gate noise with time
-    constant tau, and the windows repeat every 'period'. Summed over all past windows,
-    G = (1 - r e^(jwT_w)) / ((1 - jw tau)(1 - r e^(jwT_p))) with r = exp(-window/tau).
+    constant tau, and the windows repeat every 'period'. Summed over all past windows the
+    weight is |1 - r e^(jwT_w)|^2 / |1 - r e^(jwT_p)|^2 with r = exp(-window/tau), which is 1
+    when the window fills the period.
     """
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
     r = math.exp(-window / tau)
     window_part = 1 - 2 * r * np.cos(omega * window) + r * r
     comb = 1 - 2 * r * np.cos(omega * period) + r * r
-    return window_part / ((1 + (omega * tau) ** 2) * comb)
+    return window_part / comb
+
+
+def held_gain_squared(freq, tau, window, period):
+    """|G(f)|^2 from gate noise to the held null of a first-order loop."""
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    return window_weight(freq, tau, window, period) / (1 + (omega * tau) ** 2)
 
 
 def held_variance(freq, density, tau, window, period, low=LOW):
-    """Variance (V^2) of the held null from 'low' up, for a one-sided gate noise density (V^2/Hz).
+    """Variance (V^2) of the held null from 'low' up.
 
-    The comb of |G|^2 has teeth at multiples of 1/period, so the grid resolves every tooth up
-    to FINE_SPAN loop bandwidths. Above that each point takes |G|^2 averaged over one tooth
-    spacing, because the density no longer changes across a tooth.
+    density is the one-sided noise density (V^2/Hz) that the loop, running without a break,
+    puts on the hold capacitors, referred to the gates by its DC gain. The loop's own gain
+    then sets the roll-off, and window_weight adds the windows. The weight has teeth at
+    multiples of 1/period, so the grid resolves every tooth up to FINE_SPAN loop bandwidths.
+    Above that each point takes the weight averaged over one tooth spacing, because the
+    density no longer changes across a tooth.
     """
-    freq, density = _spectrum(freq, density, "gate noise")
+    freq, density = _spectrum(freq, density, "held noise")
     if not (tau > 0 and math.isfinite(tau)):
         raise MeasureError(f"loop time constant must be positive, got {tau}")
     if not (0 < window <= period):
@@ -88,12 +98,12 @@ def held_variance(freq, density, tau, window, period, low=LOW):
     fine_end = min(freq[-1], max(FINE_SPAN * loop, 10 / window))
     step = max(min(tooth, loop) / POINTS_PER_TOOTH, (fine_end - low) / MAX_POINTS)
     grid = np.union1d(np.arange(low, fine_end, step), np.geomspace(low, fine_end, 5000))
-    total = np.trapezoid(_on_grid(freq, density, grid) * held_gain_squared(grid, tau, window, period), grid)
+    total = np.trapezoid(_on_grid(freq, density, grid) * window_weight(grid, tau, window, period), grid)
 
     if fine_end < freq[-1]:
         tail = np.geomspace(fine_end, freq[-1], 2000)
         phase = (np.arange(256) + 0.5) / 256 / period
-        averaged = np.mean(held_gain_squared(tail[:, None] + phase[None, :], tau, window, period), axis=1)
+        averaged = np.mean(window_weight(tail[:, None] + phase[None, :], tau, window, period), axis=1)
         total += np.trapezoid(_on_grid(freq, density, tail) * averaged, tail)
     return float(total)
 
@@ -166,13 +176,15 @@ def main(argv):
         printed = log_figures((folder / "run.log").read_text(), ["ota_slice_uv", "ktc_uv", "held_gain"])
     except OSError as error:
         raise SystemExit(f"cannot read the deck's log: {error}")
+    if printed["held_gain"] <= 0:
+        raise MeasureError(f"held_gain = {printed['held_gain']} must be positive")
     gain = read_table(folder / "null_gain.txt", 1)
-    spectrum = read_table(folder / "null_noise.txt", 2)
-    freq, gate, held = spectrum[:, 0], spectrum[:, 1] ** 2, spectrum[:, 2] ** 2
+    spectrum = read_table(folder / "null_noise.txt", 1)
+    freq, held = spectrum[:, 0], (spectrum[:, 1] / printed["held_gain"]) ** 2
 
     tau = loop_tau(gain[:, 0], gain[:, 1])
-    loop_uv = band_rms(freq, held) / printed["held_gain"] * 1e6
-    held_uv = math.sqrt(held_variance(freq, gate, tau, WINDOW, cycles("slow") * PERIOD)) * 1e6
+    loop_uv = band_rms(freq, held) * 1e6
+    held_uv = math.sqrt(held_variance(freq, held, tau, WINDOW, cycles("slow") * PERIOD)) * 1e6
     print(f"null_tau_us = {tau * 1e6:.4f}")
     print(f"null_loop_slice_uv = {loop_uv:.4f}")
     print(f"null_slice_uv = {held_uv:.4f}")

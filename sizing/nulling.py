@@ -54,7 +54,10 @@ xchn hn 0 cap_cmim w={side}u l={side}u
 
 
 def run_loop(corner, side=HOLD_SIDE):
-    """DC gain to the hold capacitors, loop time constant, continuous held noise and the gate spectrum."""
+    """DC gain to the hold capacitors, loop time constant, continuous held noise and the spectra.
+
+    The spectra are the gate noise and the held noise referred to the gates, both in V^2/Hz.
+    """
     work = kit.ROOT / "build" / "sizing" / "nulling" / f"{corner}_{side}"
     body = """.control
 set num_threads=1
@@ -68,7 +71,7 @@ setplot noise2
 echo "held_noise $&onoise_total"
 noise v(hp,hn) vdp dec 50 1 1g
 setplot noise3
-wrdata gate_psd.txt inoise_spectrum
+wrdata gate_psd.txt inoise_spectrum onoise_spectrum
 .endc
 """
     log = kit.run(loop_deck(corner, body, side), work, name="loop")
@@ -76,8 +79,8 @@ wrdata gate_psd.txt inoise_spectrum
     freq, gain = ac[:, 0], ac[:, 1]
     f3 = float(np.interp(-gain[0] / np.sqrt(2), -gain, freq))
     held = float(re.search(r"held_noise (\S+)", log).group(1))
-    psd = kit.read_wrdata(work / "gate_psd.txt", 1)
-    return gain[0], 1 / (2 * np.pi * f3), held / gain[0], (psd[:, 0], psd[:, 1] ** 2)
+    psd = kit.read_wrdata(work / "gate_psd.txt", 2)
+    return gain[0], 1 / (2 * np.pi * f3), held / gain[0], (psd[:, 0], psd[:, 1] ** 2, (psd[:, 2] / gain[0]) ** 2)
 
 
 def offset_sigma(corner):
@@ -100,9 +103,9 @@ echo "held $&held"
 
 
 def held_noise(spectrum, tau, window, period):
-    """rms of the held null at the gates from 1 kHz up, with the gate noise spectrum (f, V^2/Hz)."""
-    freq, density = spectrum
-    return float(np.sqrt(null_noise.held_variance(freq, density, tau, window, period)))
+    """rms of the held null at the gates from 1 kHz up, in its windows."""
+    freq, _, held = spectrum
+    return float(np.sqrt(null_noise.held_variance(freq, held, tau, window, period)))
 
 
 def main():
@@ -111,7 +114,7 @@ def main():
 
     for corner in CORNERS:
         gain, tau, continuous, spectrum = run_loop(corner)
-        freq, density = spectrum
+        freq, density, _ = spectrum
         at = lambda f: np.sqrt(np.interp(f, freq, density)) * 1e9
         print(f"{corner:9s} gm/gm_aux {gain:5.1f}, range {VH_RANGE/gain*1e3:.1f} mV, tau {tau*1e6:.2f} us, "
               f"gate noise {at(1e3):.0f} nV/rtHz at 1 kHz and {at(1e6):.0f} at 1 MHz")

@@ -15,7 +15,8 @@ def test_white_noise_held_in_windows_is_kt_over_c_like():
     # a first-order loop holds S0/(4 tau) of white noise, whatever its windows
     s0 = 1e-15
     for tau in (TAU, 2 * TAU):
-        variance = null_noise.held_variance(FREQ, np.full(FREQ.size, s0), tau, *SLOW, low=0.01)
+        loop = s0 / (1 + (2 * np.pi * FREQ * tau) ** 2)
+        variance = null_noise.held_variance(FREQ, loop, tau, *SLOW, low=0.01)
         assert variance == pytest.approx(s0 / (4 * tau), rel=0.03)
 
 
@@ -23,13 +24,14 @@ def test_loop_without_breaks_follows_first_order():
     # K/f from f1 through 1/(1 + (w tau)^2) gives (K/2) ln(1 + 1/(2 pi f1 tau)^2)
     k = 1e-9
     window = 20e-6
-    variance = null_noise.held_variance(FREQ, k / FREQ, TAU, window, window, low=1e3)
+    loop = k / FREQ / (1 + (2 * np.pi * FREQ * TAU) ** 2)
+    variance = null_noise.held_variance(FREQ, loop, TAU, window, window, low=1e3)
     expected = k / 2 * math.log(1 + 1 / (2 * math.pi * 1e3 * TAU) ** 2)
     assert variance == pytest.approx(expected, rel=0.02)
 
 
 def test_held_windows_take_out_flicker_noise_between_teeth():
-    density = 1e-9 / FREQ + 2e-15
+    density = (1e-9 / FREQ + 2e-15) / (1 + (2 * np.pi * FREQ * TAU) ** 2)
     held = null_noise.held_variance(FREQ, density, TAU, *SLOW)
     loop = null_noise.held_variance(FREQ, density, TAU, SLOW[1], SLOW[1])
     assert held < 0.8 * loop
@@ -38,6 +40,7 @@ def test_held_windows_take_out_flicker_noise_between_teeth():
 def test_gain_is_one_at_dc_and_repeats_at_the_conversion_rate():
     window, period = SLOW
     assert null_noise.held_gain_squared(0.0, TAU, window, period) == pytest.approx(1.0)
+    assert null_noise.window_weight([10.0, 3e4], TAU, period, period) == pytest.approx([1.0, 1.0])
     tooth = null_noise.held_gain_squared(1 / period, TAU, window, period)
     between = null_noise.held_gain_squared(0.5 / period, TAU, window, period)
     assert tooth > 20 * between

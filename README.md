@@ -37,7 +37,7 @@ stage pushed nodes beyond the rails); the other blocks are the same.
 | row | limit | figure | run |
 |---|---|---|---|
 | settling, int1_step (X loaded by int2, the adder and the comparator) | ≤ 0.1 % | 0.0069 % to 0.0137 % (slow_cold) | `signoff sim … int1_step` at each corner on commit aa6ea4c, schematic |
-| noise, int1_noise (estimate from .noise plus kT/C, held null weighted with its windows) | ≤ 15 µV | 13.58 µV (tt), 13.73 µV (slow_cold), 14.63 µV (fast_hot) | `signoff sim … int1_noise` at each corner on commit c9db1a8, schematic |
+| noise, int1_noise (estimate from .noise plus kT/C, held null weighted with its windows) | ≤ 15 µV | 13.50 µV (tt), 12.88 µV (slow_cold), 14.57 µV (fast_hot) | `signoff sim … int1_noise` at each corner, schematic, with the loop's own gain in the held weighting (design notes, Noise row counted the null as a loop that never stops) |
 | wake-up, int1_wake | ≤ 2 µs | 1.374 µs (tt, slow_cold), 2.326 µs (fast_hot) | `signoff sim … int1_wake` at each corner on commit 48c3ce1, schematic; **unmet** at fast_hot (design notes, Wake at fast_hot reads one sample late) |
 | ota1 phase margin, ota1_loop | ≥ 60° | 80.3° (fast_hot) to 85.3° | `signoff sim … ota1_loop` at each corner on commit aa6ea4c, schematic |
 | ota1 CMFB phase margin | ≥ 45° | 87.7° (fast_hot) to 90.6° | as above |
