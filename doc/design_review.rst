@@ -161,12 +161,12 @@ covering bench or test does not exist or has not been run in CI.
      - minor
      - int1_step loaded int1 with stand-in capacitors and switches.
      - int1_step and int1_wake load X with the real int2, adder and comparator, and take their phases from the real clkgen and their bias from the bias block. With those loads the slew boost overshot X, and ota1 was mended (design notes, Slew boost overshot X).
-     - int1_step and int1_wake at tt, slow_cold and fast_hot (schematic); int1_glitch is listed in signoff/pending (bench_loads) until it carries the same loads
+     - int1_step, int1_wake and int1_glitch at tt, slow_cold and fast_hot; int1_glitch also loads X with the real int2, adder and comparator and takes its phases from clkgen
    * - V6
      - minor
      - int1_step, int1_glitch and int1_wake reached their operating point only through the transient fallback.
-     - int1_step and int1_wake set the enable latches, the comparator latch, the hold capacitors and clkgen's PH1 and PH2 by .ic, and say so in the deck; their operating points converge by gmin stepping.
-     - the benches' logs at three corners; int1_glitch is listed in signoff/pending (bench_operating_points)
+     - int1_step, int1_wake and int1_glitch set the enable latches, the comparator latch, the hold capacitors and clkgen's PH1 and PH2 by .ic, and say so in the deck; their operating points converge without the transient fallback.
+     - the benches' logs at three corners; int1_glitch starts from the held null with its latches and phase lines set by .ic, and its operating point converges without the transient fallback
    * - V7
      - serious
      - A held-out DC input did not convert in any of its three tries.
