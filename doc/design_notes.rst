@@ -455,7 +455,10 @@ The figures below come from ``signoff sim`` with signoff/int1.toml, which
 simulates int1 extracted (capacitance only) and the blocks around it as
 schematics. The kit's DRC deck finds no error and LVS matches 756 devices
 after each change listed here (``signoff run signoff/int1.toml --only
-drawn``).
+drawn``). The whole ``signoff run signoff/int1.toml`` passes on the present
+drawing, and both planted faults are caught. A lower-row stub without its
+Via1 fails LVS, and ota1 without its slew-boost sinks gives 0.230 % at tt,
+1.253 % at slow_cold and 0.206 % at fast_hot (extracted).
 
 Slivers of buried layer beside NWell ties
   The ntap1 PCell draws its own nBuLay, and the DRC deck merged it with the
@@ -510,6 +513,14 @@ The settling row read as schematic
   the extracted int1_step as "met on the schematic" and failed the row. Only
   int1 is listed now, and the other blocks come in through spice.include as
   the bench's source and load. They are judged in signoff/dolmen_slice.toml.
+
+Planted layout fault not caught because its build failed
+  ``signoff run`` builds the two planted faults of signoff/int1.toml at the
+  same time. The kit's PCell library writes each preprocessed module to a
+  fixed name in the temporary folder and deletes it after loading, so one
+  build deleted the other's file and stopped (FileNotFoundError on
+  via_stack_code_pre.py), which is no catch. layout/pcell.py now gives the
+  library a temporary folder of its own for each build.
 
 Slew boost overshot X by about 0.6 V
   With the hold capacitors started at VCM, as nulling leaves them, and X
