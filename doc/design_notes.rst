@@ -122,6 +122,28 @@ The second cut is barely faster
   much smaller netlist or fewer time points per clock edge, and is still
   open.
 
+Slew boost overshot X by about 0.6 V
+  With the hold capacitors started at VCM, as nulling leaves them, and X
+  loaded by the real int2, adder and comparator, int1_step gave 0.125 % at
+  fast_hot and 0.82 % at the crossing of ff transistors with wcs passives.
+  The committed bench had hidden this, because its failed operating point
+  left the hold capacitors near 0.1 V and the nulling pair off. The slew
+  sensors watched the bare folding node, which kept falling for as long as
+  the input pair drew more than the folding source gave, so the boost built
+  up through the slew and outlasted it. A diode clamp on each folding node
+  now takes the pair's excess current and the sensors share its gate, so the
+  boost follows that excess and ends with it. int1_step gives 0.0069 % to
+  0.0137 % at tt, slow_cold and fast_hot, 0.0094 % at ff with wcs passives
+  and 0.0276 % at ss, 1.08 V and 70 C, and ota1_loop gives 80.3 to 85.3
+  degrees (schematic, `signoff sim` and hand-made crossing headers).
+
+int1_step's operating point failed at tt
+  With clkgen in the deck, gmin and source stepping both failed at tt and the
+  transient fallback stopped too, because the two phase lines interlock
+  through P1D and P2D. An .ic on PH1 and PH2 at the state that CLK low sets
+  lets gmin stepping converge at every corner. Any deck that starts with CLK
+  low needs it.
+
 Second integrator, adder, comparator and bias
 ---------------------------------------------
 
@@ -324,6 +346,15 @@ Clock generator back within its budget
   The current budget of 1.5 uA is set at tt, so it is met with 0.01 uA to
   spare. The other blocks were not run again with the new cell, except at
   the crossings below.
+
+Controller not loaded in the plain conversion deck
+  The first version of benches/adc_conversion.sp included the co-simulation
+  harness as a file. ngspice does not expand $ROOT inside an included file,
+  so d_cosim could not open build/rtl/ctrl.vvp, said so in the log and went
+  on with its outputs idle. RST never rose and adc_power failed to decode
+  ("the integrator reset never fell") in a full run. dolmen.conversion now
+  puts the harness into the deck as text, and a run whose log says "unable to
+  open" fails. The stop counts and CPU figures of that version were dropped.
 
 Conversion runtime
   The 10-cycle deck at slow_cold (make time-deck) took 103.7 CPU s with
@@ -655,38 +686,6 @@ Planted layout fault not caught because its build failed
   build deleted the other's file and stopped (FileNotFoundError on
   via_stack_code_pre.py), which is no catch. layout/pcell.py now gives the
   library a temporary folder of its own for each build.
-
-Slew boost overshot X by about 0.6 V
-  With the hold capacitors started at VCM, as nulling leaves them, and X
-  loaded by the real int2, adder and comparator, int1_step gave 0.125 % at
-  fast_hot and 0.82 % at the crossing of ff transistors with wcs passives.
-  The committed bench had hidden this, because its failed operating point
-  left the hold capacitors near 0.1 V and the nulling pair off. The slew
-  sensors watched the bare folding node, which kept falling for as long as
-  the input pair drew more than the folding source gave, so the boost built
-  up through the slew and outlasted it. A diode clamp on each folding node
-  now takes the pair's excess current and the sensors share its gate, so the
-  boost follows that excess and ends with it. int1_step gives 0.0069 % to
-  0.0137 % at tt, slow_cold and fast_hot, 0.0094 % at ff with wcs passives
-  and 0.0276 % at ss, 1.08 V and 70 C, and ota1_loop gives 80.3 to 85.3
-  degrees (schematic, `signoff sim` and hand-made crossing headers).
-
-int1_step's operating point failed at tt
-  With clkgen in the deck, gmin and source stepping both failed at tt and the
-  transient fallback stopped too, because the two phase lines interlock
-  through P1D and P2D. An .ic on PH1 and PH2 at the state that CLK low sets
-  lets gmin stepping converge at every corner. Any deck that starts with CLK
-  low needs it.
-
-Controller not loaded in the plain conversion deck
-  The first version of benches/adc_conversion.sp included the co-simulation
-  harness as a file. ngspice does not expand $ROOT inside an included file,
-  so d_cosim could not open build/rtl/ctrl.vvp, said so in the log and went
-  on with its outputs idle. RST never rose and adc_power failed to decode
-  ("the integrator reset never fell") in a full run. dolmen.conversion now
-  puts the harness into the deck as text, and a run whose log says "unable to
-  open" fails. The stop counts and CPU figures of that version were dropped.
-
 
 Corner crossings
 ----------------
