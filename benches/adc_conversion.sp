@@ -10,6 +10,10 @@ dolmen-slice conversion on transistors, controller co-simulated
 * shunt gives every node a DC path through 100 Gohm.
 .option reltol=1e-3 xtrtol=7 rshunt=1e11
 
+* int1 enters as its schematic, because its extraction makes a conversion about twice as slow,
+* which does not fit CI (design notes, Conversions on the schematic of int1).
+.include $ROOT/cells/int1_slice.spice
+.include $ROOT/cells/int1.spice
 .include $ROOT/cells/int2.spice
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/ctrl_cosim.inc

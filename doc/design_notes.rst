@@ -356,6 +356,18 @@ Controller not loaded in the plain conversion deck
   puts the harness into the deck as text, and a run whose log says "unable to
   open" fails. The stop counts and CPU figures of that version were dropped.
 
+Conversions on the schematic of int1
+  Once int1 was drawn, signoff gave every bench that uses it the extracted
+  netlist (capacitance only, about 8,700 lines against a few hundred for
+  the schematic). int1_glitch at fast_hot then took about 2.2 times as long
+  as on the schematic (``signoff sim``, two seeds), and a conversion would
+  grow alike, so the slow conversion alone would need hours. The
+  conversion deck therefore includes the schematic of int1 and its slice,
+  and adc_dc, adc_slow and adc_power list the leaf cells below int1. The
+  .ic lines of the deck name the hold capacitors by their schematic nodes.
+  inl is therefore a schematic figure, although its row names the
+  extracted first integrator (signoff/pending, extracted_conversions).
+
 Conversion runtime
   The 10-cycle deck at slow_cold (make time-deck) took 103.7 CPU s with
   trtol=1, the value that the XSPICE devices impose. We measured each lever
@@ -686,6 +698,16 @@ Planted layout fault not caught because its build failed
   build deleted the other's file and stopped (FileNotFoundError on
   via_stack_code_pre.py), which is no catch. layout/pcell.py now gives the
   library a temporary folder of its own for each build.
+
+Slices leave a step on the extracted X
+  int1_glitch on the extraction (``signoff sim`` at fast_hot, seeds 1 and
+  2, commit 63ab98b) moves X by 2.0 mV, 7.1 mV and 11.9 mV as slices 3, 2
+  and 1 leave, where the schematic gave at most 0.82 mV over 12 seeds. The
+  two seeds agree within 0.75 mV, so the steps come from the drawing, not
+  from mismatch. The likely cause is that each slice takes its share of
+  the wiring on X, the virtual grounds and the Cint plates with it when its
+  series switches open, and that share differs from slice to slice. It is
+  not mended yet, and the glitch row stays listed.
 
 Corner crossings
 ----------------
