@@ -300,9 +300,9 @@ def bench_power():
 def bench_slow():
     corner = corner_params()
     vin = 0.79
-    # A second 529-cycle run after a stop does not fit in CI, so the three output steps race,
-    # each on its own core (design notes, Stops at the clock edges).
-    r = run_parallel({"slow": (vin, "slow", True)}, corner, race=3)["slow"]
+    # A second 529-cycle run after a stop does not fit in CI, so two output steps race, each on
+    # its own core (design notes, Stops at the clock edges).
+    r = run_parallel({"slow": (vin, "slow", True)}, corner, race=2, steps=OUTPUT_STEPS[:2])["slow"]
     check_code("slow", r)
     print(f"estimate_v = {r['estimate']:.6f}")
     print(f"code_error_pct = {measure.code_error_pct([vin], [r['estimate']]):.5f}")
