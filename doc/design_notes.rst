@@ -309,6 +309,13 @@ Stops at the clock edges
   the 1 ns corners, against one in 40 to 75 cycles with plain 2 ns ramps,
   and the stop that is left sits where the wild iterates still are.
 
+  In the CI run of commit 05f7e85 the twelve DC conversions and both power
+  conversions ran in one try each. The slow conversion's first try
+  stopped at 230.954 us, 1.6 ns after a falling clock edge, and its second
+  ran through the 529 cycles. The 36 int1_glitch seeds, whose clock now has
+  the same corners, ran through where three had stopped before, and
+  int1_wake, whose clock has no corners yet, stopped at fast_hot.
+
   Every conversion bench prints tries. A conversion that needs a second
   try is a listed miss (signoff/pending, conversion_stops).
 
@@ -355,6 +362,18 @@ Controller not loaded in the plain conversion deck
   ("the integrator reset never fell") in a full run. dolmen.conversion now
   puts the harness into the deck as text, and a run whose log says "unable to
   open" fails. The stop counts and CPU figures of that version were dropped.
+
+BIT changed at the edge after decision 58
+  In the CI run of commit 05f7e85 (schematic, with the held null) adc_dc
+  stopped on its own check at tt and fast_hot. In one conversion at each
+  corner (+0.7 V at tt, -0.25 V at fast_hot) dout differs from the bit
+  stream that the bench decodes by 140, twice the weight 70 of decision 58.
+  BIT held decision 58 through phi2 but fell at the next rising clock edge,
+  where every other decision holds through the next phi1, so the controller
+  took a different value than the bench read. Both corners show it at the
+  same decision. The cause is not found. The same inputs gave equal codes
+  at tt before the held null was merged (commit 734289b), and slow_cold
+  gave equal codes in the CI run.
 
 Conversions on the schematic of int1
   Once int1 was drawn, signoff gave every bench that uses it the extracted

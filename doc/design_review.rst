@@ -150,8 +150,8 @@ covering bench or test does not exist or has not been run in CI.
    * - V3
      - serious
      - CI took about 100 of its 120 minutes.
-     - The two longest benches are listed first and the pending conversions run at lower priority; xtrtol=7 cuts the cost of a conversion by 1.5 where it is used.
-     - .ci/run prints its time; see the README
+     - The slow conversion starts first and races two output steps, the DC conversions run at lower priority, both configurations are signed off at once, and the conversions take the schematic of int1 rather than its extraction. xtrtol=7 cuts the cost of a conversion by 1.5 where it is used.
+     - .ci/run on a clean clone of commit 05f7e85 took 4770 s (79.5 min) on 8 cores. Not met (60 min); int1_glitch on the extraction and the twelve DC conversions take most of it
    * - V4
      - serious
      - On a fresh clone make test stopped with "No module named pytest".

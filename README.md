@@ -27,30 +27,44 @@ remaining slice stay those of the full integrator.
 
 ## Results
 
-Figures come from the schematic (every block as transistors with estimated
-wire loads; no block is drawn yet). "Full run" is `.ci/run` on a clean clone of
-commit 4d36b03, which ran every bench at tt, slow_cold and fast_hot; a range is
-the spread over those corners, and the worst corner is named. The clock
-generator's delay stage has changed since that run (design notes, Clock delay
-stage pushed nodes beyond the rails); the other blocks are the same.
+Figures come from the CI run, `.ci/run` on a clean clone of commit 05f7e85,
+which ran every bench at tt, slow_cold and fast_hot (the converter rows for
+power and the slow conversion at tt only). int1 is drawn: int1_step and
+int1_glitch simulate its extraction (capacitance only). The conversions,
+int1_wake, int1_noise and the OTA loops use schematics, and every other block
+is a schematic with estimated wire loads. A range is the spread over the
+corners, and the worst corner is named. The same run printed SIGNOFF PASS for
+signoff/int1.toml and SIGNOFF FAIL for signoff/dolmen_slice.toml, because inl,
+function and function_slow failed without a pending row. Those rows were
+listed afterwards (below), and no full run has been made since.
 
-| row | limit | figure | run |
+| row | limit | figure | source |
 |---|---|---|---|
-| settling, int1_step (X loaded by int2, the adder and the comparator) | ≤ 0.1 % | 0.0069 % to 0.0137 % (slow_cold) | `signoff sim … int1_step` at each corner on commit aa6ea4c, schematic |
-| noise, int1_noise (estimate from .noise plus kT/C, held null weighted with its windows) | ≤ 15 µV | 13.50 µV (tt), 12.88 µV (slow_cold), 14.57 µV (fast_hot) | `signoff sim … int1_noise` at each corner, schematic, with the loop's own gain in the held weighting (design notes, Noise row counted the null as a loop that never stops) |
-| wake-up, int1_wake | ≤ 2 µs | 1.374 µs (tt, slow_cold), 2.326 µs (fast_hot) | `signoff sim … int1_wake` at each corner on commit 48c3ce1, schematic; **unmet** at fast_hot (design notes, Wake at fast_hot reads one sample late) |
-| ota1 phase margin, ota1_loop | ≥ 60° | 80.3° (fast_hot) to 85.3° | `signoff sim … ota1_loop` at each corner on commit aa6ea4c, schematic |
-| ota1 CMFB phase margin | ≥ 45° | 87.7° (fast_hot) to 90.6° | as above |
-| ota2 phase margin, ota2_loop | ≥ 60° | 89.5° (fast_hot) to 102.3° | full run, schematic |
-| ota2 CMFB phase margin | ≥ 45° | 85.8° (slow_cold) to 90.2° | full run, schematic |
-| slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 0.01 mV to 1.35 mV (slow_cold, seed 12) with the held null | `signoff sim … int1_glitch --samples 12` at each corner on commit b6b707a, schematic; **listed**: one seed a corner stops with 'timestep too small', two of them ran through by hand and seed 1 at fast_hot has no figure |
-| controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | full run, RTL |
-| clock node excursion beyond the rails, clkgen_phases | (none) | 36.8 mV (tt), 40.3 mV (fast_hot) | `signoff sim … clkgen_phases`, schematic |
-| INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | not measured | **unmet**: conversions stop with 'timestep too small' at falling clock edges (design notes) |
-| slow conversion, adc_slow (tt only) | ≤ 0.25 % FS | not measured | **unmet**: the 525-cycle run is expected to stop before its end |
-| current ratio and power, adc_power (tt only) | ≤ 0.70, ≤ 50 µW | 0.635, 15.0 µW before the ota1 slew-boost mend | `signoff sim … adc_power --corner tt` on commit 92f7761, schematic; **listed**, because the raced pair of conversions now stops more often than not (below) |
+| settling, int1_step | ≤ 0.1 % | 0.0271 % to 0.0342 % (fast_hot) | extracted int1, CI run (both configurations) |
+| noise, int1_noise (estimate from .noise plus kT/C, held null weighted with its windows) | ≤ 15 µV | 12.88 µV to 14.57 µV (fast_hot) | schematic, CI run |
+| wake-up, int1_wake | ≤ 2 µs | 1.374 µs (tt, slow_cold); the fast_hot deck stopped at 3.34 µs, and `signoff sim` gave 2.326 µs there on commit 48c3ce1 | schematic; **unmet** at fast_hot (design notes, Wake at fast_hot reads one sample late) |
+| ota1 phase margin, ota1_loop | ≥ 60° | 81.1° (fast_hot) to 86.0° | schematic, CI run |
+| ota1 CMFB phase margin | ≥ 45° | 88.0° (fast_hot) to 90.9° | schematic, CI run |
+| ota2 phase margin, ota2_loop | ≥ 60° | 89.5° (fast_hot) to 102.3° | schematic, CI run |
+| ota2 CMFB phase margin | ≥ 45° | 85.8° (slow_cold) to 90.2° | schematic, CI run |
+| slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 5.25 mV to 12.25 mV (fast_hot, seed 2); 0.01 mV to 1.35 mV on the schematic | extracted int1, CI run; schematic from `signoff sim` on commit b6b707a; **unmet** on the extraction (design notes, Slices leave a step on the extracted X) |
+| INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | 0.0 % and 0.0 % at slow_cold; tt and fast_hot stopped on the bench's dout check | schematic of int1, CI run; **unmet** (design notes, BIT changed at the edge after decision 58) |
+| slow conversion, adc_slow (tt only) | ≤ 0.25 % FS | 0.0146 % FS in the second try (+0.789766 V for +0.79 V) | schematic, CI run; **listed**, the first try stopped |
+| current ratio, adc_power (tt only) | ≤ 0.70 (stretch 0.60) | 0.6354 (9.866 µA against 15.527 µA) | schematic, CI run; met, stretch missed |
+| power, adc_power (tt only) | ≤ 50 µW | 14.53 µW | schematic, CI run |
+| controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL, CI run |
 | model agreement, SNDR | | not built | |
 | controller flow | | not built | |
+
+### Layout of the first integrator
+
+int1 measures 479.6 µm by 872.4 µm with 756 devices. The four slices sit in
+strips, two above and two below a shared core, with their input pairs, Cs,
+Cd and Cint interleaved so that their offsets match. The kit's KLayout DRC
+deck finds no error, LVS matches, and the planted via and slew-boost faults
+are caught (signoff/int1.toml in the CI run).
+
+![int1 layout](doc/int1_layout.png)
 
 ### Conversions and their stops
 
@@ -63,8 +77,7 @@ deck's clock source therefore carries corners that keep the steps short
 wherever clkgen's phases change. With them a fast conversion stops about once
 in a thousand cycles at tt instead of once in 40 to 75. Each conversion bench
 prints `tries`. adc_dc runs a stopped conversion again with another output
-step, adc_power races two output steps of each conversion, and adc_slow has
-one try. A conversion that needs a second try is a listed miss
+step, and adc_power and adc_slow race two output steps of each conversion. A conversion that needs a second try is a listed miss
 (signoff/pending, conversion_stops).
 
 ### CPU time
@@ -77,7 +90,10 @@ one try. A conversion that needs a second try is a listed miss
 | one fast conversion at slow_cold, deck settings (adc_dc, commit 734289b) | 1009 s to 1057 s |
 | one fast conversion at tt, reltol 1e-4 and trtol 1 (reference run) | 2340 s |
 
-The slow conversion (529 cycles) is the critical path of CI, so it starts first.
+The slow conversion (529 cycles, 4588 CPU s in its second try in the CI run) is the critical path of CI,
+so it starts first. The CI run took 4770 s (79.5 min) on 8 cores, over the 60 minutes
+required and the 30 aimed at; int1_glitch on the extraction and the twelve DC conversions
+take most of it.
 
 ## Interface
 
