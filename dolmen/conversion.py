@@ -97,13 +97,7 @@ def analyse(run, speed, vdd, vref, ibias=1e-6):
     m, reset = s["m"], s["reset"]
     time = run["time"]
 
-    # first integration cycle: the clock edge at which the integrator reset falls
-    edges = _edge_times(reset + 2)
-    rst = measure.logic_levels(_at(run, "v(rst)", edges + 0.25 * PERIOD), vdd)
-    falls = np.flatnonzero((rst[:-1] == 1) & (rst[1:] == 0))
-    if falls.size == 0:
-        raise measure.MeasureError("the integrator reset never fell")
-    first = edges[falls[0] + 1]
+    first = _first_integration_edge(run, reset, vdd)
     start = first - reset * PERIOD
 
     # each decision is read in the middle of the phi2 after its strobe
@@ -140,15 +134,10 @@ def analyse(run, speed, vdd, vref, ibias=1e-6):
 def x1_at_phi2_end(run, speed):
     """First-integrator output (XP - XN) just before each rising clock edge of the conversion."""
     s = SPEEDS[speed]
-    edges = _edge_times(s["reset"] + s["m"] + 2)
     for name in ("v(xadc.xp)", "v(xadc.xn)", "v(rst)"):
         if name not in run:
             raise measure.MeasureError(f"the run has no {name}")
-    rst = measure.logic_levels(_at(run, "v(rst)", edges + 0.25 * PERIOD), measure_vdd(run))
-    falls = np.flatnonzero((rst[:-1] == 1) & (rst[1:] == 0))
-    if falls.size == 0:
-        raise measure.MeasureError("the integrator reset never fell")
-    first = edges[falls[0] + 1]
+    first = _first_integration_edge(run, s["reset"], measure_vdd(run))
     # phi2 ends at the rising edge; read 1 ns ahead of the source's edge
     times = first + np.arange(1, s["m"] + 1) * PERIOD - 1e-9
     if times[-1] > run["time"][-1]:
@@ -165,6 +154,16 @@ def x1_difference_uv(run_a, run_b, speed):
     """Largest difference of x1 at the end of phi2 between two runs of the same conversion."""
     a, b = x1_at_phi2_end(run_a, speed), x1_at_phi2_end(run_b, speed)
     return 1e6 * float(np.max(np.abs(a - b)))
+
+
+def _first_integration_edge(run, reset, vdd):
+    """The clock edge at which the integrator reset falls."""
+    edges = _edge_times(reset + 2)
+    rst = measure.logic_levels(_at(run, "v(rst)", edges + 0.25 * PERIOD), vdd)
+    falls = np.flatnonzero((rst[:-1] == 1) & (rst[1:] == 0))
+    if falls.size == 0:
+        raise measure.MeasureError("the integrator reset never fell")
+    return edges[falls[0] + 1]
 
 
 def _edge_times(count):
@@ -199,7 +198,7 @@ def _stopped_or_failed(proc, log_path):
     return "ran", ""
 
 
-def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPUT_STEPS, race=1, options=None):
+def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPUT_STEPS, race=1):
     """One conversion, tried with each output step in turn until one runs through.
 
     The first `race` tries start at once, each on its own core, which keeps a long conversion's
@@ -208,7 +207,7 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPU
     workdir.mkdir(parents=True, exist_ok=True)
     init = spiceinit()
     init_text = init.read_text() if init else kit.spiceinit_text()
-    text = deck(vin, speed, slicing, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], options)
+    text = deck(vin, speed, slicing, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     folders = []
     for attempt, step in enumerate(steps):
         folder = workdir / f"try{attempt}"
@@ -252,10 +251,10 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPU
     return figures
 
 
-def run_parallel(cases, corner, niceness=0, race=1, options=None, steps=OUTPUT_STEPS):
+def run_parallel(cases, corner, niceness=0, race=1, steps=OUTPUT_STEPS):
     workdir = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, steps, race, options)
+        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, steps, race)
                    for name, args in cases.items()}
         return {name: future.result() for name, future in futures.items()}
 

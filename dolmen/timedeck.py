@@ -13,16 +13,22 @@ from dolmen import conversion, kit
 LEAVES = ["ota1", "refdac", "ota2", "adder", "comparator", "clkgen", "bias", "ctrlbuf"]
 
 
-def main(argv):
-    corner = argv[1] if len(argv) > 1 else "slow_cold"
-    count = int(argv[2]) if len(argv) > 2 else 10
-    work = kit.ROOT / "build" / "timedeck" / corner
+def deck_inputs(work, corner):
+    """Model header and leaf cells for a conversion deck run outside signoff."""
     work.mkdir(parents=True, exist_ok=True)
     header = work / "header.spice"
     header.write_text(kit.header(corner) + ".param vrefp=1.0 vrefn=0.2 vcm=0.6 ibias=1e-6\n"
                       + ".option reltol=1e-4 method=gear\n")
     netlist = work / "cells.spice"
     netlist.write_text("\n".join((kit.ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAVES))
+    return header, netlist
+
+
+def main(argv):
+    corner = argv[1] if len(argv) > 1 else "slow_cold"
+    count = int(argv[2]) if len(argv) > 2 else 10
+    work = kit.ROOT / "build" / "timedeck" / corner
+    header, netlist = deck_inputs(work, corner)
     text = conversion.deck(0.7, "fast", True, header, netlist)
     if "tran 20n $&tstop uic" not in text:
         raise SystemExit("benches/adc_conversion.sp has lost its tran line")

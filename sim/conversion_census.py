@@ -19,10 +19,9 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from dolmen import conversion, kit
+from dolmen import conversion, kit, timedeck
 
 WORK = kit.ROOT / "build" / "conversion_census"
-LEAVES = ["ota1", "refdac", "ota2", "adder", "comparator", "clkgen", "bias", "ctrlbuf"]
 CLOCK = re.compile(r"vclk clk_source 0 pwl\(.*?\) r=0\n", re.S)
 
 
@@ -132,12 +131,7 @@ def census(variant, runs, cycles):
     diag = suffix == "diag"
     label = variant + ("/diag" if diag else "")
     folder = WORK / (variant.replace(":", "_").replace(",", "_") + ("_diag" if diag else ""))
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(kit.header("tt") + ".param vrefp=1.0 vrefn=0.2 vcm=0.6 ibias=1e-6\n"
-                      + ".option reltol=1e-4 method=gear\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((kit.ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAVES))
+    header, netlist = timedeck.deck_inputs(folder, "tt")
     text = conversion.deck(0.0, "fast", True, header, netlist)
     text = text.replace(".param vin=0.0 ", ".param vin=VINPLACE ")
     if "VINPLACE" not in text or "tran 20n $&tstop uic" not in text:
