@@ -309,10 +309,13 @@ Stops at the clock edges
   the 1 ns corners, against one in 40 to 75 cycles with plain 2 ns ramps,
   and the stop that is left sits where the wild iterates still are.
 
-  In the CI run of commit 05f7e85 the twelve DC conversions and both power
-  conversions ran in one try each. The slow conversion's first try
-  stopped at 230.954 us, 1.6 ns after a falling clock edge, and its second
-  ran through the 529 cycles. The 36 int1_glitch seeds, whose clock now has
+  In the CI run of commit 05f7e85, 1 of the 17 conversion runs that ended
+  stopped: none of the twelve DC conversions, none of the three power runs
+  that ended (the fourth racer was stopped once its pair had finished), and
+  the slow conversion's 20 ns try, at 230.954 us, 1.6 ns after a falling
+  clock edge, while its 13 ns try ran through the 529 cycles. That is one
+  stop in about 2,800 conversion cycles. One run of this size cannot show the
+  rate, so the census figures above stay the measure. The 36 int1_glitch seeds, whose clock now has
   the same corners, ran through where three had stopped before, and
   int1_wake, whose clock has no corners yet, stopped at fast_hot.
 

@@ -141,7 +141,7 @@ covering bench or test does not exist or has not been run in CI.
      - serious
      - A fast conversion cost 22 to 41 CPU min against the plan's 2.5 (bound 5 until reached), so the converter benches cannot fit in CI with corners and the extracted core.
      - Conversions run with xtrtol=7 and a plain deck; every solver lever was measured on the 10-cycle deck (design notes, Conversion runtime). The clock corners that bound the steps (V2) cost about 15% more Newton iterations.
-     - make time-deck: 14.15 CPU min per fast conversion at slow_cold (schematic, commit acb83cd, measured while other runs shared the cores). Not met; listed in signoff/pending (cpu_budget)
+     - make time-deck: 17.4 CPU min per fast conversion at slow_cold (schematic, commit 2a416de, with the held null). Not met; listed in signoff/pending (cpu_budget)
    * - V2
      - serious
      - Conversions stop with "timestep too small" just after a clock edge, and a retried conversion can run out of tries.
