@@ -1,0 +1,33 @@
+# Controller through the stock ORFS flow for ihp-sg13g2
+export DESIGN_NAME = ctrl
+export DESIGN_NICKNAME = ctrl
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/ctrl.sv
+export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(PROJECT_ROOT)/flow/ctrl.sdc
+
+# Both corners
+# The stock flow repairs the typical corner alone unless it is given both ends.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+# Clock tree
+# Liberty limits every net to a fanout of 8, the clock included.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 20
+
+# Port budgets follow the tree, so timing is repaired after the SDC is read again.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
+export CTRL_SDC = $(PROJECT_ROOT)/flow/ctrl.sdc
+
+export USE_FILL = 1
