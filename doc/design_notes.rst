@@ -35,6 +35,74 @@ Sizes passed with a unit suffix inside a subcircuit
   In a sweep deck, ``w={wn}u`` inside a subcircuit dropped the suffix, so the
   devices were sized in metres. Sizes are now passed in metres.
 
+Controller flow
+---------------
+
+``make ctrl-flow`` (flow/ctrl_flow.sh) runs rtl/ctrl.sv through the stock
+OpenROAD flow scripts for ihp-sg13g2 in build/ctrl_flow, in about four
+minutes on two cores. Yosys reads the SystemVerilog with its built-in
+read_slang. The flow repairs at both Liberty corners, slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C), with a hold margin of 0.1 ns, and flow/ctrl.sdc
+sets 5 % early and late derates on cells and nets. Timing is not repaired
+until the clock tree is built. flow/post_cts.tcl then reads the SDC again,
+so that the port delays count from the mean clock arrival at the
+registers. Once the layout is routed, flow/report.tcl times it with its
+extracted parasitics at each corner, and dolmen.flow_report reads that
+report and the router's DRC report. The ctrl_flow bench prints what it
+reads.
+
+The port delays follow the clocking of the core. The comparator is strobed
+as phi1 falls, just after the falling clock edge, and BIT holds until the
+next phi1 ends, so the rising edge samples it half a period from either
+change. The core acts on the controller's outputs from the next phi2, which
+starts after the falling edge.
+
+=============================  ===========================================
+port                           constraint
+=============================  ===========================================
+clk                            952.38 ns (1.05 MHz), driven by sg13g2_buf_4
+bit                            arrives 0 ns to 40 ns after the falling edge
+rst_n, speed, slicing          arrive 0 ns to 190 ns after the rising edge
+int_reset, null_en, slice_en   settled 10 ns before the falling edge
+                               (ctrlbuf takes 1.5 ns at slow_cold)
+dout, drdy                     settled 190 ns before the next rising edge
+=============================  ===========================================
+
+Every input is driven by sg13g2_buf_1 and every output drives 10 fF.
+
+The figures below come from ``signoff sim signoff/dolmen_slice.toml
+ctrl_flow`` on commit 4f18cb4 (routed layout with its extracted parasitics,
+OpenROAD 26Q2 and Yosys 0.69). The run left no DRC marker, no antenna net
+and no slew, capacitance or fanout violation.
+
+=====================  ============  ============
+figure                 slow corner   fast corner
+=====================  ============  ============
+setup slack            431.775 ns    434.46 ns
+hold slack             0.2889 ns     0.115 ns
+=====================  ============  ============
+
+The layout holds 593 cells (9,451 um2, 47 % of the core) in a die of
+178 um by 178 um, among them 67 flip-flops and 31 clock buffers. Setup
+slack is large because the longest path starts at BIT, half a period after
+the rising edge. Hold is what binds. The inputs from the recorder may
+change right at the clock edge, so the flow buffers them up to its
+0.1 ns margin.
+
+Clock root drove 16 buffers
+  With CTS_BUF_DISTANCE at 100 um, the tree builder put buffers only at the
+  root and at the leaves of its H-tree, because the whole block spans about
+  140 um. The root buffer drove 16 leaf buffers against Liberty's fanout
+  limit of 8, the one violation of the first ``make ctrl-flow``. At 20 um
+  every level of the tree gets its buffers, and no net drives more than 8.
+
+Per-corner slack in OpenROAD 26Q2
+  report_worst_slack has no -corner option in this OpenROAD, whose timer
+  works in scenes, so the first timing report of the routed layout stopped.
+  flow/report.tcl now prints report_checks -scenes for each corner in the
+  end format, and dolmen.flow_report keeps the worst endpoint over the path
+  groups (clk, and the asynchronous group of the reset).
+
 First integrator
 ----------------
 
