@@ -25,6 +25,8 @@ export PLACE_DENSITY = 0.60
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 20
 
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4
+
 # Port budgets follow the tree, so timing is repaired after the SDC is read again.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
