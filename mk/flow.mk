@@ -2,3 +2,8 @@
 .PHONY: ctrl-flow
 ctrl-flow:
 	flow/ctrl_flow.sh
+
+# Controller power at tt over one fast conversion, from the routed netlist of ctrl-flow
+.PHONY: ctrl-power
+ctrl-power: venv
+	$(PYTHON) -m dolmen.ctrl_power
