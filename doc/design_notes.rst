@@ -71,18 +71,18 @@ dout, drdy                     settled 190 ns before the next rising edge
 Every input is driven by sg13g2_buf_1 and every output drives 10 fF.
 
 The figures below come from ``signoff sim signoff/dolmen_slice.toml
-ctrl_flow`` on commit 4f18cb4 (routed layout with its extracted parasitics,
+ctrl_flow`` on commit a729dd2 (routed layout with its extracted parasitics,
 OpenROAD 26Q2 and Yosys 0.69). The run left no DRC marker, no antenna net
 and no slew, capacitance or fanout violation.
 
 =====================  ============  ============
 figure                 slow corner   fast corner
 =====================  ============  ============
-setup slack            431.775 ns    434.46 ns
-hold slack             0.2889 ns     0.115 ns
+setup slack            431.952 ns    434.528 ns
+hold slack             0.2623 ns     0.1069 ns
 =====================  ============  ============
 
-The layout holds 593 cells (9,451 um2, 47 % of the core) in a die of
+The layout holds 593 cells (8,517 um2, 43 % of the core) in a die of
 178 um by 178 um, among them 67 flip-flops and 31 clock buffers. Setup
 slack is large because the longest path starts at BIT, half a period after
 the rising edge. Hold is what binds. The inputs from the recorder may
@@ -96,12 +96,43 @@ Clock root drove 16 buffers
   limit of 8, the one violation of the first ``make ctrl-flow``. At 20 um
   every level of the tree gets its buffers, and no net drives more than 8.
 
+Clock tree took half of the controller's power
+  With its default buffer list the tree builder used sg13g2_buf_16 at the
+  leaves and sg13g2_buf_8 at the root, and the clock tree drew 6.08 uW of
+  the controller's 11.93 uW at tt (flow/power.tcl by hand on the layout of
+  commit 4f18cb4). A 1.05 MHz clock needs no such drive, so CTS_BUF_LIST
+  now stops at sg13g2_buf_4. The tree draws 2.0 uW and the total 7.83 uW.
+  Hold slack fell by 8 ps at the fast corner and setup slack rose by
+  0.18 ns.
+
 Per-corner slack in OpenROAD 26Q2
   report_worst_slack has no -corner option in this OpenROAD, whose timer
   works in scenes, so the first timing report of the routed layout stopped.
   flow/report.tcl now prints report_checks -scenes for each corner in the
   end format, and dolmen.flow_report keeps the worst endpoint over the path
   groups (clk, and the asynchronous group of the reset).
+
+Power
+~~~~~
+
+``make ctrl-power`` (``python3 -m dolmen.ctrl_power [FLOW_FOLDER]``) takes
+the routed netlist and its extracted parasitics from build/ctrl_flow, so
+``make ctrl-flow`` must run first. It simulates one fast conversion under
+the schedule of +0.25 V in Icarus (rtl/tb/ctrl_power_tb.v, with an ideal
+second-order loop behind BIT), on the RTL and on the netlist, and both must
+give dout = 2150. OpenSTA then reads the netlist's VCD over the 131 cycles
+of that conversion and reports power with the typical Liberty (1.2 V,
+25 C). Every one of the 1,977 pins takes its activity from the VCD.
+
+With the netlist of the run above (commit a729dd2), the controller draws
+7.832 uW: 4.418 uW in its flip-flops, 1.999 uW in the clock tree and
+1.416 uW in the other logic, with 0.106 uW of leakage in all. That is 6.5 uA
+at 1.2 V, over the 2.0 uA that the budget of the architecture assumed
+until the flow reported power. Added to the 14.53 uW of adc_power (CI run of
+commit 05f7e85, schematic) it gives 22.4 uW against the 50 uW row. The
+flip-flops' internal power leads, because every register is clocked in
+every cycle, including the 19 bits of dout, which load once per
+conversion. Clock gating would cut it, and it is not done.
 
 First integrator
 ----------------

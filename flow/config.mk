@@ -21,10 +21,12 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
 # Clock tree
-# Liberty limits every net to a fanout of 8, the clock included.
+# Liberty limits every net to a fanout of 8, the clock included. The block spans about 140 um,
+# and at a buffer distance of 100 um the root drove 16 leaf buffers.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 20
 
+# The tree's default sg13g2_buf_16 took half of the controller's power at 1.05 MHz.
 export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4
 
 # Port budgets follow the tree, so timing is repaired after the SDC is read again.

@@ -54,7 +54,8 @@ listed afterwards (below), and no full run has been made since.
 | power, adc_power (tt only) | ≤ 50 µW | 14.53 µW | schematic, CI run |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL, CI run |
 | model agreement, SNDR | | not built | |
-| controller flow, ctrl_flow | no violation, setup and hold slack ≥ 0 at slow and fast | 0 violations, setup 431.775 ns (slow), hold 0.115 ns (fast) | routed layout, `signoff sim` on commit 4f18cb4 |
+| controller flow, ctrl_flow | no violation, setup and hold slack ≥ 0 at slow and fast | 0 violations, setup 431.952 ns (slow), hold 0.1069 ns (fast) | routed layout, `signoff sim` on commit a729dd2 |
+| controller power, `make ctrl-power` (not a row) | | 7.832 µW at tt over one fast conversion | routed netlist of commit a729dd2, VCD from Icarus |
 
 ### Layout of the first integrator
 
