@@ -856,7 +856,7 @@ block target of the architecture, not a row of the specification, and
 "none" means the bench has neither.
 
 ==================  ====================  ==============  ======  ======  ======  ======  ======  =======
-bench               figure                limit           ss hot  ff hot  ff     ss,     ff,     met
+bench               figure                limit           ss hot  ff hot  ff      ss,     ff,     met
                                                           low     low     cold    bcs     wcs
                                                                           low
 ==================  ====================  ==============  ======  ======  ======  ======  ======  =======
@@ -865,7 +865,7 @@ ota1_loop           cm_pm_deg             >= 45           90.9    87.8    87.4  
 ota2_loop           pm_deg                >= 60           95.6    90.7    90.8    91.3    90.0    yes
 ota2_loop           cm_pm_deg             >= 45           85.4    90.5    91.9    84.6    91.4    yes
 ota2_loop           gain_db (+/-0.3 V)    60, plan,       46.4    46.7    49.3    60.1    57.2    see
-                                          slow_cold                                              below
+                                          slow_cold                                               below
 int1_noise          noise_uv              <= 15           13.95   13.42   11.37   12.45   12.01   yes
 int1_step           settle_error_pct      <= 0.1          0.0275  0.0327  0.0204  0.0029  0.0094  yes
 int1_wake           wake_us               <= 2.0          1.374   1.374   1.374   1.374   1.374   yes

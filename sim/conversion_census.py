@@ -7,7 +7,10 @@ with slicing, cut to CYCLES clock cycles. Variants: deck (the clock as committed
 grid:START:END:STEP, which rewrites the clock with the deck's corners 2.2, 2.6 and 3.4 ns after
 the start of each edge and more every STEP ns from START to END ns (same waveform, the corners
 only bound the time steps), and corners:A,B,... with those extra corners instead of a grid
-(corners:5,8 is the clock of the deck before the grid). A suffix /diag runs the diagnosis build
+(corners:5,8 is the clock of the deck before the grid), and pre:A,B,... the deck's clock with
+corners A, B ns before each edge start as well; prefine:S:E:D adds to pre:1,0.3,0.1 corners
+every D ns from S to E ns after each edge start, on the ramp too. Solver options after an @ are added to
+the deck's option line (deck@chgtol=1e-16). A suffix /diag runs the diagnosis build
 of the kit's PSP 103 (make psp-diag) and counts its evaluations with a terminal voltage beyond
 4 V, by where they fall in the clock cycle.
 """
@@ -25,22 +28,27 @@ WORK = kit.ROOT / "build" / "conversion_census"
 CLOCK = re.compile(r"vclk clk_source 0 pwl\(.*?\) r=0\n", re.S)
 
 
-def clock(corners):
-    """The deck's 2 ns clock edges in eight segments, with extra corners after each edge start."""
+def clock(corners, before=()):
+    """The deck's 2 ns clock edges in eight segments, with extra corners after each edge start
+    and, if given, before it."""
     def edge(offset, rising):
-        points = []
-        for k in range(9):
-            level = k / 8 if rising else 1 - k / 8
-            points.append((k * 0.25, level))
+        start = 0.0 if rising else 1.0
+        points = [(-ns, start) for ns in sorted(set(before), reverse=True) if offset]
+        # corners on the ramp take its level, so the waveform stays the 2 ns trapezoid
+        ramp = sorted({k * 0.25 for k in range(9)} | {round(ns, 6) for ns in corners if 0 < ns < 2.0})
+        points += [(ns, ns / 2 if rising else 1 - ns / 2) for ns in ramp]
         end = 1.0 if rising else 0.0
         points += [(ns, end) for ns in sorted(set(corners) | {2.2, 2.6, 3.4}) if ns > 2.0]
         def at(ns):
             if offset == 0:
                 return f"{ns:g}n"
+            if ns < 0:
+                return f"{{period/2-{-ns:g}e-9}}"
             return f"{{period/2+{ns:g}e-9}}" if ns else "{period/2}"
         return [(at(ns), level) for ns, level in points]
 
-    points = edge(0, True) + edge(1, False) + [("{period}", 0.0)]
+    rise_before = [(f"{{period-{ns:g}e-9}}", 0.0) for ns in sorted(set(before), reverse=True)]
+    points = edge(0, True) + edge(1, False) + rise_before + [("{period}", 0.0)]
     words = [f"{time} {{{level:g}*vdd}}" for time, level in points]
     lines, line = [], "vclk clk_source 0 pwl("
     for word in words:
@@ -55,6 +63,22 @@ def clock(corners):
 def variant_clock(variant):
     if variant == "deck":
         return None
+    if variant.startswith("pre:"):
+        try:
+            before = [float(value) for value in variant[4:].split(",") if value]
+        except ValueError:
+            raise SystemExit(f"unknown variant {variant}")
+        if not before:
+            raise SystemExit(f"variant {variant} has no corners")
+        return clock([4 + k for k in range(17)], before)
+    found = re.fullmatch(r"prefine:([0-9.]+):([0-9.]+):([0-9.]+)", variant)
+    if found:
+        start, end, step = (float(value) for value in found.groups())
+        count = int(round((end - start) / step))
+        if count < 1:
+            raise SystemExit(f"variant {variant} has no corners")
+        fine = [round(start + k * step, 6) for k in range(count + 1)]
+        return clock(sorted(set(fine) | {4 + k for k in range(17)}), [1, 0.3, 0.1])
     if variant.startswith("corners:"):
         try:
             corners = [float(value) for value in variant[8:].split(",") if value]
@@ -130,9 +154,15 @@ def census(variant, runs, cycles):
         raise SystemExit(f"unknown suffix /{suffix}")
     diag = suffix == "diag"
     label = variant + ("/diag" if diag else "")
-    folder = WORK / (variant.replace(":", "_").replace(",", "_") + ("_diag" if diag else ""))
+    folder = WORK / (re.sub(r"[:,@=]", "_", variant) + ("_diag" if diag else ""))
+    variant, _, extra = variant.partition("@")
+    options = None
+    if extra:
+        if not re.fullmatch(r"([a-z]+=[0-9.e+-]+)(,[a-z]+=[0-9.e+-]+)*", extra):
+            raise SystemExit(f"unknown options @{extra}")
+        options = conversion.OPTION_LINE.split(" ", 1)[1] + " " + extra.replace(",", " ")
     header, netlist = timedeck.deck_inputs(folder, "tt")
-    text = conversion.deck(0.0, "fast", True, header, netlist)
+    text = conversion.deck(0.0, "fast", True, header, netlist, options=options)
     text = text.replace(".param vin=0.0 ", ".param vin=VINPLACE ")
     if "VINPLACE" not in text or "tran 20n $&tstop uic" not in text:
         raise SystemExit("benches/adc_conversion.sp has lost its case or tran line")

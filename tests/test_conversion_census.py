@@ -29,7 +29,20 @@ def test_clock_keeps_its_levels_and_adds_corners():
     assert text.startswith("vclk clk_source 0 pwl(0n {0*vdd}") and text.endswith("{period} {0*vdd}) r=0\n")
 
 
-@pytest.mark.parametrize("variant", ["grid:4:3:1", "grid:a:b:c", "corners:x", "ladder"])
+def test_corners_before_each_edge_keep_the_level_ahead_of_it():
+    text = census.variant_clock("pre:0.5")
+    assert "{period/2-0.5e-9} {1*vdd}" in text
+    assert "{period-0.5e-9} {0*vdd} {period} {0*vdd}" in text
+    assert text.index("{period/2-0.5e-9}") < text.index("{period/2} {1*vdd}")
+
+
+@pytest.mark.parametrize("variant", ["grid:4:3:1", "grid:a:b:c", "corners:x", "ladder", "pre:", "pre:x", "prefine:3:2:0.1"])
 def test_garbled_variants_fail(variant):
     with pytest.raises(SystemExit):
         census.variant_clock(variant)
+
+
+@pytest.mark.parametrize("variant", ["deck@chgtol", "deck@chgtol=1e-16;rm", "deck@=1"])
+def test_garbled_options_fail(variant):
+    with pytest.raises(SystemExit):
+        census.census(variant, 1, 1)
