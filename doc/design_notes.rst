@@ -134,6 +134,13 @@ flip-flops' internal power leads, because every register is clocked in
 every cycle, including the 19 bits of dout, which load once per
 conversion. Clock gating would cut it, and it is not done.
 
+adc_power adds the controller's share itself. Alongside its two conversions
+it runs flow/ctrl_flow.sh and dolmen.ctrl_power in its own folder, and
+prints analog_power_uw (the supplies of the transistor deck), ctrl_power_uw
+and their sum as power_uw. The transistor decks co-simulate the RTL, so
+their supply current holds only the controller's output buffers, and
+nothing is counted twice.
+
 First integrator
 ----------------
 

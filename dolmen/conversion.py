@@ -7,6 +7,7 @@ and to compare two runs of one fast conversion:
 """
 
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -282,17 +283,48 @@ def bench_dc():
     print(f"tries = {max(r['tries'] for r in results.values())}")
 
 
+def controller_power_uw(workdir):
+    """The controller's power at tt over one fast conversion of the same input, from its own run
+    of the ORFS flow and OpenSTA's report_power with the activity of that conversion's testbench
+    (dolmen.ctrl_power). The transistor decks co-simulate the RTL, so their supply current holds
+    only the controller's output buffers."""
+    folder = Path(workdir) / "ctrl_flow"
+    logs = {}
+    for name, command in (("flow", [str(ROOT / "flow" / "ctrl_flow.sh")]),
+                          ("power", [sys.executable, "-m", "dolmen.ctrl_power", str(folder)])):
+        log = Path(workdir) / f"ctrl_{name}.log"
+        try:
+            proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600,
+                                  env=dict(os.environ, CTRL_FLOW_DIR=str(folder)))
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise measure.MeasureError(f"controller {name}: {error}") from None
+        log.write_text(proc.stdout + proc.stderr)
+        if proc.returncode:
+            raise measure.MeasureError(f"controller {name} failed, see {log}")
+        logs[name] = proc.stdout
+    found = re.findall(r"^ctrl_power_uw = ([0-9.]+)\s*$", logs["power"], flags=re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasureError("the controller power run printed no single ctrl_power_uw")
+    return float(found[0])
+
+
 def bench_power():
     corner = corner_params()
-    results = run_parallel({"scheduled": (0.25, "fast", True), "all_on": (0.25, "fast", False)}, corner,
-                           race=2)
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        controller = pool.submit(controller_power_uw, workdir)
+        results = run_parallel({"scheduled": (0.25, "fast", True), "all_on": (0.25, "fast", False)},
+                               corner, race=2)
+        ctrl_uw = controller.result()
     sched, full = results["scheduled"], results["all_on"]
     check_code("scheduled", sched)
     check_code("all on", full)
     print(f"int1_scheduled_ua = {sched['int1_ua']:.3f}")
     print(f"int1_all_on_ua = {full['int1_ua']:.3f}")
     print(f"current_ratio = {measure.current_ratio(sched['int1_ua'], full['int1_ua']):.4f}")
-    print(f"power_uw = {sched['power_uw']:.3f}")
+    print(f"analog_power_uw = {sched['power_uw']:.3f}")
+    print(f"ctrl_power_uw = {ctrl_uw:.3f}")
+    print(f"power_uw = {sched['power_uw'] + ctrl_uw:.3f}")
     print(f"tries = {max(sched['tries'], full['tries'])}")
 
 

@@ -1,3 +1,5 @@
+import re
+import subprocess
 import threading
 
 import numpy as np
@@ -114,10 +116,42 @@ def test_power_bench_prints_its_figures(signoff_env, monkeypatch, capsys):
     for name, value in dict(SIGNOFF_VDD="1.2", SIGNOFF_VREFP="1.0", SIGNOFF_VREFN="0.2",
                             SIGNOFF_VCM="0.6", SIGNOFF_IBIAS="1e-6").items():
         monkeypatch.setenv(name, value)
+    monkeypatch.setattr(conversion, "controller_power_uw", lambda workdir: 7.5)
     conversion.bench_power()
     out = capsys.readouterr().out
     assert "current_ratio = 1.0000" in out
-    assert "power_uw = " in out
+    analog = float(re.search(r"^analog_power_uw = ([0-9.]+)$", out, re.M).group(1))
+    total = float(re.search(r"^power_uw = ([0-9.]+)$", out, re.M).group(1))
+    assert "ctrl_power_uw = 7.500" in out
+    assert abs(total - analog - 7.5) < 2e-3
     assert "tries = 1" in out
     # each of the two conversions races its first two output steps
     assert sorted(calls) == ["13n", "13n", "20n", "20n"]
+
+
+class FakeRun:
+    def __init__(self, outputs):
+        self.outputs = list(outputs)
+
+    def __call__(self, command, **kwargs):
+        code, text = self.outputs.pop(0)
+        return subprocess.CompletedProcess(command, code, stdout=text, stderr="")
+
+
+def test_controller_power_is_read_from_its_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(conversion.subprocess, "run", FakeRun([(0, "violations = 0\n"),
+                                                             (0, "dout = 2150\nctrl_power_uw = 7.832\n")]))
+    assert conversion.controller_power_uw(tmp_path) == pytest.approx(7.832)
+    assert (tmp_path / "ctrl_power.log").read_text().endswith("ctrl_power_uw = 7.832\n")
+
+
+@pytest.mark.parametrize("outputs", [
+    [(1, "flow stopped\n")],
+    [(0, ""), (1, "ctrl_power: the netlist gave dout 2151\n")],
+    [(0, ""), (0, "dout = 2150\n")],
+    [(0, ""), (0, "ctrl_power_uw = 7.8\nctrl_power_uw = 7.9\n")],
+])
+def test_controller_power_fails_without_one_figure(tmp_path, monkeypatch, outputs):
+    monkeypatch.setattr(conversion.subprocess, "run", FakeRun(outputs))
+    with pytest.raises(measure.MeasureError):
+        conversion.controller_power_uw(tmp_path)

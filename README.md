@@ -51,11 +51,11 @@ listed afterwards (below), and no full run has been made since.
 | INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | 0.0 % and 0.0 % at slow_cold; tt and fast_hot stopped on the bench's dout check | schematic of int1, CI run; **unmet** (design notes, BIT changed at the edge after decision 58) |
 | slow conversion, adc_slow (tt only) | ≤ 0.25 % FS | 0.0146 % FS in the second try (+0.789766 V for +0.79 V) | schematic, CI run; **listed**, the first try stopped |
 | current ratio, adc_power (tt only) | ≤ 0.70 (stretch 0.60) | 0.6354 (9.866 µA against 15.527 µA) | schematic, CI run; met, stretch missed |
-| power, adc_power (tt only) | ≤ 50 µW | 14.53 µW | schematic, CI run |
+| power, adc_power (tt only) | ≤ 50 µW | 14.53 µW analog; with the controller's 7.832 µW about 22.4 µW | analog core on the schematic, CI run of 05f7e85; controller from its routed netlist (a729dd2); adc_power now adds the two, not yet run in CI |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL, CI run |
 | model agreement, SNDR | | not built | |
 | controller flow, ctrl_flow | no violation, setup and hold slack ≥ 0 at slow and fast | 0 violations, setup 431.952 ns (slow), hold 0.1069 ns (fast) | routed layout, `signoff sim` on commit a729dd2 |
-| controller power, `make ctrl-power` (not a row) | | 7.832 µW at tt over one fast conversion | routed netlist of commit a729dd2, VCD from Icarus |
+| controller power, `make ctrl-power`, also inside adc_power | | 7.832 µW at tt over one fast conversion | routed netlist of commit a729dd2, VCD from Icarus |
 
 ### Layout of the first integrator
 
