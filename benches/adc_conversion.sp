@@ -40,25 +40,31 @@ rinn inn_source inn 1k
 
 * Clock with 2 ns edges through 100 ohm, phi1 in the high half. The kit's MOS model has no
 * Newton limiting, so a long step across a fast edge can send an iteration into overflow, which
-* ends the run (design notes, Stops at the clock edges). Each edge is therefore written as eight
-* segments and followed by corners 0.2, 0.6 and 1.4 ns after its end and then every 1 ns from
-* 4 ns to 20 ns after its start, where the phases of clkgen change at every corner. The
-* waveform is that of a 2 ns trapezoid, and the corners only bound the time steps.
+* ends the run, or onto the other state of a latch (design notes, Stops at the clock edges, and
+* BIT changed at the edge after decision 58). Each edge is therefore written as eight segments,
+* with corners 1, 0.3 and 0.1 ns before its start, 0.2, 0.6 and 1.4 ns after its end and every
+* 1 ns from 4 ns to 20 ns after its start, where the phases of clkgen change. After a falling
+* edge the comparator regenerates, so there are corners every 0.2 ns from 1.6 ns to 3.2 ns as
+* well. The waveform is that of a 2 ns trapezoid, and the corners only bound the time steps.
 vclk clk_source 0 pwl(0n {0*vdd} 0.25n {0.125*vdd} 0.5n {0.25*vdd} 0.75n {0.375*vdd}
 + 1n {0.5*vdd} 1.25n {0.625*vdd} 1.5n {0.75*vdd} 1.75n {0.875*vdd} 2n {1*vdd} 2.2n {1*vdd}
 + 2.6n {1*vdd} 3.4n {1*vdd} 4n {1*vdd} 5n {1*vdd} 6n {1*vdd} 7n {1*vdd} 8n {1*vdd} 9n {1*vdd}
 + 10n {1*vdd} 11n {1*vdd} 12n {1*vdd} 13n {1*vdd} 14n {1*vdd} 15n {1*vdd} 16n {1*vdd}
-+ 17n {1*vdd} 18n {1*vdd} 19n {1*vdd} 20n {1*vdd} {period/2} {1*vdd}
++ 17n {1*vdd} 18n {1*vdd} 19n {1*vdd} 20n {1*vdd} {period/2-1e-9} {1*vdd}
++ {period/2-0.3e-9} {1*vdd} {period/2-0.1e-9} {1*vdd} {period/2} {1*vdd}
 + {period/2+0.25e-9} {0.875*vdd} {period/2+0.5e-9} {0.75*vdd} {period/2+0.75e-9} {0.625*vdd}
 + {period/2+1e-9} {0.5*vdd} {period/2+1.25e-9} {0.375*vdd} {period/2+1.5e-9} {0.25*vdd}
-+ {period/2+1.75e-9} {0.125*vdd} {period/2+2e-9} {0*vdd} {period/2+2.2e-9} {0*vdd}
-+ {period/2+2.6e-9} {0*vdd} {period/2+3.4e-9} {0*vdd} {period/2+4e-9} {0*vdd}
++ {period/2+1.6e-9} {0.2*vdd} {period/2+1.75e-9} {0.125*vdd} {period/2+1.8e-9} {0.1*vdd}
++ {period/2+2e-9} {0*vdd} {period/2+2.2e-9} {0*vdd} {period/2+2.4e-9} {0*vdd}
++ {period/2+2.6e-9} {0*vdd} {period/2+2.8e-9} {0*vdd} {period/2+3e-9} {0*vdd}
++ {period/2+3.2e-9} {0*vdd} {period/2+3.4e-9} {0*vdd} {period/2+4e-9} {0*vdd}
 + {period/2+5e-9} {0*vdd} {period/2+6e-9} {0*vdd} {period/2+7e-9} {0*vdd}
 + {period/2+8e-9} {0*vdd} {period/2+9e-9} {0*vdd} {period/2+10e-9} {0*vdd}
 + {period/2+11e-9} {0*vdd} {period/2+12e-9} {0*vdd} {period/2+13e-9} {0*vdd}
 + {period/2+14e-9} {0*vdd} {period/2+15e-9} {0*vdd} {period/2+16e-9} {0*vdd}
 + {period/2+17e-9} {0*vdd} {period/2+18e-9} {0*vdd} {period/2+19e-9} {0*vdd}
-+ {period/2+20e-9} {0*vdd} {period} {0*vdd}) r=0
++ {period/2+20e-9} {0*vdd} {period-1e-9} {0*vdd} {period-0.3e-9} {0*vdd}
++ {period-0.1e-9} {0*vdd} {period} {0*vdd}) r=0
 rclk clk_source clk 100
 
 * controller pins

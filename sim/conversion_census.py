@@ -9,7 +9,8 @@ the start of each edge and more every STEP ns from START to END ns (same wavefor
 only bound the time steps), and corners:A,B,... with those extra corners instead of a grid
 (corners:5,8 is the clock of the deck before the grid), and pre:A,B,... the deck's clock with
 corners A, B ns before each edge start as well; prefine:S:E:D adds to pre:1,0.3,0.1 corners
-every D ns from S to E ns after each edge start, on the ramp too. Solver options after an @ are added to
+every D ns from S to E ns after each edge start, on the ramp too, and fallfine:S:E:D the same
+after falling edges only. Solver options after an @ are added to
 the deck's option line (deck@chgtol=1e-16). A suffix /diag runs the diagnosis build
 of the kit's PSP 103 (make psp-diag) and counts its evaluations with a terminal voltage beyond
 4 V, by where they fall in the clock cycle.
@@ -28,17 +29,18 @@ WORK = kit.ROOT / "build" / "conversion_census"
 CLOCK = re.compile(r"vclk clk_source 0 pwl\(.*?\) r=0\n", re.S)
 
 
-def clock(corners, before=()):
+def clock(corners, before=(), fall_only=()):
     """The deck's 2 ns clock edges in eight segments, with extra corners after each edge start
     and, if given, before it."""
     def edge(offset, rising):
         start = 0.0 if rising else 1.0
         points = [(-ns, start) for ns in sorted(set(before), reverse=True) if offset]
         # corners on the ramp take its level, so the waveform stays the 2 ns trapezoid
-        ramp = sorted({k * 0.25 for k in range(9)} | {round(ns, 6) for ns in corners if 0 < ns < 2.0})
+        corners_here = set(corners) | (set() if rising else set(fall_only))
+        ramp = sorted({k * 0.25 for k in range(9)} | {round(ns, 6) for ns in corners_here if 0 < ns < 2.0})
         points += [(ns, ns / 2 if rising else 1 - ns / 2) for ns in ramp]
         end = 1.0 if rising else 0.0
-        points += [(ns, end) for ns in sorted(set(corners) | {2.2, 2.6, 3.4}) if ns > 2.0]
+        points += [(ns, end) for ns in sorted(corners_here | {2.2, 2.6, 3.4}) if ns > 2.0]
         def at(ns):
             if offset == 0:
                 return f"{ns:g}n"
@@ -71,14 +73,17 @@ def variant_clock(variant):
         if not before:
             raise SystemExit(f"variant {variant} has no corners")
         return clock([4 + k for k in range(17)], before)
-    found = re.fullmatch(r"prefine:([0-9.]+):([0-9.]+):([0-9.]+)", variant)
+    found = re.fullmatch(r"(pre|fall)fine:([0-9.]+):([0-9.]+):([0-9.]+)", variant)
     if found:
-        start, end, step = (float(value) for value in found.groups())
+        start, end, step = (float(value) for value in found.groups()[1:])
         count = int(round((end - start) / step))
         if count < 1:
             raise SystemExit(f"variant {variant} has no corners")
         fine = [round(start + k * step, 6) for k in range(count + 1)]
-        return clock(sorted(set(fine) | {4 + k for k in range(17)}), [1, 0.3, 0.1])
+        grid = [4 + k for k in range(17)]
+        if found.group(1) == "fall":
+            return clock(grid, [1, 0.3, 0.1], fine)
+        return clock(sorted(set(fine) | set(grid)), [1, 0.3, 0.1])
     if variant.startswith("corners:"):
         try:
             corners = [float(value) for value in variant[8:].split(",") if value]
