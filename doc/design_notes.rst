@@ -375,26 +375,45 @@ Stops at the clock edges
   the waveform. A first version had corners 0.2, 0.6, 1.4, 3 and 6 ns after
   each edge. The phases of clkgen change 5 ns to 17 ns after the clock
   edges (gap plus lag, fast_hot to slow_cold), and in that version most
-  wild iterates sat there. The deck now has corners every 1 ns from 4 ns to
+  wild iterates sat there. The deck then got corners every 1 ns from 4 ns to
   20 ns after each edge start. ``make conversion-census`` (four 12-cycle
   fast conversions at tt with the diagnosis model, inputs from -0.75 V to
   +0.75 V, schematic) gives:
 
-  ===================  ==========  ==========  ==========  ==========  ========  ===========
-  clock corners        rise        rise        fall        fall        CPU s     time points
-                       0 to 4 ns   4 to 20 ns  0 to 4 ns   4 to 20 ns  a cycle   a cycle
-  ===================  ==========  ==========  ==========  ==========  ========  ===========
-  0.2 to 6 ns          2604        12877       181         23449       14.5      303
-  every 1 ns to 20 ns  5476        53          149         71          17.3      416
-  ===================  ==========  ==========  ==========  ==========  ========  ===========
+  ======================  ==========  ==========  ==========  ==========  ========  ===========
+  clock corners           rise        rise        fall        fall        CPU s     time points
+                          0 to 4 ns   4 to 20 ns  0 to 4 ns   4 to 20 ns  a cycle   a cycle
+  ======================  ==========  ==========  ==========  ==========  ========  ===========
+  0.2 to 6 ns             2604        12877       181         23449       14.5      303
+  every 1 ns to 20 ns     5476        53          149         71          17.3      416
+  and 1, 0.3, 0.1 ns      0           92          184         139         21.4      448
+  before each edge
+  and every 0.2 ns from   0           94          30          132         22.5      468
+  1.6 to 3.2 ns after
+  each falling edge
+  ======================  ==========  ==========  ==========  ==========  ========  ===========
 
-  The counts are evaluations beyond 4 V. The wild iterates 4 ns to 20 ns
-  after an edge are almost gone, at 19% more CPU time. Those that remain
-  sit at the end of the rising clock ramp, 2.0 ns after its start, in a
-  few cycles only (cycles 1 and 7 of the deck at tt and at slow_cold alike).
-  Moving the controller's bridge edges (1 ns ramps, or a 0.49 ns delay so
-  that their ramps end with the clock's) left them as they were, so they do
-  not come from the co-simulation, and their cause is not found.
+  The counts are evaluations beyond 4 V. The corners every 1 ns remove the
+  wild iterates 4 ns to 20 ns after an edge, where clkgen's phases change.
+  Those that remained sat at the start and at the end of the rising clock
+  ramp, and the corners before each edge remove every one of them (the
+  census names the devices: clkgen's phi2 chain, the comparator and int1's
+  switch drivers). The fall 0 to 4 ns window then holds the comparator's
+  regeneration about 1.9 ns after the falling edge starts, and corners
+  every 0.2 ns there cut it from 184 to 30. The deck has all of these
+  corners. The census CPU times come from runs with the diagnosis model on
+  a busy machine; without it, two runs of 12 cycles side by side took 14.0
+  CPU s a cycle with the corners every 1 ns and 14.4 CPU s with the
+  corners before each edge added (412 and 447 time points a cycle).
+
+  Two other levers were counted in the same way. A charge tolerance of
+  1e-16 (``chgtol``, against the default 1e-14) leaves no wild evaluation
+  after 4 ns and none on the falling edge, but 4,054 remain at the rising
+  edge, and it costs 833 time points and 32.4 CPU s a cycle; 1e-15 gives
+  4,172, 2, 0 and 0 at 581 time points and 25.3 CPU s. Both cost more than
+  the corners and miss the class that changed BIT, so the deck keeps the
+  default. Corners every 0.1 ns from 1.5 ns to 3.5 ns after both edges left
+  no wild evaluation in the first 4 ns at all, at 577 time points a cycle.
 
   Newton limiting inside the model was tried by hand as well. A copy of the
   kit's PSP 103 source with $limit on the gate voltage (fetlim) and on the
@@ -478,11 +497,31 @@ BIT changed at the edge after decision 58
   corner (+0.7 V at tt, -0.25 V at fast_hot) dout differs from the bit
   stream that the bench decodes by 140, twice the weight 70 of decision 58.
   BIT held decision 58 through phi2 but fell at the next rising clock edge,
-  where every other decision holds through the next phi1, so the controller
-  took a different value than the bench read. Both corners show it at the
-  same decision. The cause is not found. The same inputs gave equal codes
-  at tt before the held null was merged (commit 734289b), and slow_cold
-  gave equal codes in the CI run.
+  where every other decision holds through the next phi1.
+
+  The +0.7 V deck of that run, cut at 61.6 us and saving the comparator's
+  nodes, repeats it exactly (ngspice by hand on commit ac51d31, 420 s).
+  Decision 58 is a clear one, with CP - CN = +100 mV at the strobe, and the
+  StrongARM then holds OP low and ON high through phi2 with LATCH high. In
+  the first time step of the rising clock edge (0.25 ns, the clock source
+  moved by 0.15 V, LATCH and CKB had not moved) OP and ON swapped, and the
+  set-reset latch followed, so BIT fell. No device can do that while LATCH
+  is high, because the only path that lifts OP is its precharge device,
+  which is off. It is the solver. Once the devices of a cross-coupled latch
+  can move more charge in one step than its node capacitance holds, the
+  step equations have a solution near either state, and the diagnosis model
+  (make psp-diag) shows wild Newton iterates in clkgen's phi2 chain, in the
+  comparator's latch and in its set-reset latch 0.11 to 0.27 ns after the
+  rising edge starts. Newton landed on the other state, and the step was
+  accepted. The loop then ran on the wrong decision too, since the DAC of
+  int1 took the new BIT at the start of phi1.
+
+  Fix: the clock source has corners 1, 0.3 and 0.1 ns before each edge
+  start, so the step into an edge starts from a short one. The census
+  below (Stops at the clock edges) shows no wild evaluation left in the
+  first 4 ns after a rising edge, where there were 5,476 before. The tt
+  conversions of adc_dc were run again with this clock (see the README for
+  the run).
 
 Conversions on the schematic of int1
   Once int1 was drawn, signoff gave every bench that uses it the extracted

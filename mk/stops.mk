@@ -18,5 +18,5 @@ build/psp_diag/psp103_diag.osdi: sim/psp103_diag.patch
 # Stops and wild Newton iterates of the whole converter, outside CI (about 60 CPU minutes)
 .PHONY: conversion-census
 conversion-census: venv rtl build/psp_diag/psp103_diag.osdi
-	$(PYTHON) -m sim.conversion_census 4 12 corners:5,8/diag deck/diag | tee build/conversion_census.txt
-	$(PYTHON) -m sim.conversion_census 8 24 corners:5,8 deck | tee -a build/conversion_census.txt
+	$(PYTHON) -m sim.conversion_census 4 12 grid:4:20:1/diag pre:1,0.3,0.1/diag deck/diag | tee build/conversion_census.txt
+	$(PYTHON) -m sim.conversion_census 8 24 grid:4:20:1 deck | tee -a build/conversion_census.txt
