@@ -31,6 +31,14 @@ Clock generator over its current budget
   0.15 um. It now draws 1.50 uA at tt, with no margin left. About 1.23 uA of
   that charges the estimated phase-line loads.
 
+ctrl_sim hid its failure count
+  The bench ran ``make ctrl-sim``, which exits non-zero on any failed check,
+  so a faulty controller read as a crashed bench with no figure, and the
+  planted late switch-off of slice 3 was not caught. The bench now runs
+  ``make ctrl-bench``, which prints the counts and fails only when a run
+  ends without its summary. With the fault, ctrl_sim gives 584 failures
+  (``signoff sim`` on a patched copy).
+
 Sizes passed with a unit suffix inside a subcircuit
   In a sweep deck, ``w={wn}u`` inside a subcircuit dropped the suffix, so the
   devices were sized in metres. Sizes are now passed in metres.
@@ -133,6 +141,58 @@ commit 05f7e85, schematic) it gives 22.4 uW against the 50 uW row. The
 flip-flops' internal power leads, because every register is clocked in
 every cycle, including the 19 bits of dout, which load once per
 conversion. Clock gating would cut it, and it is not done.
+
+Slicing schedule
+----------------
+
+The switch-off cycles k1, k2 and k3 of each speed come from an exhaustive
+search over every k1 <= k2 <= k3 up to M (``make schedule``,
+dolmen/schedule.py), which writes rtl/schedule.svh. It keeps the schedule
+with the least mean int1 current over the conversion, reset cycles counted at
+full current, among those whose weighted noise power stays within 1.15^2 of
+its all-on value. Cycle k counts with the square of its CoI2 weight, (M - k)^2,
+times the noise power of that cycle. Among schedules of equal current the
+first in order of k1, k2 and k3 is kept, which matters only for ideal
+weights, where the current depends on k1 + k2 + k3 alone.
+
+The weights come from block runs of int1 at tt (``make schedule-weights``,
+sizing/slice_weights.py, schematic), written to sizing/slice_weights.txt. The
+current is the mean VDD1 current over six integration cycles of int1, wired
+and loaded as in int1_step, with the disabled slices off from the start. The
+noise per cycle is an estimate. We take the slice network of int1_noise,
+repeat it once for each enabled slice, join the copies at X and integrate
+the .noise at X from 1 Hz to 1 GHz. That network has the slice in its reset
+state and stands in for the integration phase. It is referred to the input
+with (Cs + Cd)/Cs and added to the sampled kT/C of the enabled slices.
+
+=======  ==========  ==========  ==========  ==========  ===========
+slices   current     noise at X  kT/C        per cycle   noise power
+=======  ==========  ==========  ==========  ==========  ===========
+4        15.589 uA   181.41 uV   152.34 uV   265.70 uV   1
+3        11.962 uA   197.22 uV   175.90 uV   294.88 uV   1.232
+2        8.335 uA    217.44 uV   215.44 uV   338.38 uV   1.622
+1        4.708 uA    244.45 uV   304.67 uV   422.94 uV   2.534
+=======  ==========  ==========  ==========  ==========  ===========
+
+Each slice that leaves takes 3.63 uA, so one slice still draws 0.30 of the
+all-on current. The noise power rises far less than the 4/s of ideal slices,
+because the part sampled from the X load does not depend on how many slices
+drive it. The search therefore switches slices off earlier than the ideal
+arithmetic does.
+
+=====  ==================  =====  ==================  =====  ===========
+speed  ideal weights       ratio  measured weights    ratio  noise rise
+=====  ==================  =====  ==================  =====  ===========
+fast   (23, 63, 91)        0.605  (15, 45, 78)        0.563  15.0 %
+slow   (106, 239, 358)     0.603  (72, 177, 299)      0.562  15.0 %
+=====  ==================  =====  ==================  =====  ===========
+
+The measured table is in rtl/schedule.svh. With the measured weights the
+previous table, (23, 63, 91), predicts a ratio of 0.632 and a noise rise of
+9.7 % at fast speed, near the 0.6354 that adc_power measured with it (CI run
+of commit 05f7e85, schematic). The predicted ratios count int1 at tt alone,
+without switching transients, and the noise rule rests on the estimate above.
+No conversion has been run with the new table yet.
 
 First integrator
 ----------------
