@@ -178,6 +178,14 @@ echo "x_uv = $&x_uv"
 """
 
 
+def cycle_noise(enabled, kelvin, x_uv):
+    """Sampled kT/C of the enabled slices and the input-referred noise per cycle, in uV."""
+    if enabled < 1 or not kelvin > 0 or not x_uv > 0:
+        raise ValueError(f"{enabled} slices, {kelvin} K, {x_uv} uV at X")
+    ktc = math.sqrt(14 / 3 * BOLTZMANN * kelvin * (CS + CD) * enabled / (CS * enabled) ** 2) * 1e6
+    return ktc, math.hypot(ktc, x_uv * (CS + CD) / CS)
+
+
 def figure(log, name):
     found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
     if len(found) != 1:
@@ -197,9 +205,7 @@ def main(argv):
         kelvin = figure(log, "kelvin")
         x_uv = figure(log, "x_uv")
 
-        # sampled kT/C of the enabled slices and the OTA noise at X, both referred to the input
-        ktc = math.sqrt(14 / 3 * BOLTZMANN * kelvin * (CS + CD) * enabled / (CS * enabled) ** 2) * 1e6
-        noise = math.hypot(ktc, x_uv * (CS + CD) / CS)
+        ktc, noise = cycle_noise(enabled, kelvin, x_uv)
         print(f"{enabled} slices: {current:.3f} uA, X {x_uv:.2f} uV, kT/C {ktc:.2f} uV, "
               f"{noise:.2f} uV per cycle")
         rows.append((enabled, current, noise))

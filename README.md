@@ -149,6 +149,12 @@ Verilator):
 
     make test
 
+Measure the slice weights of int1 at tt (about ten CPU minutes) and search
+the schedule table again from them, which rewrites rtl/schedule.svh:
+
+    make schedule-weights
+    make schedule
+
 `bash .ci/run` does what CI does: builds everything from source, runs
 `make test`, then `signoff run` on every configuration in signoff/, and prints
 signoff/pending.
