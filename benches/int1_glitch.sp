@@ -21,6 +21,7 @@ int1_glitch: move of X when slices 3, 2 and 1 leave, from a held null
 * fallback.
 
 .include $ROOT/cells/int2.spice
+.include $ROOT/benches/clock_corners.inc
 
 .param tper=952n thalf=476n tedge=2n tpre=4u
 .param leave=1
@@ -43,24 +44,8 @@ RINP inp_src inp 1k
 VINN inn_src 0 {vcm}
 RINN inn_src inn 1k
 
-* Clock, stopped low until tpre, with 2 ns edges. As in the conversion deck, each edge is written
-* as eight segments with corners after it, so that the time steps stay short where the phases
-* of clkgen change (design notes, Stops at the clock edges). The waveform is a trapezoid.
-VCLK clk_src 0 pwl(0n {0*vdd} 0.25n {0.125*vdd} 0.5n {0.25*vdd} 0.75n {0.375*vdd}
-+ 1n {0.5*vdd} 1.25n {0.625*vdd} 1.5n {0.75*vdd} 1.75n {0.875*vdd} 2n {1*vdd} 2.2n {1*vdd}
-+ 2.6n {1*vdd} 3.4n {1*vdd} 4n {1*vdd} 5n {1*vdd} 6n {1*vdd} 7n {1*vdd} 8n {1*vdd} 9n {1*vdd}
-+ 10n {1*vdd} 11n {1*vdd} 12n {1*vdd} 13n {1*vdd} 14n {1*vdd} 15n {1*vdd} 16n {1*vdd}
-+ 17n {1*vdd} 18n {1*vdd} 19n {1*vdd} 20n {1*vdd} {thalf} {1*vdd}
-+ {thalf+0.25e-9} {0.875*vdd} {thalf+0.5e-9} {0.75*vdd} {thalf+0.75e-9} {0.625*vdd}
-+ {thalf+1e-9} {0.5*vdd} {thalf+1.25e-9} {0.375*vdd} {thalf+1.5e-9} {0.25*vdd}
-+ {thalf+1.75e-9} {0.125*vdd} {thalf+2e-9} {0*vdd} {thalf+2.2e-9} {0*vdd}
-+ {thalf+2.6e-9} {0*vdd} {thalf+3.4e-9} {0*vdd} {thalf+4e-9} {0*vdd}
-+ {thalf+5e-9} {0*vdd} {thalf+6e-9} {0*vdd} {thalf+7e-9} {0*vdd}
-+ {thalf+8e-9} {0*vdd} {thalf+9e-9} {0*vdd} {thalf+10e-9} {0*vdd}
-+ {thalf+11e-9} {0*vdd} {thalf+12e-9} {0*vdd} {thalf+13e-9} {0*vdd}
-+ {thalf+14e-9} {0*vdd} {thalf+15e-9} {0*vdd} {thalf+16e-9} {0*vdd}
-+ {thalf+17e-9} {0*vdd} {thalf+18e-9} {0*vdd} {thalf+19e-9} {0*vdd}
-+ {thalf+20e-9} {0*vdd} {tper} {0*vdd}) r=0 td={tpre}
+* clock, stopped low until tpre
+XCLKSRC clk_src 0 clock_corners period={tper} delay={tpre}
 RCLK clk_src clk 100
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db latch vddd 0 clkgen
 

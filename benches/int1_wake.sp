@@ -17,6 +17,7 @@ int1_wake: one slice woken from either rail, X loaded by int2, the adder and the
 
 .include $ROOT/cells/int1_slice.spice
 .include $ROOT/cells/int2.spice
+.include $ROOT/benches/clock_corners.inc
 
 .param tper=952n thalf=476n tedge=2n tclk=5n ton=1.003u
 .param vstart=0 hold_p=0.6 hold_n=0.6 tnull=100u toff=100u
@@ -44,7 +45,7 @@ XMB2 ib2 ib2 vdd1 vdd1 sg13_lv_pmos w=0.62u l=4u
 XMB3 ib3 ib3 vdd1 vdd1 sg13_lv_pmos w=0.62u l=4u
 
 * clock
-VCLK clk_src 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {thalf-tedge} {tper})
+XCLKSRC clk_src 0 clock_corners period={tper} delay={tclk}
 RCLK clk_src clk 100
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db latch vddd 0 clkgen
 
