@@ -63,10 +63,10 @@ XMS4 FN FP SB VDD sg13_lv_pmos w=1u l=0.5u
 XMSE SB ENB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * common-mode feedback
-XMC1 CMA SNP CT1 VSS sg13_lv_nmos w=0.15u l=8u  $ 0.1 uA each, linear over about 0.3 V
-XMC2 VDD VCM CT1 VSS sg13_lv_nmos w=0.15u l=8u
-XMC3 CMA SNN CT2 VSS sg13_lv_nmos w=0.15u l=8u
-XMC4 VDD VCM CT2 VSS sg13_lv_nmos w=0.15u l=8u
+XMC1 CMA SNP CT1 VSS sg13_lv_nmos w=0.6u l=4u  $ 0.1 uA each, gain enough that closing the ties moves the output CM by about 1 mV
+XMC2 VDD VCM CT1 VSS sg13_lv_nmos w=0.6u l=4u
+XMC3 CMA SNN CT2 VSS sg13_lv_nmos w=0.6u l=4u
+XMC4 VDD VCM CT2 VSS sg13_lv_nmos w=0.6u l=4u
 XMCT1 CT1 BN VSS VSS sg13_lv_nmos w=1u l=2u  $ 0.2 uA
 XMCT2 CT2 BN VSS VSS sg13_lv_nmos w=1u l=2u
 XMCA CMA CMA VDD VDD sg13_lv_pmos w=1u l=2u
