@@ -597,8 +597,8 @@ Held null against the other rows
   int1_step gives 0.0151 % at tt, 0.0328 % at slow_cold and 0.0092 % at
   fast_hot with the Cint switch in place (schematic, `signoff sim`).
 
-  int1_wake is met at tt and slow_cold and misses at fast_hot (next two
-  entries).
+  int1_wake is met at every corner since the change in the next two
+  entries.
 
 Wake read 3.28 us from hold voltages of a nulling slice
   int1_wake gave 3.28 us at tt, with the output common mode 6 mV low at the
@@ -618,22 +618,62 @@ Wake read 3.28 us from hold voltages of a nulling slice
   at slow_cold (schematic, `signoff sim`), the second sample after the
   enable.
 
-Wake at fast_hot reads one sample late
-  With the fix above, int1_wake gives 2.326 us at fast_hot (schematic,
-  `signoff sim`), one sample later than at tt. Bias is settled at the second
-  sample, but the output common mode there is 3.2 mV above its final value.
-  That sample falls in the reset state, a cycle before NQ rises, and the
-  final value is that of the null state. The two states differ in the input
-  common mode. In reset the virtual grounds follow the outputs, which sit
-  19 mV below VCM at fast_hot, and while nulling they are tied to VCM. The
-  OTA's output common mode moves by 0.17 mV to 0.2 mV per mV of input common
-  mode, so the tie moves it by 3.3 mV (.op of ota1 alone in both states:
-  +1.2 mV at tt, +5.5 mV at slow_cold and -3.3 mV at fast_hot). At slow_cold
-  the bench passes although the step in the .op is larger, which we have not
-  explained. Four times the W/L of the CMFB pairs (XMC1 to XMC4) brings the
-  step to +0.3 mV, +1.9 mV and -1.5 mV in the same .op, but it halves their
-  linear range. That change was not made, because it moves every row of ota1
-  and was not run in any bench. The row stays listed at 2.326 us.
+Wake at fast_hot read one sample late
+  With the fix above, int1_wake gave 2.326 us at fast_hot (schematic,
+  `signoff sim`), one sample later than at tt. Bias was settled at the
+  second sample, but the output common mode there was 3.2 mV above its final
+  value. That sample falls in the reset state, a cycle before NQ rises, and
+  the final value is that of the null state. The two states differ in the
+  input common mode. In reset the virtual grounds follow the outputs, which
+  sat 19 mV below VCM at fast_hot, and while nulling they are tied to VCM.
+  The tail current of the input pair rises with its source voltage, and the
+  CMFB took up that change with too little gain, so the output common mode
+  moved by 0.17 mV per mV of input common mode.
+
+  The sense pairs XMC1 to XMC4 are now 0.6 um x 4 um instead of
+  0.15 um x 8 um, eight times the W/L at the same 0.1 uA. The table gives the
+  step of the output common mode when the ties close, from the operating
+  points of ota1 alone in both states with the hold voltages of the null
+  (hand runs with the kit's corner models, schematic). The last columns give
+  the common-mode loop's phase margin from hand runs of the ota1_loop deck
+  (joined), which ``signoff sim`` repeats for the committed sizes.
+
+  ===============  =======  =========  ========  ========  =========  ========
+  CMFB pairs       step,    step,      step,     CM PM,    CM PM,     CM PM,
+                   tt       slow_cold  fast_hot  tt        slow_cold  fast_hot
+  ===============  =======  =========  ========  ========  =========  ========
+  0.15 um x 8 um   +1.05    +5.03      -3.31     89.2      90.9       88.0
+  0.3 um x 4 um    +0.21    +1.81      -1.63     80.9      82.7       79.7
+  0.6 um x 4 um    +0.20    +1.29      -1.10     76.7      78.4       75.5
+  ===============  =======  =========  ========  ========  =========  ========
+
+  Steps are in mV and margins in degrees. The narrower sense pairs were
+  expected to cost linear range, but with each output forced 0.22 V from the
+  common mode, as far as x1 swings, the sensed common mode errs by 16.0 mV
+  against 14.6 mV before at tt (14.2 mV against 11.6 mV at fast_hot), so the
+  output common mode moves about as much as before while the integrator
+  swings. At slow_cold the bench passed before although the step in the
+  operating point was larger, which we have not explained.
+
+  With the new pairs int1_wake gives 1.374 us at tt, slow_cold and fast_hot,
+  the second sample after the enable (schematic, `signoff sim`). At that
+  sample the output common mode is within 0.16 mV, 0.06 mV and 1.15 mV of
+  its final value, and the fast_hot deck ran through with the cornered clock
+  (one run, which alone does not show that the stops are gone). The other
+  rows of the slice after the change:
+
+  ===========  ====================  ==============  ==============
+  corner       ota1_loop pm_deg,     int1_step,      int1_noise,
+               cm_pm_deg             extracted       schematic
+  ===========  ====================  ==============  ==============
+  tt           82.4, 76.7            0.0364 %        13.51 uV
+  fast_hot     81.1, 75.5            0.0262 %        14.57 uV
+  ===========  ====================  ==============  ==============
+
+  Those are ``signoff sim`` runs, int1_step with signoff/int1.toml on the
+  redrawn int1. The drawing
+  follows the new sizes, and DRC and LVS pass (``signoff run
+  signoff/int1.toml --only drawn``). Slow_cold was not run for these rows.
 
 First-integrator layout
 -----------------------

@@ -156,8 +156,8 @@ def main():
     leak = current_at("tt", "nmos", 4.0, 0.3, point("tt", "nmos", 2.0, 1.25, I_BIAS)["vgs"], 0.3)
     print(f"XMLN XMLP   w=0.3u l=4u            {leak*1e9:.0f} nA from each boost diode")
 
-    # common-mode feedback, wide enough for the 0.22 V swing per side
-    print("XMC1..XMC4  w=0.15u l=8u           0.1 uA each, so the pairs stay linear over about 0.3 V")
+    # common-mode feedback
+    print("XMC1..XMC4  w=0.6u l=4u            0.1 uA each, so closing the null ties moves the output CM by about 1 mV")
     print("XMCT1 XMCT2 w=1u l=2u              0.2 uA each, 0.8 times the BN diode")
 
     # quiescent current of one OTA

@@ -42,9 +42,9 @@ listed afterwards (below), and no full run has been made since.
 |---|---|---|---|
 | settling, int1_step | ≤ 0.1 % | 0.0271 % to 0.0342 % (fast_hot) | extracted int1, CI run (both configurations) |
 | noise, int1_noise (estimate from .noise plus kT/C, held null weighted with its windows) | ≤ 15 µV | 12.88 µV to 14.57 µV (fast_hot) | schematic, CI run |
-| wake-up, int1_wake | ≤ 2 µs | 1.374 µs (tt, slow_cold); the fast_hot deck stopped at 3.34 µs, and `signoff sim` gave 2.326 µs there on commit 48c3ce1 | schematic; **unmet** at fast_hot (design notes, Wake at fast_hot reads one sample late) |
+| wake-up, int1_wake | ≤ 2 µs | 1.374 µs at tt, slow_cold and fast_hot, `signoff sim` on commit 1594128 | schematic (design notes, Wake at fast_hot read one sample late) |
 | ota1 phase margin, ota1_loop | ≥ 60° | 81.1° (fast_hot) to 86.0° | schematic, CI run |
-| ota1 CMFB phase margin | ≥ 45° | 88.0° (fast_hot) to 90.9° | schematic, CI run |
+| ota1 CMFB phase margin | ≥ 45° | 75.5° (fast_hot) and 76.7° (tt), `signoff sim` on commit 1594128; 78.4° at slow_cold by hand | schematic |
 | ota2 phase margin, ota2_loop | ≥ 60° | 89.5° (fast_hot) to 102.3° | schematic, CI run |
 | ota2 CMFB phase margin | ≥ 45° | 85.8° (slow_cold) to 90.2° | schematic, CI run |
 | slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 5.25 mV to 12.25 mV (fast_hot, seed 2); 0.01 mV to 1.35 mV on the schematic | extracted int1, CI run; schematic from `signoff sim` on commit b6b707a; **unmet** on the extraction (design notes, Slices leave a step on the extracted X) |
