@@ -647,7 +647,7 @@ Wake at fast_hot read one sample late
   0.6 um x 4 um    +0.20    +1.29      -1.10     76.7      78.4       75.5
   ===============  =======  =========  ========  ========  =========  ========
 
-  Steps are in mV and margins in degrees. The narrower sense pairs were
+  Steps are in mV and margins in degrees. The shorter sense pairs were
   expected to cost linear range, but with each output forced 0.22 V from the
   common mode, as far as x1 swings, the sensed common mode errs by 16.0 mV
   against 14.6 mV before at tt (14.2 mV against 11.6 mV at fast_hot), so the
@@ -671,9 +671,9 @@ Wake at fast_hot read one sample late
   ===========  ====================  ==============  ==============
 
   Those are ``signoff sim`` runs, int1_step with signoff/int1.toml on the
-  redrawn int1. The drawing
-  follows the new sizes, and DRC and LVS pass (``signoff run
-  signoff/int1.toml --only drawn``). Slow_cold was not run for these rows.
+  redrawn int1. The drawing follows the new sizes, and DRC and LVS pass
+  (``signoff run signoff/int1.toml --only drawn``). Slow_cold was not run
+  for these rows.
 
 First-integrator layout
 -----------------------
