@@ -662,18 +662,22 @@ Wake at fast_hot read one sample late
   (one run, which alone does not show that the stops are gone). The other
   rows of the slice after the change:
 
-  ===========  ====================  ==============  ==============
-  corner       ota1_loop pm_deg,     int1_step,      int1_noise,
-               cm_pm_deg             extracted       schematic
-  ===========  ====================  ==============  ==============
-  tt           82.4, 76.7            0.0364 %        13.51 uV
-  fast_hot     81.1, 75.5            0.0262 %        14.57 uV
-  ===========  ====================  ==============  ==============
+  ===========  ====================  ==============  ==============  =============
+  corner       ota1_loop pm_deg,     int1_step,      int1_noise,     int1_glitch,
+               cm_pm_deg             extracted       schematic       schematic
+  ===========  ====================  ==============  ==============  =============
+  tt           82.4, 76.7            0.0364 %        13.51 uV        0.665 mV
+  fast_hot     81.1, 75.5            0.0262 %        14.57 uV        0.807 mV
+  ===========  ====================  ==============  ==============  =============
 
   Those are ``signoff sim`` runs, int1_step with signoff/int1.toml on the
-  redrawn int1. The drawing follows the new sizes, and DRC and LVS pass
-  (``signoff run signoff/int1.toml --only drawn``). Slow_cold was not run
-  for these rows.
+  redrawn int1 and int1_glitch as the largest of its 12 seeds (seed 12 at
+  both corners, against 0.688 mV and 0.818 mV before). Every seed ran
+  through, seed 1 at fast_hot and seed 12 at tt included, which had stopped
+  before the clock had its corners. The drawing follows the new sizes, and
+  DRC and LVS pass (``signoff run signoff/int1.toml --only drawn``).
+  Slow_cold was not run for these rows, and int1_glitch was not run on the
+  extraction.
 
 First-integrator layout
 -----------------------
