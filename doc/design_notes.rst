@@ -676,8 +676,8 @@ Wake at fast_hot read one sample late
   through, seed 1 at fast_hot and seed 12 at tt included, which had stopped
   before the clock had its corners. The drawing follows the new sizes, and
   DRC and LVS pass (``signoff run signoff/int1.toml --only drawn``).
-  Slow_cold was not run for these rows, and int1_glitch was not run on the
-  extraction.
+  At slow_cold only int1_step was run again (0.0140 %, extracted), and
+  int1_glitch was not run on the extraction.
 
 First-integrator layout
 -----------------------
