@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small
 ideal models, and reported only faults they could show. A second reading of the
 plan added two cases (R1 and R2), and the review of the first whole-circuit
-build added V1 to V9. The table keeps each failing case, its
+build added V1 to V9. P1 to P3 are faults that the project's own runs found
+after that. The table keeps each failing case, its
 severity, the fix and the bench or test that covers it. "Not run yet" means the
 covering bench or test does not exist or has not been run in CI.
 
@@ -145,8 +146,8 @@ covering bench or test does not exist or has not been run in CI.
    * - V2
      - serious
      - Conversions stop with "timestep too small" just after a clock edge, and a retried conversion can run out of tries.
-     - Cause found: the kit's PSP 103 has no Newton limiting and ngspice evaluates OSDI devices at the last iterate, so a long step across a fast edge gives wild iterates that now and then overflow to NaN, from which no retry of the time point recovers. The clock source now bounds the steps with corners every 1 ns from 4 ns to 20 ns after each edge, which removes almost every wild iterate where clkgen's phases change; those at the end of the rising clock ramp remain, cause not found (design notes, Stops at the clock edges). adc_dc retries a stopped conversion with another output step and prints tries.
-     - make conversion-census (wild iterates 39,111 before, 5,749 after, over four 12-cycle conversions at tt); adc_dc at tt ran its four conversions in one try. Not removed everywhere; listed (conversion_stops)
+     - Cause found: the kit's PSP 103 has no Newton limiting and ngspice evaluates OSDI devices at the last iterate, so a long step across a fast edge gives wild iterates that now and then overflow to NaN, from which no retry of the time point recovers. The clock source now bounds the steps with corners every 1 ns from 4 ns to 20 ns after each edge, which removes almost every wild iterate where clkgen's phases change. Corners 1, 0.3 and 0.1 ns before each edge then removed those at the rising clock ramp, and corners every 0.2 ns from 1.6 ns to 3.2 ns after the falling edge most of those in the comparator's regeneration (design notes, Stops at the clock edges). adc_dc retries a stopped conversion with another output step and prints tries.
+     - make conversion-census (wild evaluations 39,111 at first, 5,749 with the 1 ns corners, 256 with the committed clock, over four 12-cycle conversions at tt); adc_dc at tt ran its four conversions in one try. The rate of stops left is not measured; listed (conversion_stops)
    * - V3
      - serious
      - CI took about 100 of its 120 minutes.
@@ -182,3 +183,18 @@ covering bench or test does not exist or has not been run in CI.
      - The long-channel delay stage of clkgen kicked its inner nodes to 1.67 V and -0.23 V.
      - The stage is a current-limited inverter into a MIM capacitor with rail-side limiters; clkgen_phases prints the worst excursion of the inner nodes.
      - clkgen_phases: 36.8 mV at tt, 40.3 mV at fast_hot (schematic)
+   * - P1
+     - serious
+     - In one DC conversion at tt and one at fast_hot BIT changed at the rising clock edge after decision 58, so dout and the loop took a decision that the comparator never made.
+     - Not a circuit fault. A wild Newton iterate at the start of the rising clock ramp put the latched StrongARM onto its other state within one 0.25 ns step, and the step was accepted. The conversion clock has corners 1, 0.3 and 0.1 ns before each edge, which leave no wild evaluation at the rising edge (design notes, BIT changed at the edge after decision 58).
+     - adc_dc at tt with the new clock (``signoff sim`` on commit e9af518, schematic, old schedule): dout equal to the bits in all four conversions, inl 0.0046 %, code error 0.01453 % FS, tries 1. fast_hot runs in CI
+   * - P2
+     - serious
+     - int1_wake read one sample late at fast_hot (2.326 us against 2.0 us), because closing the null ties moved the input common mode and ota1's output common mode followed it by 3.3 mV.
+     - The CMFB sense devices XMC1 to XMC4 of ota1 have eight times their W/L, which cuts that step to 1.1 mV at fast_hot (design notes, Wake at fast_hot read one sample late).
+     - int1_wake: 1.374 us at tt, slow_cold and fast_hot (``signoff sim`` on commit 1594128, schematic); ota1_loop, int1_step, int1_noise and int1_glitch rerun at tt and fast_hot
+   * - P3
+     - minor
+     - The schedule (23, 63, 91) and (106, 239, 358) came from ideal weights, where the noise of a cycle scales as 4/s. Measured weights rise less, because the X load's share does not depend on the slice count.
+     - make schedule picks the table from measured weights: (15, 45, 78) and (72, 177, 299), predicted current ratios 0.563 and 0.562 at a 15.0 % noise rise (design notes, Slicing schedule). The noise weight is an estimate from the slice network in its reset state.
+     - tests/test_schedule.py; adc_power and adc_slow run the new table in CI; no row checks the noise rise until the model's SNDR rows exist
