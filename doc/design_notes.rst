@@ -722,14 +722,22 @@ Planted layout fault not caught because its build failed
   library a temporary folder of its own for each build.
 
 Slices leave a step on the extracted X
-  int1_glitch on the extraction (``signoff sim`` at fast_hot, seeds 1 and
-  2, commit 63ab98b) moves X by 2.0 mV, 7.1 mV and 11.9 mV as slices 3, 2
-  and 1 leave, where the schematic gave at most 0.82 mV over 12 seeds. The
-  two seeds agree within 0.75 mV, so the steps come from the drawing, not
-  from mismatch. The likely cause is that each slice takes its share of
-  the wiring on X, the virtual grounds and the Cint plates with it when its
-  series switches open, and that share differs from slice to slice. It is
-  not mended yet, and the glitch row stays listed.
+  int1_glitch on the extraction moved X by 0.95 mV, 5.34 mV and 8.56 mV as
+  slices 3, 2 and 1 left (``signoff sim`` at tt, seed 1, drawing of commit
+  ac51d31), and seed 2 gave 9.22 mV, where the schematic gives at most
+  1.35 mV over 12 seeds. The cause is coupling between slices. The spines
+  and the core's tracks of each kind of net (VGP, CTP, CDP, CBP, the Cint
+  plates and the OTA's FN, TAIL and FP) lay side by side for all four
+  slices, 1.5 um apart on Metal4 and 0.76 um apart on Metal3. The
+  extraction gave 25.1 fF between VGN of slices 0 and 1, 18.3 fF between
+  their VGP, 19.8 fF and 16.7 fF between those of slices 2 and 3, and
+  514 fF in all between a slice's virtual grounds or sampling top plates and
+  the nets of the other slices. A slice that leaves moves its own nets (its
+  OTA is cut and its virtual grounds are tied to its outputs), and the
+  slices that stay keep the charge that this couples onto their virtual
+  grounds. The P and N couplings differ, so the charge is differential. With
+  every capacitor between two slices' nets moved to ground in the same deck
+  (a hand run of seed 1), the glitch fell to 0.74 mV.
 
 Corner crossings
 ----------------
