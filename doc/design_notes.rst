@@ -648,7 +648,8 @@ plates and the outputs, the OTA as one block with its own rows and wiring,
 the DAC and the logic. The hold capacitors of the held null (1.60 pF per
 side) sit under the OTA block, and its hold, tie and Cint switches are drawn
 with the other switches. Nets run on Metal3 tracks in the channels and on
-Metal4 spines between them.
+Metal4 spines between them. Wherever sensitive nets of two slices would run
+side by side, a track or spine tied to VSS lies between them.
 
 The figures below come from ``signoff sim`` with signoff/int1.toml, which
 simulates int1 extracted (capacitance only) and the blocks around it as
