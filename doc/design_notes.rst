@@ -648,8 +648,7 @@ plates and the outputs, the OTA as one block with its own rows and wiring,
 the DAC and the logic. The hold capacitors of the held null (1.60 pF per
 side) sit under the OTA block, and its hold, tie and Cint switches are drawn
 with the other switches. Nets run on Metal3 tracks in the channels and on
-Metal4 spines between them. Wherever sensitive nets of two slices would run
-side by side, a track or spine tied to VSS lies between them.
+Metal4 spines between them.
 
 The figures below come from ``signoff sim`` with signoff/int1.toml, which
 simulates int1 extracted (capacitance only) and the blocks around it as
@@ -739,6 +738,33 @@ Slices leave a step on the extracted X
   grounds. The P and N couplings differ, so the charge is differential. With
   every capacitor between two slices' nets moved to ground in the same deck
   (a hand run of seed 1), the glitch fell to 0.74 mV.
+
+  Three drawings were tried, each with a grounded track or spine tied to
+  VSS between the nets of two slices. Every figure is from ``signoff sim``
+  on the extraction.
+
+  1. Shields between every pair of sensitive nets of two slices, at half
+     the old spacing. The coupling between slices fell to 76 fF, and the
+     glitch at tt gave 0.90, 1.15, 0.72 and 1.00 mV (seeds 1 to 4). But
+     int1_step gave 0.053 %, 0.183 % and 0.319 % at slow_cold, tt and
+     fast_hot (``signoff run signoff/int1.toml``).
+  2. Shields only beside a virtual ground or sampling top plate, in the
+     place of the old neighbour. The glitch at tt gave 0.92 mV and 0.81 mV
+     (seeds 1 and 2), and int1_step 0.214 % at fast_hot.
+  3. As 2, with the shields a further 0.5 um (tracks) and 0.9 um (spines)
+     away. The glitch at tt gave 1.35 mV and 0.92 mV, and int1_step 0.216 %
+     at fast_hot.
+
+  The shields cure the glitch but break the settling row, and moving them
+  away does not help. The likely reason is that every slice moves alike in
+  int1_step, so the coupling between two slices' virtual grounds, plates and
+  folding nodes loaded nothing, while the same wiring beside a grounded
+  shield is a real load. The drawing is kept as it was (commit ac51d31),
+  which meets int1_step, and the glitch row stays listed. A fix must shorten
+  the wiring of the slices that sit far from the core, or make the couplings
+  equal on the P and N sides, so that a leaving slice couples only common-
+  mode charge. Slow_cold and fast_hot were not run with the shields, and no
+  attempt was run over 12 seeds.
 
 Corner crossings
 ----------------

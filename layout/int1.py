@@ -25,7 +25,6 @@ TRACK_PITCH = 0.5
 SPINE = 0.3
 QUIET_PITCH = 0.6
 SIGNAL_PITCH = 1.8
-SHIELD_PITCH = 0.9
 STUB_SPACE = 0.22
 CHANNEL_MARGIN = 0.8
 TAP_EVERY = 12.0
@@ -323,7 +322,7 @@ class Region:
     def width(self, x_start):
         return max(place_row(self.lower, x_start), place_row(self.upper, x_start))
 
-    def build(self, top, y_start, x_start, spines, sensitive, shields=()):
+    def build(self, top, y_start, x_start, spines, sensitive):
         place_row(self.lower, x_start)
         place_row(self.upper, x_start)
         lower_top = max([p.item.y1 for p in self.lower], default=0.0)
@@ -348,8 +347,6 @@ class Region:
         for net in spans:
             if net in spines:
                 spans[net] = (min(spans[net][0], spines[net]), spans[net][1])
-        if shields and "VSS" in spans:
-            spans["VSS"] = (min(spans["VSS"][0], min(shields)), spans["VSS"][1])
         # The channel is cut into bands (P nets, quiet nets, other signals, quiet nets, N nets),
         # each packed by the left-edge rule, so no P net runs beside its N twin.
         tracks = []
@@ -392,20 +389,11 @@ class Region:
         track_of = {net: moved[index] for net, index in track_of.items()}
 
         # Tracks of sensitive nets get a free pitch on each side, which cuts their coupling
-        # to the next track by about three. Between the sensitive tracks of two slices a
-        # grounded track is drawn as well.
+        # to the next track by about three.
         channel_low = base_lower - lower_low + CHANNEL_MARGIN
         guarded = {index for net, index in track_of.items() if sensitive(net)}
-        nets_on = {}
-        for net, index in track_of.items():
-            nets_on.setdefault(index, []).append(net)
         heights = [channel_low + 0.3]
-        shield_tracks = []
         for index in range(1, len(tracks)):
-            if "VSS" in spines and any(apart(a, b) for a in nets_on[index - 1] for b in nets_on[index]):
-                heights.append(heights[-1] + 3 * TRACK_PITCH)
-                shield_tracks.append((heights[-1] - 1.5 * TRACK_PITCH, nets_on[index - 1] + nets_on[index]))
-                continue
             pitch = 2 * TRACK_PITCH if {index, index - 1} & guarded else TRACK_PITCH
             heights.append(heights[-1] + pitch)
         track_y = {net: heights[index] for net, index in track_of.items()}
@@ -464,13 +452,7 @@ class Region:
             rect(top, M3, low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
             if net in spines:
                 square(top, V3, spines[net], y, VIA)
-        for y, beside in shield_tracks:
-            low = min([spines["VSS"]] + [spans[net][0] for net in beside])
-            high = max(spans[net][1] for net in beside)
-            rect(top, M3, low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
-            square(top, V3, spines["VSS"], y, VIA)
         self.track_y = track_y
-        self.shield_y = [y for y, _ in shield_tracks]
         top_edge = base_upper + max([p.item.y1 for p in self.upper], default=0.0)
         return max(top_edge, channel_high + CHANNEL_MARGIN)
 
@@ -546,22 +528,6 @@ def sensitive(net):
     return not quiet(net)
 
 
-def slice_of(net):
-    head = net.split("/", 1)[0]
-    return head if "/" in net and re.fullmatch(r"XS\d+", head) else None
-
-
-def apart(first, second):
-    """Sensitive nets of two slices, which get a grounded wire between them.
-
-    A slice that leaves moves its own nets, and the slices that stay keep whatever charge
-    that couples onto their virtual grounds and sampling plates.
-    """
-    if not (sensitive(first) and sensitive(second)):
-        return False
-    return None not in (slice_of(first), slice_of(second)) and slice_of(first) != slice_of(second)
-
-
 # OTA nets that leave their block (folding nodes and tail) get the spines nearest the rows, so
 # their tracks are short, with a wide pitch and quiet spines beside them. A clock or a
 # sampling plate next to them kicks the folding nodes at every edge.
@@ -610,44 +576,21 @@ def assemble(name, regions, external, labels=False):
     outside = [net for net in external if net in count]
     shared = {net for net, seen in count.items() if seen > 1} | set(outside)
     spines = {}
-    shields = []
     x = 1.0
-    previous = None
     for net in spine_order(shared):
-        if previous is not None and "VSS" in shared and apart(previous, net):
-            shields.append((x + SHIELD_PITCH / 2, previous, net))
-            x += SHIELD_PITCH
         pitch = INNER_PITCH if kind(net) in INNER else QUIET_PITCH if quiet(net) else SIGNAL_PITCH
         spines[net] = x + pitch / 2
         x += pitch
-        previous = net
     x_start = x + 2.0
 
     y = 1.0
     reach = {}
-    ground_tracks = []
     for region in regions:
-        y = region.build(cell, y, x_start, spines, sensitive, [shield[0] for shield in shields]) + 2.0
+        y = region.build(cell, y, x_start, spines, sensitive) + 2.0
         for net, track in region.track_y.items():
             if net in spines:
                 low, high = reach.get(net, (track, track))
                 reach[net] = (min(low, track), max(high, track))
-        if "VSS" in region.track_y:
-            ground_tracks.append(region.track_y["VSS"])
-        for track in region.shield_y:
-            low, high = reach.get("VSS", (track, track))
-            reach["VSS"] = (min(low, track), max(high, track))
-
-    # grounded spines between the spines of two slices, tied at every VSS track they pass
-    for x, first, second in shields:
-        low = min(reach[first][0], reach[second][0]) - 0.3
-        high = max(reach[first][1], reach[second][1]) + 0.3
-        ties = [track for track in ground_tracks if low <= track <= high]
-        if not ties:
-            raise SystemExit(f"{name}: no VSS track to tie the shield between {first} and {second}")
-        rect(cell, M4, x - SPINE / 2, low, x + SPINE / 2, high)
-        for track in ties:
-            square(cell, V3, x, track, VIA)
     for net, x in spines.items():
         low, high = reach[net]
         if net in outside and not labels:
