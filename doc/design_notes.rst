@@ -762,9 +762,9 @@ Slices leave a step on the extracted X
   shield is a real load. The drawing is kept as it was (commit ac51d31),
   which meets int1_step, and the glitch row stays listed. A fix must shorten
   the wiring of the slices that sit far from the core, or make the couplings
-  equal on the P and N sides, so that a leaving slice couples only common-
-  mode charge. Slow_cold and fast_hot were not run with the shields, and no
-  attempt was run over 12 seeds.
+  equal on the P and N sides, so that a leaving slice couples only
+  common-mode charge. Slow_cold and fast_hot were not run with the shields,
+  and no attempt was run over 12 seeds.
 
 Corner crossings
 ----------------
