@@ -971,14 +971,49 @@ Planted layout fault not caught because its build failed
   library a temporary folder of its own for each build.
 
 Slices leave a step on the extracted X
-  int1_glitch on the extraction (``signoff sim`` at fast_hot, seeds 1 and
-  2, commit 63ab98b) moves X by 2.0 mV, 7.1 mV and 11.9 mV as slices 3, 2
-  and 1 leave, where the schematic gave at most 0.82 mV over 12 seeds. The
-  two seeds agree within 0.75 mV, so the steps come from the drawing, not
-  from mismatch. The likely cause is that each slice takes its share of
-  the wiring on X, the virtual grounds and the Cint plates with it when its
-  series switches open, and that share differs from slice to slice. It is
-  not mended yet, and the glitch row stays listed.
+  int1_glitch on the extraction moved X by 0.95 mV, 5.34 mV and 8.56 mV as
+  slices 3, 2 and 1 left (``signoff sim`` at tt, seed 1, drawing of commit
+  ac51d31), and seed 2 gave 9.22 mV, where the schematic gives at most
+  1.35 mV over 12 seeds. The cause is coupling between slices. The spines
+  and the core's tracks of each kind of net (VGP, CTP, CDP, CBP, the Cint
+  plates and the OTA's FN, TAIL and FP) lay side by side for all four
+  slices, 1.5 um apart on Metal4 and 0.76 um apart on Metal3. The
+  extraction gave 25.1 fF between VGN of slices 0 and 1, 18.3 fF between
+  their VGP, 19.8 fF and 16.7 fF between those of slices 2 and 3, and
+  514 fF in all between a slice's virtual grounds or sampling top plates and
+  the nets of the other slices. A slice that leaves moves its own nets (its
+  OTA is cut and its virtual grounds are tied to its outputs), and the
+  slices that stay keep the charge that this couples onto their virtual
+  grounds. The P and N couplings differ, so the charge is differential. With
+  every capacitor between two slices' nets moved to ground in the same deck
+  (a hand run of seed 1), the glitch fell to 0.74 mV.
+
+  Three drawings were tried, each with a grounded track or spine tied to
+  VSS between the nets of two slices. Every figure is from ``signoff sim``
+  on the extraction.
+
+  1. Shields between every pair of sensitive nets of two slices, at half
+     the old spacing. The coupling between slices fell to 76 fF, and the
+     glitch at tt gave 0.90, 1.15, 0.72 and 1.00 mV (seeds 1 to 4). But
+     int1_step gave 0.053 %, 0.183 % and 0.319 % at slow_cold, tt and
+     fast_hot (``signoff run signoff/int1.toml``).
+  2. Shields only beside a virtual ground or sampling top plate, in the
+     place of the old neighbour. The glitch at tt gave 0.92 mV and 0.81 mV
+     (seeds 1 and 2), and int1_step 0.214 % at fast_hot.
+  3. As 2, with the shields a further 0.5 um (tracks) and 0.9 um (spines)
+     away. The glitch at tt gave 1.35 mV and 0.92 mV, and int1_step 0.216 %
+     at fast_hot.
+
+  The shields cure the glitch but break the settling row, and moving them
+  away does not help. The likely reason is that every slice moves alike in
+  int1_step, so the coupling between two slices' virtual grounds, plates and
+  folding nodes loaded nothing, while the same wiring beside a grounded
+  shield is a real load. The drawing is kept as it was (commit ac51d31),
+  which meets int1_step, and the glitch row stays listed. A fix must shorten
+  the wiring of the slices that sit far from the core, or make the couplings
+  equal on the P and N sides, so that a leaving slice couples only
+  common-mode charge. Slow_cold and fast_hot were not run with the shields,
+  and no attempt was run over 12 seeds.
 
 Corner crossings
 ----------------
