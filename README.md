@@ -35,8 +35,12 @@ int1_wake, int1_noise and the OTA loops use schematics, and every other block
 is a schematic with estimated wire loads. A range is the spread over the
 corners, and the worst corner is named. The same run printed SIGNOFF PASS for
 signoff/int1.toml and SIGNOFF FAIL for signoff/dolmen_slice.toml, because inl,
-function and function_slow failed without a pending row. Those rows were
-listed afterwards (below), and no full run has been made since.
+function and function_slow failed without a pending row. The cause of the
+inl and function misses was then found and fixed in the conversion clock
+(design notes, BIT changed at the edge after decision 58), and adc_dc at tt
+was rerun with it. A clean-clone CI run of commit 5fdbceb (new clock, measured
+schedule, stronger CMFB) printed SIGNOFF PASS for signoff/int1.toml; its
+dolmen_slice run had not ended when these figures were written.
 
 | row | limit | figure | source |
 |---|---|---|---|
@@ -48,7 +52,7 @@ listed afterwards (below), and no full run has been made since.
 | ota2 phase margin, ota2_loop | ≥ 60° | 89.5° (fast_hot) to 102.3° | schematic, CI run |
 | ota2 CMFB phase margin | ≥ 45° | 85.8° (slow_cold) to 90.2° | schematic, CI run |
 | slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 5.25 mV to 12.25 mV (fast_hot, seed 2); 0.01 mV to 1.35 mV on the schematic | extracted int1, CI run; schematic from `signoff sim` on commit b6b707a; **unmet** on the extraction (design notes, Slices leave a step on the extracted X) |
-| INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | 0.0 % and 0.0 % at slow_cold; tt and fast_hot stopped on the bench's dout check | schematic of int1, CI run; **unmet** (design notes, BIT changed at the edge after decision 58) |
+| INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | 0.0046 % and 0.01453 % FS at tt, dout equal to the bits in all four conversions, tries 1 (`signoff sim` on commit e9af518, old schedule); 0.0 % and 0.0 % at slow_cold (CI run of 05f7e85) | schematic of int1; fast_hot not yet rerun |
 | slow conversion, adc_slow (tt only) | ≤ 0.25 % FS | 0.0146 % FS in the second try (+0.789766 V for +0.79 V) | schematic, CI run; **listed**, the first try stopped |
 | current ratio, adc_power (tt only) | ≤ 0.70 (stretch 0.60) | 0.6354 (9.866 µA against 15.527 µA) | schematic, CI run; met, stretch missed |
 | power, adc_power (tt only) | ≤ 50 µW | 14.53 µW analog; with the controller's 7.832 µW about 22.4 µW | analog core on the schematic, CI run of 05f7e85; controller from its routed netlist (a729dd2); adc_power now adds the two, not yet run in CI |
