@@ -229,7 +229,7 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPU
             if attempt >= len(running):
                 running.append(start(folder))
             proc, log = running[attempt]
-            proc.wait(timeout=5400)
+            proc.wait()
             log.close()
             state, line = _stopped_or_failed(proc, folder / "run.log")
             if state == "ran":
