@@ -294,9 +294,9 @@ def controller_power_uw(workdir):
                           ("power", [sys.executable, "-m", "dolmen.ctrl_power", str(folder)])):
         log = Path(workdir) / f"ctrl_{name}.log"
         try:
-            proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600,
+            proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                                   env=dict(os.environ, CTRL_FLOW_DIR=str(folder)))
-        except (OSError, subprocess.TimeoutExpired) as error:
+        except OSError as error:
             raise measure.MeasureError(f"controller {name}: {error}") from None
         log.write_text(proc.stdout + proc.stderr)
         if proc.returncode:
