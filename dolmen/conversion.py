@@ -186,6 +186,7 @@ def spiceinit():
 # another output step, which moves the time points; the circuit and tolerances stay the same. A
 # second try is printed in 'tries' and listed as a miss (design notes, Stops at the clock edges).
 OUTPUT_STEPS = ["20n", "13n", "7n"]
+BACKUP_NICENESS = 19
 
 
 def _stopped_or_failed(proc, log_path):
@@ -202,8 +203,9 @@ def _stopped_or_failed(proc, log_path):
 def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPUT_STEPS, race=1):
     """One conversion, tried with each output step in turn until one runs through.
 
-    The first `race` tries start at once, each on its own core, which keeps a long conversion's
-    wall time to one run; the earliest step that runs through counts."""
+    The first `race` tries start at once, the later ones as low-priority backups, which keeps a
+    long conversion's wall time to one run after a stop; the earliest step that runs through
+    counts."""
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
     init = spiceinit()
@@ -217,17 +219,19 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPU
         (folder / "run.sp").write_text(text.replace("tran 20n ", f"tran {step} "))
         folders.append(folder)
 
-    def start(folder):
+    def start(folder, nice):
         log = open(folder / "run.log", "w")
-        return subprocess.Popen(["nice", "-n", str(niceness), "ngspice", "-b", "run.sp"], cwd=folder,
+        return subprocess.Popen(["nice", "-n", str(nice), "ngspice", "-b", "run.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT), log
 
-    running = [start(folder) for folder in folders[:race]] if race > 1 else []
+    # Raced backups run at the lowest priority, so they take only cores that nothing else wants.
+    running = ([start(folder, niceness if attempt == 0 else BACKUP_NICENESS)
+                for attempt, folder in enumerate(folders[:race])] if race > 1 else [])
     chosen = None
     try:
         for attempt, folder in enumerate(folders):
             if attempt >= len(running):
-                running.append(start(folder))
+                running.append(start(folder, niceness))
             proc, log = running[attempt]
             proc.wait()
             log.close()
@@ -331,8 +335,8 @@ def bench_power():
 def bench_slow():
     corner = corner_params()
     vin = 0.79
-    # A second 529-cycle run after a stop does not fit in CI, so two output steps race, each on
-    # its own core (design notes, Stops at the clock edges).
+    # A second 529-cycle run after a stop does not fit in CI, so a second output step races as a
+    # low-priority backup (design notes, Stops at the clock edges).
     r = run_parallel({"slow": (vin, "slow", True)}, corner, race=2, steps=OUTPUT_STEPS[:2])["slow"]
     check_code("slow", r)
     print(f"estimate_v = {r['estimate']:.6f}")

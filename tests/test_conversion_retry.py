@@ -27,9 +27,10 @@ def signoff_env(tmp_path, monkeypatch):
     return tmp_path
 
 
-def fake_ngspice(stalling_steps, calls, error=False):
+def fake_ngspice(stalling_steps, calls, error=False, commands=None):
     """Stands in for ngspice: runs with a listed output step stop, the others write an ideal conversion."""
     lock = threading.Lock()
+    commands = [] if commands is None else commands
 
     class Run:
         def __init__(self, command, cwd, stdout, stderr):
@@ -37,6 +38,7 @@ def fake_ngspice(stalling_steps, calls, error=False):
             step = [line for line in deck.splitlines() if line.startswith("tran")][0].split()[1]
             with lock:
                 calls.append(step)
+                commands.append((step, command))
             self.returncode = 1 if error else 0
             if error:
                 stdout.write("Error: unknown subckt: xadc\n")
@@ -88,10 +90,13 @@ def test_run_without_stop_is_one_try(signoff_env, monkeypatch):
 
 def test_raced_tries_prefer_the_earliest_step(signoff_env, monkeypatch):
     calls = []
-    monkeypatch.setattr(conversion.subprocess, "Popen", fake_ngspice({"20n"}, calls))
-    r = conversion.run_case("case", 0.25, "fast", True, CORNER, signoff_env, race=2)
+    commands = []
+    monkeypatch.setattr(conversion.subprocess, "Popen", fake_ngspice({"20n"}, calls, commands=commands))
+    r = conversion.run_case("case", 0.25, "fast", True, CORNER, signoff_env, niceness=5, race=2)
     assert r["tries"] == 2
     assert sorted(calls) == ["13n", "20n"]
+    niceness = {step: command[2] for step, command in commands}
+    assert niceness == {"20n": "5", "13n": str(conversion.BACKUP_NICENESS)}
 
 
 def test_every_step_stalling_fails(signoff_env, monkeypatch):
