@@ -1,0 +1,56 @@
+import numpy as np
+import pytest
+
+from dolmen import datasheet, measure
+from tests.test_conversion import synthetic_run
+from tests.test_conversion_retry import write_run
+
+
+def test_cycle_current_follows_the_switch_off():
+    run = synthetic_run(0.25, int1_on_ua=19.0, int1_off_ua=7.0)
+    cycles, current = datasheet.cycle_current_ua(run, "fast")
+    assert cycles[0] == -3 and cycles[-1] == 127
+    assert current[cycles < 64] == pytest.approx(19.0, rel=2e-3)
+    assert current[cycles >= 64] == pytest.approx(7.0, rel=2e-3)
+
+
+def test_earliest_try_that_ran_is_read(tmp_path):
+    for name, log in (("try0", "Timestep too small; time = 1e-5\n"), ("try1", "ran\n"), ("try2", "ran\n")):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "run.log").write_text(log)
+        (folder / "conversion.txt").write_text("time\n0\n")
+    assert datasheet.ran_folder(tmp_path).name == "try1"
+
+
+def test_case_without_a_record_fails(tmp_path):
+    (tmp_path / "try0").mkdir()
+    (tmp_path / "try0" / "run.log").write_text("ran\n")
+    with pytest.raises(measure.MeasureError):
+        datasheet.ran_folder(tmp_path)
+
+
+def test_dc_points_read_each_conversion(tmp_path):
+    for index, vin in enumerate((-0.7, -0.25, 0.25, 0.7)):
+        folder = tmp_path / f"dc{index}" / "try0"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("ran\n")
+        write_run(folder / "conversion.txt", synthetic_run(vin))
+    points = datasheet.dc_points(tmp_path)
+    assert points[:, 0] == pytest.approx([-0.7, -0.25, 0.25, 0.7])
+    assert points[:, 1] == pytest.approx(points[:, 0], abs=0.7e-3)
+
+
+def test_sweep_reader_sorts_and_rejects_garbage(tmp_path):
+    good = tmp_path / "sweep.csv"
+    good.write_text("speed,input_v,estimate_v\nfast,0.5,0.4999\nfast,-0.5,-0.5001\nslow,0.1,0.1\n")
+    sweep = datasheet.read_sweep(good)
+    assert sweep["fast"][:, 0] == pytest.approx([-0.5, 0.5])
+    bad = tmp_path / "bad.csv"
+    bad.write_text("speed,input_v,estimate_v\nfast,0.5,oops\n")
+    with pytest.raises(measure.MeasureError):
+        datasheet.read_sweep(bad)
+    empty = tmp_path / "empty.csv"
+    empty.write_text("speed,input_v,estimate_v\n")
+    with pytest.raises(measure.MeasureError):
+        datasheet.read_sweep(empty)
