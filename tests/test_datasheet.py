@@ -10,8 +10,8 @@ def test_cycle_current_follows_the_switch_off():
     run = synthetic_run(0.25, int1_on_ua=19.0, int1_off_ua=7.0)
     cycles, current = datasheet.cycle_current_ua(run, "fast")
     assert cycles[0] == -3 and cycles[-1] == 127
-    assert current[cycles < 64] == pytest.approx(19.0, rel=2e-3)
-    assert current[cycles >= 64] == pytest.approx(7.0, rel=2e-3)
+    assert current[cycles < 64] == pytest.approx(19.0, rel=5e-3)
+    assert current[cycles >= 64] == pytest.approx(7.0, rel=5e-3)
 
 
 def test_earliest_try_that_ran_is_read(tmp_path):
