@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 
 .PHONY: all venv tables test clean
 
-all: venv tables rtl int1-layout
+all: venv tables rtl model int1-layout
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -26,7 +26,7 @@ build/tables/.done: dolmen/sweep.py dolmen/kit.py $(VENV)/.done
 	$(PYTHON) -m dolmen.sweep build/tables
 	touch $@
 
-test: venv rtl
+test: venv rtl model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s ctrl-sim
 
