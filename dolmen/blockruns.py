@@ -199,16 +199,18 @@ SOURCES = {
 }
 
 
-def write_params(params, path, note=""):
+def write_params(params, path, header, sources=None):
+    """A parameter file; header is its first comment, sources a comment for some lines."""
     missing = [name for name in PARAMETERS if name not in params]
     if missing:
         raise BlockRunError(f"parameters missing: {missing}")
-    lines = [f"# model parameters{note}; from block runs unless the line says otherwise"]
+    lines = [f"# {header}"]
+    sources = sources or {}
     for name in PARAMETERS:
         value = float(params[name])
         if not math.isfinite(value):
             raise BlockRunError(f"{name} is not finite")
-        source = f"  # {SOURCES[name]}" if name in SOURCES else ""
+        source = f"  # {sources[name]}" if name in sources else ""
         lines.append(f"{name} = {value:.9e}{source}")
     Path(path).write_text("\n".join(lines) + "\n")
 

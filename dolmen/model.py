@@ -36,7 +36,7 @@ def run(params_path, conversions, folder, seed=SEED, slicing=True, bits=False):
     """Run the model on a list of (speed, input volts). Returns codes, x1 and x2 peaks, bits."""
     if not BINARY.exists():
         raise ModelError(f"{BINARY} is not built; run make model")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "inputs.txt", "w") as handle:
         for speed, vin in conversions:
@@ -90,7 +90,8 @@ def characterise(workdir, corner, int1_schematic=False):
     params, residuals = blockruns.characterise(workdir / "blockruns", corner, os.environ["SIGNOFF_HEADER"],
                                                os.environ["SIGNOFF_NETLIST"], init, int1_schematic)
     path = workdir / "model.params"
-    blockruns.write_params(params, path, note=f" at {os.environ.get('SIGNOFF_CORNER', '?')}")
+    blockruns.write_params(params, path, f"model parameters from the block runs at {os.environ.get('SIGNOFF_CORNER', '?')};"
+                           " a comment names any other source", blockruns.SOURCES)
     return path, params, residuals
 
 
@@ -125,7 +126,7 @@ def agreement(workdir, corner, inputs, transistor_estimates):
     workdir = Path(workdir)
     path, params, residuals = characterise(workdir, corner, int1_schematic=True)
     quiet_path = workdir / "model_quiet.params"
-    blockruns.write_params(quiet(params), quiet_path, note=", noise off")
+    blockruns.write_params(quiet(params), quiet_path, f"{path.name} with the noise off", blockruns.SOURCES)
     print_params(params, residuals)
     result = run(quiet_path, [("fast", vin) for vin in inputs], workdir / "model_dc", bits=True)
     values = estimates(result["codes"], "fast", params["vref_v"])
@@ -143,7 +144,8 @@ def dc_sweep(params_path, out, offsets=(-1e-3, 0.0, 1e-3), points=161):
     summary = []
     for offset in offsets:
         shifted = out.parent / f"{out.stem}_{offset * 1e3:+.0f}mV.params"
-        blockruns.write_params(quiet(dict(base, int1_offset_v=offset)), shifted, note=f", offset {offset:+.4f} V")
+        blockruns.write_params(quiet(dict(base, int1_offset_v=offset)), shifted,
+                               f"{Path(params_path).name} with the noise off and an input offset of {offset:+.4f} V")
         for speed in ("fast", "slow"):
             folder = out.parent / f"{out.stem}_{speed}_{offset * 1e3:+.0f}mV"
             codes, x1, x2 = [], [], []

@@ -12,3 +12,10 @@ $(MODEL_BIN): $(MODEL_SOURCES) $(RTL_SOURCES)
 	$(VERILATOR) --binary --timing -Wno-fatal -Irtl --top-module model_run \
 		--Mdir build/model/obj --build-jobs 2 -o ../model_run \
 		$(MODEL_SOURCES) rtl/ctrl.sv >build/model/verilator.build.log
+
+# DC sweep over +/-0.8 V at both speeds with the input offset at -1, 0 and +1 mV (D4), and the
+# peak of x1 and x2 at each point (D5). PARAMS may name the parameter file of a block run.
+PARAMS ?= tests/cases/model_ideal.params
+model-dc-sweep: venv $(MODEL_BIN)
+	mkdir -p build/model/dc
+	$(PYTHON) -m dolmen.model dc $(PARAMS) build/model/dc/dc_sweep.csv

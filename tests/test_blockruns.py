@@ -108,7 +108,7 @@ def test_read_blocks(tmp_path):
 def test_parameter_file_round_trip_and_garbled(tmp_path):
     params = blockruns.read_params("tests/cases/model_ideal.params")
     assert params["a1_in"] == 0.25 and params["adder_x2"] == 20.0
-    blockruns.write_params(params, tmp_path / "p.params")
+    blockruns.write_params(params, tmp_path / "p.params", "test")
     assert blockruns.read_params(tmp_path / "p.params") == params
     text = (tmp_path / "p.params").read_text()
     for bad in (text.replace("a2 =", "a3 ="), text.replace("a2 = ", "a2 = x"),
@@ -117,4 +117,4 @@ def test_parameter_file_round_trip_and_garbled(tmp_path):
         with pytest.raises(BlockRunError):
             blockruns.read_params(tmp_path / "bad.params")
     with pytest.raises(BlockRunError):
-        blockruns.write_params(dict(params, a2=float("nan")), tmp_path / "nan.params")
+        blockruns.write_params(dict(params, a2=float("nan")), tmp_path / "nan.params", "test")

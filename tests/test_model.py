@@ -12,7 +12,7 @@ IDEAL = "tests/cases/model_ideal.params"
 def with_params(tmp_path, **changes):
     params = dict(blockruns.read_params(IDEAL), **changes)
     path = tmp_path / "changed.params"
-    blockruns.write_params(params, path)
+    blockruns.write_params(params, path, "test parameters")
     return path
 
 
