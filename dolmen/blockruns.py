@@ -5,7 +5,8 @@ opened at the bit: the input steps through the four DC inputs of adc_dc and BIT 
 ideal loop's decisions on it. Two runs, slices kept on and slices leaving, go in parallel. The
 parameters are fitted to the loop equations of the model:
 
-    x1[k+1] = p1 x1[k] + s(e[k]),  e[k] = a1_in (u[k] + off1) - a1_dac v[k] Vr,
+    x1 read in phi1 of cycle k = s1[k] + feed u[k]
+    s1[k+1] = p1 s1[k] + s(e[k]),  e[k] = a1_in (u[k] + off1) - a1_dac v[k] Vr,
                                    s(e) = e (1 - lin - sq |e|)
     x2[k+1] = p2 x2[k] + a2 (x1[k] + off2)
     sum[k]  = wu u[k] + w1 x1[k] + w2 x2[k] + c
@@ -44,7 +45,7 @@ CD_F = 0.2e-12  # four slices of 50 fF a side
 SWING_V = 0.6   # differential; the OTAs' design range of +/-0.3 V a side
 
 PARAMETERS = ["vref_v", "a1_in", "a1_dac", "int1_pole", "int1_offset_v", "int1_settle_lin",
-              "int1_settle_sq", "int1_noise_v", "int1_swing_v", "int1_glitch3_v", "int1_glitch2_v",
+              "int1_settle_sq", "int1_feed", "int1_noise_v", "int1_swing_v", "int1_glitch3_v", "int1_glitch2_v",
               "int1_glitch1_v", "a2", "int2_pole", "int2_offset_v", "int2_swing_v", "adder_u",
               "adder_x1", "adder_x2", "comp_offset_v", "comp_noise_v"]
 
@@ -154,15 +155,19 @@ def fit(kept, leaving, u, v, vref, temp_c):
         if len(values) != len(u) + 1 or not np.all(np.isfinite(values)):
             raise BlockRunError(f"{name}: {len(values)} readings for {len(u)} cycles, or not finite")
 
-    def int1_residual(q):
-        pole, a_in, a_dac, offset, sq = q
-        error = a_in * (u + offset) - a_dac * v * vref
-        return x1[1:] - (pole * x1[:-1] + error * (1 - sq * np.abs(error)))
+    # the input of each reading: the last stands after the last cycle
+    sampled = np.append(u, u[-1])
 
-    solution = least_squares(int1_residual, [1.0, 0.25, 0.25, 0.0, 0.0], x_scale=[1e-3, 1e-3, 1e-3, 1e-3, 1e-3])
+    def int1_residual(q):
+        pole, a_in, a_dac, offset, sq, feed = q
+        error = a_in * (u + offset) - a_dac * v * vref
+        state = x1 - feed * sampled
+        return x1[1:] - (pole * state[:-1] + error * (1 - sq * np.abs(error)) + feed * sampled[1:])
+
+    solution = least_squares(int1_residual, [1.0, 0.25, 0.25, 0.0, 0.0, 0.0], x_scale=[1e-3] * 6)
     if not solution.success:
         raise BlockRunError(f"the int1 fit did not converge: {solution.message}")
-    pole, a_in, a_dac, offset, sq = solution.x
+    pole, a_in, a_dac, offset, sq, feed = solution.x
     int1_rms = float(np.sqrt(np.mean(int1_residual(solution.x) ** 2)))
 
     basis = np.column_stack([x2[:-1], x1[:-1], np.ones(len(u))])
@@ -180,7 +185,7 @@ def fit(kept, leaving, u, v, vref, temp_c):
     noise = math.sqrt(14 / 3 * BOLTZMANN * kelvin * (CS_F + CD_F) / CS_F ** 2)
 
     params = dict(vref_v=vref, a1_in=a_in, a1_dac=a_dac, int1_pole=pole, int1_offset_v=offset,
-                  int1_settle_lin=0.0, int1_settle_sq=sq, int1_noise_v=noise, int1_swing_v=SWING_V,
+                  int1_settle_lin=0.0, int1_settle_sq=sq, int1_feed=feed, int1_noise_v=noise, int1_swing_v=SWING_V,
                   int1_glitch3_v=glitch[3], int1_glitch2_v=glitch[2], int1_glitch1_v=glitch[1],
                   a2=a2, int2_pole=p2, int2_offset_v=a2_off / a2, int2_swing_v=SWING_V,
                   adder_u=wu, adder_x1=w1, adder_x2=w2, comp_offset_v=c, comp_noise_v=0.0)

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dolmen import kit, measure
+from dolmen import blockruns, kit, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 1.05e6
@@ -116,7 +116,7 @@ def analyse(run, speed, vdd, vref, ibias=1e-6):
         [_at(run, f"v(d{i})", load) for i in range(DOUT_BITS)], vdd))
 
     window = (start, first + m * PERIOD)
-    figures = dict(code=dout, code_from_bits=code_bits,
+    figures = dict(code=dout, code_from_bits=code_bits, bits=bits,
                    estimate=measure.estimate(dout, m, vref),
                    int1_ua=-1e6 * measure.mean_over(time, run["i(vvdd1)"], *window),
                    x2_peak_mv=1e3 * float(np.max(np.abs(
@@ -273,11 +273,16 @@ def check_code(name, r):
 
 def bench_dc():
     corner = corner_params()
+    workdir = Path(os.environ["SIGNOFF_DIR"])
     cases = {f"dc{i}": (vin, "fast", True) for i, vin in enumerate(DC_INPUTS)}
+    # The model's block runs go alongside the conversions, on the same schematic int1.
     # Below normal priority, so the power pair keeps its cores when CI runs every bench at once.
     # A conversion that stops is run again with the next output step, and tries > 1 is a listed
     # miss (design notes, Stops at the clock edges).
-    results = run_parallel(cases, corner, niceness=5)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(model.characterise, workdir, blockruns.corner_from_environment(), True)
+        results = run_parallel(cases, corner, niceness=5)
+        params_path, params, residuals = blocks.result()
     estimates = [results[f"dc{i}"]["estimate"] for i in range(len(DC_INPUTS))]
     for i, vin in enumerate(DC_INPUTS):
         check_code(f"input {vin:+.3f} V", results[f"dc{i}"])
@@ -285,6 +290,10 @@ def bench_dc():
     print(f"code_error_pct = {measure.code_error_pct(DC_INPUTS, estimates):.5f}")
     print(f"int2_peak_mv = {max(r['x2_peak_mv'] for r in results.values()):.2f}")
     print(f"tries = {max(r['tries'] for r in results.values())}")
+    model.print_params(params, residuals)
+    agreement, _ = model.agreement(workdir, params, DC_INPUTS, estimates,
+                                   [results[f"dc{i}"]["bits"] for i in range(len(DC_INPUTS))])
+    print(f"agreement_pct = {agreement:.5f}")
 
 
 def controller_power_uw(workdir):

@@ -5,7 +5,9 @@
         adc_power run folder (its scheduled/ and all_on/ cases)
     python3 -m dolmen.datasheet dc DC_RUN OUT.png [SWEEP.csv]
         codes of the four adc_dc conversions against their inputs, with the model's DC sweep
-        when one is given
+        (make model-dc-sweep, its rows without offset) when one is given
+    python3 -m dolmen.datasheet spectrum SNDR_RUN OUT.png
+        spectra of the -6 dBFS sine of a model_sndr run folder at both speeds
 """
 
 import csv
@@ -85,11 +87,20 @@ def dc_points(dc_run):
     return np.array(points)
 
 
+def _number(text, path):
+    try:
+        return float(text)
+    except ValueError:
+        raise measure.MeasureError(f"{path}: {text!r} is not a number") from None
+
+
 def read_sweep(path):
     """A model DC sweep as columns speed, input_v, estimate_v."""
     rows = {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
+            if "offset_v" in row and row["offset_v"] is not None and _number(row["offset_v"], path) != 0:
+                continue
             try:
                 rows.setdefault(row["speed"], []).append((float(row["input_v"]), float(row["estimate_v"])))
             except (KeyError, ValueError) as error:
@@ -119,6 +130,50 @@ def plot_dc(dc_run, out, sweep=None):
     return points
 
 
+def spectrum_db(values):
+    """One-sided power spectrum of a record in dB relative to a full-scale (0.8 V) sine."""
+    values = np.asarray(values, dtype=float)
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2 / (values.size / 2) ** 2
+    full_scale = 0.8 ** 2
+    return 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
+
+
+def sine_record(sndr_run, speed):
+    """Input estimates of a model_sndr run's sine at one speed."""
+    from dolmen import blockruns, model
+    folder = Path(sndr_run) / f"sine_{speed}"
+    lines = [line for line in (folder / "out.txt").read_text().split("\n") if line.strip()]
+    try:
+        codes = [int(line) for line in lines[:-2]]
+    except ValueError:
+        raise measure.MeasureError(f"{folder / 'out.txt'}: a code line is garbled") from None
+    if len(codes) != model.SINE_CONVERSIONS:
+        raise measure.MeasureError(f"{folder / 'out.txt'}: {len(codes)} codes, not {model.SINE_CONVERSIONS}")
+    vref = blockruns.read_params(Path(sndr_run) / "model.params")["vref_v"]
+    return model.estimates(codes, speed, vref)
+
+
+def plot_spectrum(sndr_run, out):
+    from dolmen import model
+    from dolmen.sndr import sndr_db
+    plt = _pyplot()
+    figure, axes = plt.subplots(figsize=SIZE)
+    figures = {}
+    for speed in ("slow", "fast"):
+        values = sine_record(sndr_run, speed)
+        figures[speed] = sndr_db(values, model.SINE_CYCLES)
+        db = spectrum_db(values)
+        axes.plot(np.arange(db.size), db, lw=0.8, label=f"{speed}, SNDR {figures[speed]:.1f} dB")
+    axes.set_xlabel(f"bin ({model.SINE_CONVERSIONS} conversions, sine in bin {model.SINE_CYCLES})")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_title("Model spectra of a -6 dBFS sine, schedule running")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    return figures
+
+
 if __name__ == "__main__":
     args = sys.argv[1:]
     if len(args) == 3 and args[0] == "current":
@@ -127,5 +182,8 @@ if __name__ == "__main__":
     elif len(args) in (3, 4) and args[0] == "dc":
         for vin, estimate in plot_dc(args[1], args[2], args[3] if len(args) == 4 else None):
             print(f"{vin:+.3f} V: estimate {estimate:+.6f} V")
+    elif len(args) == 3 and args[0] == "spectrum":
+        for speed, value in plot_spectrum(args[1], args[2]).items():
+            print(f"{speed}: SNDR {value:.2f} dB")
     else:
         raise SystemExit(__doc__)

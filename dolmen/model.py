@@ -121,17 +121,22 @@ def bench_sndr():
         print(f"sndr_{speed}_db = {value:.2f}")
 
 
-def agreement(workdir, corner, inputs, transistor_estimates):
-    """agreement_pct of adc_dc: the noiseless model at the corner against the transistor estimates."""
+def agreement(workdir, params, inputs, transistor_estimates, transistor_bits=None):
+    """agreement_pct of adc_dc: the noiseless model with the block runs' parameters against the
+    transistor estimates at the same inputs. Prints each pair and the first decision that differs."""
     workdir = Path(workdir)
-    path, params, residuals = characterise(workdir, corner, int1_schematic=True)
     quiet_path = workdir / "model_quiet.params"
-    blockruns.write_params(quiet(params), quiet_path, f"{path.name} with the noise off", blockruns.SOURCES)
-    print_params(params, residuals)
+    blockruns.write_params(quiet(params), quiet_path, "block-run parameters with the noise off", blockruns.SOURCES)
     result = run(quiet_path, [("fast", vin) for vin in inputs], workdir / "model_dc", bits=True)
     values = estimates(result["codes"], "fast", params["vref_v"])
-    for vin, code, value, ref in zip(inputs, result["codes"], values, transistor_estimates):
-        print(f"model at {vin:+.3f} V: code {code}, estimate {value:+.6f} V, transistors {ref:+.6f} V")
+    for i, (vin, code, value, ref) in enumerate(zip(inputs, result["codes"], values, transistor_estimates)):
+        line = f"model at {vin:+.3f} V: code {code}, estimate {value:+.6f} V, transistors {ref:+.6f} V"
+        if transistor_bits is not None:
+            ours = [int(b) for b in result["bits"][i]]
+            theirs = [int(b) for b in transistor_bits[i]]
+            differ = [k for k, (a, b) in enumerate(zip(ours, theirs)) if a != b]
+            line += f", first differing decision {differ[0] if differ else 'none'} of {len(theirs)}"
+        print(line)
     return measure.agreement_pct(values, transistor_estimates), result
 
 

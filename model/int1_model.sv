@@ -2,7 +2,9 @@
 // and integrates its own charge in phi2, so the gain does not depend on how many slices are on.
 // A slice captures its enable at the end of phi1, as the cells do, and the slice that leaves
 // steps x1 by its measured glitch in that phi2. The noise power of a cycle scales as 4/s for s
-// active slices, with int1_noise_v the all-on figure.
+// active slices, with int1_noise_v the all-on figure. While the slices sample in phi1, the
+// output that int2 and the adder take carries int1_feed times the input being sampled; the
+// feed-through leaves again in phi2, so it does not enter the integrated state.
 
 `timescale 1ns / 1ps
 
@@ -18,10 +20,12 @@ module int1_model (
     import model_params::*;
 
     real        u_sample;
+    real        state;
     logic [3:0] active;
     logic [3:0] leaving;
 
     initial begin
+        state = 0.0;
         active = 4'b1111;
         leaving = 4'b0000;
     end
@@ -57,10 +61,15 @@ module int1_model (
     // phi2
     always @(posedge clk) begin
         if (int_reset)
-            x1 <= 0.0;
+            state <= 0.0;
         else
-            x1 <= clip(int1_pole * x1 + settled(u_sample, decision) + noise(active) + glitch(leaving),
-                       int1_swing_v);
+            state <= clip(int1_pole * state + settled(u_sample, decision) + noise(active) + glitch(leaving),
+                          int1_swing_v);
     end
+
+    // What int2 and the adder take at the end of phi1: the state and the feed-through of the
+    // input then being sampled. Nothing reads x1 in phi2, so the sum is written for all times.
+    always_comb
+        x1 = state + int1_feed * u;
 
 endmodule

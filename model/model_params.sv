@@ -11,6 +11,7 @@ package model_params;
     real int1_offset_v;
     real int1_settle_lin;
     real int1_settle_sq;
+    real int1_feed;
     real int1_noise_v;
     real int1_swing_v;
     real int1_glitch3_v;
@@ -26,7 +27,7 @@ package model_params;
     real comp_offset_v;
     real comp_noise_v;
 
-    localparam int COUNT = 21;
+    localparam int COUNT = 22;
 
     function automatic string trim(string text);
         int first = 0;
@@ -48,6 +49,7 @@ package model_params;
             "int1_offset_v":   int1_offset_v = value;
             "int1_settle_lin": int1_settle_lin = value;
             "int1_settle_sq":  int1_settle_sq = value;
+            "int1_feed":       int1_feed = value;
             "int1_noise_v":    int1_noise_v = value;
             "int1_swing_v":    int1_swing_v = value;
             "int1_glitch3_v":  int1_glitch3_v = value;

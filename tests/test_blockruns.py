@@ -7,7 +7,7 @@ from dolmen import blockruns
 from dolmen.blockruns import BlockRunError, LEAVE_CYCLES
 
 VREF = 0.96
-TRUE = dict(pole=0.9985, a_in=0.2480, a_dac=0.2510, offset=0.8e-3, sq=2e-3,
+TRUE = dict(pole=0.9985, a_in=0.2480, a_dac=0.2510, offset=0.8e-3, sq=2e-3, feed=-3.8e-3,
             p2=0.9990, a2=0.1970, off2=-0.5e-3, wu=0.031, w1=0.245, w2=0.61, c=0.2e-3)
 
 
@@ -22,8 +22,11 @@ def synthetic(true, glitches=None):
             if glitches and cycle == k:
                 step += glitches[slice_]
         x1.append(true["pole"] * x1[-1] + step)
-        x2.append(true["p2"] * x2[-1] + true["a2"] * (x1[-2] + true["off2"]))
-    x1, x2 = np.array(x1), np.array(x2)
+    x1 = np.array(x1) + true["feed"] * np.append(u, u[-1])
+    x2 = [0.0]
+    for k in range(len(u)):
+        x2.append(true["p2"] * x2[-1] + true["a2"] * (x1[k] + true["off2"]))
+    x2 = np.array(x2)
     total = true["wu"] * np.append(u, u[-1]) + true["w1"] * x1 + true["w2"] * x2 + true["c"]
     return u, v, dict(x1=x1, x2=x2, sum=total)
 
@@ -46,6 +49,7 @@ def test_fit_recovers_a_known_loop():
     assert params["a1_dac"] == pytest.approx(TRUE["a_dac"], rel=1e-5)
     assert params["int1_offset_v"] == pytest.approx(TRUE["offset"], abs=1e-6)
     assert params["int1_settle_sq"] == pytest.approx(TRUE["sq"], rel=1e-3)
+    assert params["int1_feed"] == pytest.approx(TRUE["feed"], abs=1e-7)
     assert params["a2"] == pytest.approx(TRUE["a2"], rel=1e-6)
     assert params["int2_pole"] == pytest.approx(TRUE["p2"], abs=1e-6)
     assert params["int2_offset_v"] == pytest.approx(TRUE["off2"], abs=1e-7)

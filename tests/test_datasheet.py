@@ -54,3 +54,35 @@ def test_sweep_reader_sorts_and_rejects_garbage(tmp_path):
     empty.write_text("speed,input_v,estimate_v\n")
     with pytest.raises(measure.MeasureError):
         datasheet.read_sweep(empty)
+
+
+def test_sweep_reader_keeps_the_rows_without_offset(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("speed,offset_v,input_v,estimate_v\nfast,-0.0010,0.5,0.499\nfast,0.0000,0.5,0.5002\n"
+                    "fast,0.0010,0.5,0.501\nfast,0.0000,-0.5,-0.5\n")
+    sweep = datasheet.read_sweep(path)
+    assert sweep["fast"][:, 1] == pytest.approx([-0.5, 0.5002])
+    path.write_text("speed,offset_v,input_v,estimate_v\nfast,zero,0.5,0.5\n")
+    with pytest.raises(measure.MeasureError):
+        datasheet.read_sweep(path)
+
+
+def test_spectrum_puts_a_full_scale_sine_at_0_dbfs():
+    n = np.arange(256)
+    full = datasheet.spectrum_db(0.8 * np.sin(2 * np.pi * 13 * n / 256))
+    half = datasheet.spectrum_db(0.4 * np.sin(2 * np.pi * 13 * n / 256))
+    assert full[13] == pytest.approx(0.0, abs=1e-6)
+    assert half[13] == pytest.approx(-6.02, abs=0.01)
+    assert np.argmax(half) == 13
+
+
+def test_sine_record_reads_a_model_run(tmp_path):
+    (tmp_path / "sine_slow").mkdir()
+    codes = [1000 * (i % 7) for i in range(256)]
+    (tmp_path / "sine_slow" / "out.txt").write_text("\n".join(map(str, codes)) + "\nx1_peak 0.1\nx2_peak 0.1\n")
+    (tmp_path / "model.params").write_text(open("tests/cases/model_ideal.params").read())
+    values = datasheet.sine_record(tmp_path, "slow")
+    assert values[1] == pytest.approx(0.96 * 1000 / (512 * 513 / 2))
+    (tmp_path / "sine_slow" / "out.txt").write_text("\n".join(map(str, codes[:100])) + "\nx1_peak 0.1\nx2_peak 0.1\n")
+    with pytest.raises(measure.MeasureError):
+        datasheet.sine_record(tmp_path, "slow")
