@@ -80,10 +80,10 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
 
 
 def test_feed_through_reaches_the_next_stages_only(tmp_path):
-    # the feed-through moves what int2 and the adder take, not the integrated state: the
-    # estimate stays within a few code steps, while a feed-through of the wrong size moves the bits
+    # the feed-through moves what int2 and the adder take, not the integrated state of int1:
+    # the bits move, while the estimate moves only through int2's sum of the feed (0.5 mV here)
     path = with_params(tmp_path, int1_feed=-0.05)
     fed = model.run(path, [("slow", 0.6)], tmp_path / "fed", bits=True)
     ideal = model.run(IDEAL, [("slow", 0.6)], tmp_path / "ideal", bits=True)
     assert fed["bits"] != ideal["bits"]
-    assert model.estimates(fed["codes"], "slow", 0.96)[0] == pytest.approx(0.6, abs=1e-4)
+    assert model.estimates(fed["codes"], "slow", 0.96)[0] == pytest.approx(0.6, abs=1e-3)
