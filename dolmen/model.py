@@ -125,6 +125,7 @@ def agreement(workdir, params, inputs, transistor_estimates, transistor_bits=Non
     """agreement_pct of adc_dc: the noiseless model with the block runs' parameters against the
     transistor estimates at the same inputs. Prints each pair and the first decision that differs."""
     workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     quiet_path = workdir / "model_quiet.params"
     blockruns.write_params(quiet(params), quiet_path, "block-run parameters with the noise off", blockruns.SOURCES)
     result = run(quiet_path, [("fast", vin) for vin in inputs], workdir / "model_dc", bits=True)
