@@ -1109,3 +1109,91 @@ only recorded.
 Not run at the crossings: the whole-circuit conversions (adc_dc, adc_slow,
 adc_power), any extracted netlist, and ss or ff at 1.32 V with the other
 temperature. The figures are the schematic's only.
+
+Real-number model
+-----------------
+
+The model (model/, one module a block, built by ``make model`` in Verilator
+5.046) runs the loop equations of the plan around the real rtl/ctrl.sv. int1
+keeps a state s1 that each active slice steps in phi2 by
+s(e) = e (1 - lin - sq |e|), with e = a1_in (u + off1) - a1_dac v Vr, a pole
+p1 for its finite gain, a per-cycle noise that scales as 4/s for s active
+slices, and a step of its own when each slice leaves. int2 integrates
+a2 (x1 + off2) with its own pole, the adder sums wu u + w1 x1 + w2 x2, and the
+comparator adds its offset and noise. Both integrators clip at their swing.
+
+The parameters come from block runs at the corner (dolmen/blockruns.py,
+benches/blockruns/loop_open.sp): int1, int2, the adder and the comparator with
+the loop opened at BIT, 16 integration cycles through the four DC inputs of
+adc_dc with BIT following the ideal loop, once with every slice on and once
+with slices 3, 2 and 1 leaving. A least-squares fit to x1, x2 and the adder
+output, read where the next stage takes them (end of phi1), gives every
+parameter but three: the per-cycle noise is the sampled kT/C of the noise
+budget at the corner's temperature, the swings are the OTAs' design ranges,
+and the comparator's own offset and noise are zero (the loop shapes them).
+The parameter file says which line comes from where, and each bench prints
+every parameter as param_NAME with the fit's residuals.
+
+Model DC sweep and swings (D4, D5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-dc-sweep`` on the plan's ideal loop (tests/cases/model_ideal.params),
+161 inputs over +/-0.8 V at each speed, input offset -1, 0 and +1 mV:
+
+=========  ======  ============================  =========  =========
+speed      offset  largest |estimate - input|    x1 peak    x2 peak
+=========  ======  ============================  =========  =========
+fast       0       0.465 mV                      0.420 V    0.303 V
+slow       0       0.029 mV                      0.420 V    0.303 V
+fast       +/-1 mV 1.163 mV                      0.440 V    0.348 V
+slow       +/-1 mV 1.023 mV                      0.440 V    0.348 V
+=========  ======  ============================  =========  =========
+
+Every point converged and the loop stayed bounded up to +/-0.8 V, with the
+offset moving each estimate by the offset itself (D4). x1 and x2 stay within
+the plan's 0.44 V and 0.37 V differential (+/-0.22 V and +/-0.19 V a side), so
+ota2's +/-0.3 V a side holds them (D5). No point failed.
+
+The extracted first integrator kicks X in phi1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit on the extracted int1 (``signoff sim ... model_sndr --corner
+tt``, commit 3fd193c) left 1.12 mV rms per cycle unexplained, with a pole
+above one (1.0039) and sq = 0.0188, which put 0.8 % of settling error on the
+largest step where int1_step measures 0.03 %. With those figures the model gave
+sndr_slow_db = 74.0 dB. Holding sq at zero gave 88.3 dB, so the miss was the
+fit, not the circuit. The waveform showed the cause: on the extraction X
+steps by up to 10 mV when phi1 starts and the slices take the new input, and
+holds that step until phi2, while on the schematic it moves by 0.1 mV. int2
+and the adder sample X in that phi1, so the kick is part of the loop.
+
+Fix: the model's int1 carries int1_feed, a feed-through of the input being
+sampled onto what int2 and the adder take in phi1, which leaves the
+integrated state alone. The fit of the same run then leaves 34.5 uV rms
+(9.5 uV on the schematic), the pole is 0.999866, sq is -0.00096, and the
+feed-through is -3.83 mV per volt (-0.012 mV per volt on the schematic). The
+model then gives 87.4 dB slow and 71.2 dB fast at tt.
+
+The same fit shows two more faults of the drawn int1 that its own rows do not
+see: the DAC charge is 3.0 % above the input charge (a1_dac 0.2572 against
+a1_in 0.2496; 0.24986 against 0.24980 on the schematic), and the input
+offset is -2.39 mV (-0.005 mV on the schematic). A conversion on the
+extraction would read about 3 % low, 1.4 % FS at +0.7 V, against the 0.25 %
+function row. Both point at coupling from the bottom-plate tracks, which
+swing between the input and the references, into the summing nodes, the
+same coupling that the glitch row meets (Slices leave a step on the
+extracted X). The conversions run on the schematic int1 (signoff/pending,
+extracted_conversions), so no row measures this yet; the layout is not
+changed.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+adc_dc runs the same block runs on its own schematic int1 alongside its four
+conversions, and runs the model with the noise off at the same inputs. At tt
+(the transistor conversions of ``signoff sim ... adc_dc --corner tt`` on
+commit 14c35d1, refitted by hand with the model of commit 3fd193c) the model
+gave the same four codes as the transistors (-6018, -2150, 2150, 6018), so
+agreement_pct = 0.0 %; the ideal loop's parameters differ by two code steps
+at +/-0.7 V (0.0145 % FS), and its decisions part from the transistors' at
+decision 77.

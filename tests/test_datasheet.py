@@ -86,3 +86,40 @@ def test_sine_record_reads_a_model_run(tmp_path):
     (tmp_path / "sine_slow" / "out.txt").write_text("\n".join(map(str, codes[:100])) + "\nx1_peak 0.1\nx2_peak 0.1\n")
     with pytest.raises(measure.MeasureError):
         datasheet.sine_record(tmp_path, "slow")
+
+
+LIMITS = {"spec": [
+    {"name": "inl", "figure": "adc_dc.inl_pct", "max": 0.05, "unit": "% FS"},
+    {"name": "sndr_slow", "figure": "model_sndr.sndr_slow_db", "min": 80, "unit": "dB"},
+    {"name": "power", "figure": "adc_power.power_uw", "max": 50, "unit": "uW", "corners": ["tt"]},
+]}
+
+
+def test_performance_rows_pick_the_worst_in_either_order(tmp_path):
+    for order in ((0.01, 0.04), (0.04, 0.01)):
+        path = tmp_path / "values.csv"
+        path.write_text("row,where,value,unit,netlist\n"
+                        f"inl,tt,{order[0]},% FS,schematic\ninl,tt sample 2,{order[1]},% FS,schematic\n"
+                        "inl,slow_cold,0.07,% FS,schematic\n"
+                        "sndr_slow,tt,87.4,dB,extracted\nsndr_slow,fast_hot,79.0,dB,extracted\n"
+                        "sndr_slow,fast_hot,85.0,dB,extracted\npower,tt,22.4,uW,schematic\n")
+        rows = {r[0].split()[0]: r for r in datasheet.performance_rows(datasheet.read_values(path), LIMITS)}
+        assert rows["inl"][2] == "0.04 (2 samples)"
+        assert rows["inl"][3] == "0.07 unmet"
+        assert rows["inl"][4] == "no value"
+        assert rows["sndr_slow"][4] == "79 (2 samples) unmet"
+        assert rows["sndr_slow"][5] == "model, block runs on the extracted"
+        assert rows["power"][3] == "not run"
+
+
+def test_values_table_rejects_garbage(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ninl,tt,oops,% FS,schematic\n")
+    with pytest.raises(measure.MeasureError):
+        datasheet.read_values(path)
+    path.write_text("name,value\ninl,0.1\n")
+    with pytest.raises(measure.MeasureError):
+        datasheet.read_values(path)
+    path.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(measure.MeasureError):
+        datasheet.read_values(path)
