@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small
 ideal models, and reported only faults they could show. A second reading of the
 plan added two cases (R1 and R2), and the review of the first whole-circuit
-build added V1 to V9. P1 to P3 are faults that the project's own runs found
-after that. The table keeps each failing case, its
+build added V1 to V9. P1 to P4 are faults that the project's own runs found
+after that, P4 among them from the model's block runs. The table keeps each failing case, its
 severity, the fix and the bench or test that covers it. "Not run yet" means the
 covering bench or test does not exist or has not been run in CI.
 
@@ -58,18 +58,20 @@ covering bench or test does not exist or has not been run in CI.
        1% FS.
      - A DAC-only capacitor Cd = 0.2 Cs (VCM in phi1) makes the effective
        reference 0.96 V, so 0.8 V sits at 0.83 of it.
-     - adc_slow converts +0.79 V on transistors (not completed yet, listed);
-       tests/test_measure.py checks the ideal loop at +0.79 V; the model's
-       sweep over +/-0.8 V is not run yet
+     - adc_slow converts +0.79 V on transistors (tt, CI); tests/test_measure.py
+       checks the ideal loop at +0.79 V; ``make model-dc-sweep`` runs the model
+       over +/-0.8 V at both speeds with +/-1 mV of offset, and every point
+       converges within 1.163 mV (design notes, Model DC sweep and swings)
    * - D5
      - serious
      - x2 swung to +/-0.31 V per side near +/-0.7 V, and ota2's PMOS source and
        cascode left saturation at slow_cold.
      - a2 = 0.2 with D4's scaling keeps x2 within +/-0.19 V per side; ota2
        keeps 60 dB over +/-0.3 V per side.
-     - adc_dc prints int2_peak_mv (not completed yet); ota2_loop prints the
-       gain over +/-0.3 V per side (60.4 dB at slow_cold); the model's swing
-       check is not run yet
+     - adc_dc prints int2_peak_mv (265 mV differential at tt, ``signoff sim``
+       on commit 14c35d1); ota2_loop prints the gain over +/-0.3 V per side
+       (60.4 dB at slow_cold); the model's DC sweep peaks at 0.440 V (x1) and
+       0.348 V (x2) differential with +/-1 mV of offset
    * - D6
      - serious
      - speed and slicing were live levels, so a change mid-conversion rejoined
@@ -197,4 +199,9 @@ covering bench or test does not exist or has not been run in CI.
      - minor
      - The schedule (23, 63, 91) and (106, 239, 358) came from ideal weights, where the noise of a cycle scales as 4/s. Measured weights rise less, because the X load's share does not depend on the slice count.
      - make schedule picks the table from measured weights: (15, 45, 78) and (72, 177, 299), predicted current ratios 0.563 and 0.562 at a 15.0 % noise rise (design notes, Slicing schedule). The noise weight is an estimate from the slice network in its reset state.
-     - tests/test_schedule.py; adc_power and adc_slow run the new table in CI; no row checks the noise rise until the model's SNDR rows exist
+     - tests/test_schedule.py; adc_power and adc_slow run the new table in CI; model_sndr runs the table with the per-cycle noise scaled as 4/s at every corner (sndr_slow and sndr_fast)
+   * - P4
+     - serious
+     - On the extracted int1, X steps by up to 10 mV as phi1 starts and holds the step until phi2, the DAC charge is 3.0 % above the input charge and the input offset is -2.39 mV (block runs at tt; the schematic gives 0.1 mV, 0.03 % and 0.005 mV). A conversion on the extraction would read about 3 % low, 1.4 % FS at +0.7 V.
+     - The model carries the phi1 feed-through (int1_feed, -3.83 mV per volt at tt), so its fit leaves 34.5 uV rms instead of 1.12 mV. The layout is not changed: the cause, coupling from the bottom-plate tracks into the summing nodes, is the one that the glitch row meets (design notes, The extracted first integrator kicks X in phi1).
+     - model_sndr prints param_a1_in, param_a1_dac, param_int1_offset_v and param_int1_feed at every corner on the extraction; no row measures the gain error, because the conversions run on the schematic (signoff/pending, extracted_conversions)
