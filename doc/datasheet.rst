@@ -1,0 +1,178 @@
+dolmen-slice datasheet
+======================
+
+dolmen-slice is a second-order incremental delta-sigma ADC for a multiplexed
+wearable biopotential recorder, built on IHP SG13G2 with sg13_lv devices,
+cap_cmim capacitors and rppd resistors. It converts a ±0.8 V differential
+input about 0.6 V in one of two modes, chosen by the ``speed`` pin: 8 kS/s
+with 128 integration cycles (fast) or 2 kS/s with 512 (slow), from a 1.2 V
+supply and a 1.05 MHz clock. Each conversion starts from reset, so every
+output word belongs to one input sample and channels can be switched between
+conversions.
+
+The loop is a CIFF (feedforward) modulator with a single-bit quantizer, and
+the controller forms the CoI2 output D = Σ (M − k)·v[k] over the M decisions.
+The first integrator is cut into four equal slices, each with its own OTA,
+sampling capacitor, DAC capacitor and integrating capacitor, joined at the
+integrator output. During a conversion the controller switches slices 3, 2
+and 1 off at scheduled cycles. CoI2 weights late cycles little, so the noise
+that the late cycles gain costs little, while the remaining slices keep the
+gain, bandwidth and slew of the full integrator. This saves about 40 % of the
+first integrator's current.
+
+Blocks
+------
+
+==========  ==================================================================
+block       contents
+==========  ==================================================================
+int1        four slices, each a folded-cascode OTA with slew-rate enhancement,
+            continuous-time CMFB and an offset-nulling pair on hold capacitors,
+            Cs = 250 fF, Cd = 50 fF and Cint = 1 pF per side, bottom-plate
+            transmission-gate switches and a series switch to X
+int2        folded-cascode OTA, Cs2 = 80 fF and Cint2 = 400 fF per side
+adder       passive switched-capacitor sum of u, x1 and x2 (1 : 8 : 20)
+comparator  StrongARM latch and SR latch, strobed as phi1 falls
+clkgen      non-overlapping phi1, phi1d, phi2, phi2d and the latch strobe
+bias        one reference current per slice and per OTA from IBIAS
+ctrl        conversion controller (rtl/ctrl.sv): reset and nulling sequence,
+            cycle count, slice enables from the schedule, CoI2 sum
+==========  ==================================================================
+
+Pins
+----
+
+==============================  =========  ===================================================
+pin (analog core, adc)          direction  function
+==============================  =========  ===================================================
+INP, INN                        in         input, ±0.8 V differential about VCM
+VREFP, VREFN                    in         references, 1.0 V and 0.2 V
+VCM                             in         common mode, 0.6 V
+IBIAS                           in         1 µA sourced into the pin
+CLK                             in         1.05 MHz, the high half is phi1
+RST_INT, NULL_EN, EN0 to EN3    in         integrator reset, offset nulling, slice enables
+BIT                             out        comparator decision
+VDD1                            supply     first integrator alone
+VDDA, VDDD, VSS                 supply     other analog blocks, clock generator and buffers, ground
+==============================  =========  ===================================================
+
+==============================  =========  ===================================================
+pin (controller, ctrl)          direction  function
+==============================  =========  ===================================================
+clk, rst_n                      in         clock, asynchronous reset (active low)
+speed                           in         0 fast (M = 128, 3 reset cycles), 1 slow (M = 512, 13)
+slicing                         in         1 schedule running, 0 every slice on
+bit                             in         comparator decision
+int_reset, null_en, slice_en    out        to the analog core through its buffers
+dout[18:0], drdy                out        D in two's complement, and its one-cycle strobe
+==============================  =========  ===================================================
+
+Operating conditions
+--------------------
+
+=====================  ===========================================
+supply                 1.08 V to 1.32 V (1.2 V typical)
+temperature            0 °C to 70 °C
+clock                  1.05 MHz (952 ns)
+input                  ±0.8 V differential, 1 kΩ source per side
+references             1.0 V and 0.2 V, 100 Ω source each
+=====================  ===========================================
+
+The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, resistors,
+capacitors and HBTs at wcs) and fast_hot (ff, 1.32 V, 70 °C, bcs).
+
+Operation
+---------
+
+A conversion is R reset cycles followed by M integration cycles (131 cycles
+fast, 525 slow). speed and slicing are registered at the first reset cycle,
+so a change takes effect at the next conversion. In the reset cycles every
+slice is on, each slice OTA nulls its offset onto its hold capacitors with
+the slice isolated, and the integrators are shorted. dout is loaded and drdy
+is high for one clock cycle at the first reset cycle after a completed
+conversion. The input estimate is û = 0.96 V · D / (M(M + 1)/2), so the code
+step is 0.23 mV at fast speed and 14.6 µV at slow speed.
+
+A multiplexed front end must have the next channel settled by the falling
+edge of phi1 in the first integration cycle, R + 0.5 clock periods after
+drdy rises (3.3 µs fast, 12.9 µs slow), because that phi1 takes the sample
+with the largest weight.
+
+Slicing schedule
+----------------
+
+Slices 3, 2 and 1 leave at integration cycles k1, k2 and k3, and slice 0
+stays on. The table comes from an exhaustive search over every schedule
+(``make schedule``), which keeps the least mean first-integrator current
+while the CoI2-weighted noise rises at most 15 % above its all-on value. Its
+per-slice current and noise come from block runs of int1 at tt (``make
+schedule-weights``, schematic).
+
+=====  ===============  ===============================  ==================
+speed  k1, k2, k3       predicted current ratio           noise rise
+=====  ===============  ===============================  ==================
+fast   15, 45, 78       0.563                            15.0 %
+slow   72, 177, 299     0.562                            15.0 %
+=====  ===============  ===============================  ==================
+
+The current ratio is the mean first-integrator (VDD1) current of a fast
+conversion under the schedule against one with every slice on, reset cycles
+included; adc_power measures it on transistors at tt (see Performance).
+
+Performance
+-----------
+
+Each cell is the worst value at that corner: over the 12 mismatch seeds of
+the glitch row, and of the whole-circuit figures at tt alone where the
+specification sets them there. The source column says what was simulated:
+the schematic, the extracted first integrator (capacitance only) with every
+other block as its schematic, or the real-number model with its parameters
+from block runs on the named netlist at that corner. The run is named above
+the table. Rows that miss are listed with their cause in the project's open
+items, and the glitch row misses on the extraction.
+
+.. include:: datasheet_table.rst
+
+Model and block runs
+~~~~~~~~~~~~~~~~~~~~
+
+The real-number model (model/, Verilator) runs the loop equations around the
+controller's own RTL. Its parameters come from block runs of int1, int2, the
+adder and the comparator at the corner, with the loop opened at the bit (see
+the design notes, Real-number model). On the extracted int1 the block runs
+show a DAC charge 3.0 % above the input charge and a -2.39 mV input offset
+at tt, where the schematic shows 0.03 % and 0.005 mV: a conversion through
+the drawn int1 would read about 3 % low. The whole-circuit conversions run on
+the schematic int1, so the table's inl and function figures do not include
+this.
+
+Curves
+------
+
+The curves are drawn by ``make datasheet-plots`` (dolmen/datasheet.py) from
+the runs named under each.
+
+.. figure:: curve_spectra.png
+
+   Model spectra of a -6 dBFS sine at both speeds, schedule running, 256
+   conversions with the sine in bin 13, parameters from the block runs on
+   the extracted int1 at tt (``signoff sim signoff/dolmen_slice.toml
+   model_sndr``, RUN_SNDR).
+
+.. figure:: curve_dc.png
+
+   DC transfer error: the four adc_dc conversions on transistors at tt
+   (schematic int1, ``signoff sim`` on commit 14c35d1), and the model's sweep
+   over +/-0.8 V with the plan's ideal loop (``make model-dc-sweep``). The
+   four-point INL is in the table.
+
+.. figure:: curve_current.png
+
+   First-integrator current per clock cycle through a fast conversion, all
+   slices on and schedule running, at tt (``make adc-typical``, schematic,
+   RUN_POWER).
+
+.. figure:: int1_layout.png
+
+   Layout of the first integrator, 479.6 um by 872.4 um, four slices
+   interleaved about a shared core (``make int1-picture``).

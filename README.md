@@ -82,7 +82,8 @@ deck's clock source therefore carries corners that keep the steps short
 wherever clkgen's phases change. With them a fast conversion stops about once
 in a thousand cycles at tt instead of once in 40 to 75. Each conversion bench
 prints `tries`. adc_dc runs a stopped conversion again with another output
-step, and adc_power and adc_slow race two output steps of each conversion. A conversion that needs a second try is a listed miss
+step, and adc_power and adc_slow race two output steps of each conversion, the second at
+the lowest priority (nice 19), so that it takes only cores that nothing else wants. A conversion that needs a second try is a listed miss
 (signoff/pending, conversion_stops).
 
 ### CPU time
@@ -148,7 +149,7 @@ every slice on, with current and power):
 
     make adc-typical
 
-Run the tests (measurement code, controller testbench in Icarus and
+Run the tests (measurement code, the model and its fits, controller testbench in Icarus and
 Verilator):
 
     make test
@@ -158,6 +159,12 @@ the schedule table again from them, which rewrites rtl/schedule.svh:
 
     make schedule-weights
     make schedule
+
+Build the real-number model and run its DC sweep over ±0.8 V at both speeds
+with ±1 mV of offset (the plan's ideal loop, or PARAMS=FILE for a block run's
+parameter file):
+
+    make model-dc-sweep
 
 `bash .ci/run` does what CI does: builds everything from source, runs
 `make test`, then `signoff run` on every configuration in signoff/, and prints
@@ -174,7 +181,10 @@ signoff/pending.
 | sizing/ | sizing scripts that read the gm/ID, switch and delay tables |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design review table and design notes |
-| tests/ | tests of the measurement code |
+| model/ | real-number SystemVerilog model of the modulator, one module a block |
+| layout/ | the gdstk and KLayout scripts that draw int1 |
+| flow/ | the controller's OpenROAD flow script and constraints |
+| tests/ | tests of the measurement code, the model, its fits and the SNDR routine; planted faults |
 
 Python packages are numpy, scipy and matplotlib, as the specification names
 them, from requirements.txt.
