@@ -9,7 +9,7 @@ model: $(MODEL_BIN)
 
 $(MODEL_BIN): $(MODEL_SOURCES) $(RTL_SOURCES)
 	mkdir -p build/model
-	$(VERILATOR) --binary --timing -Wno-fatal -Irtl --top-module model_run \
+	$(VERILATOR) --binary --timing -Irtl --top-module model_run \
 		--Mdir build/model/obj --build-jobs 2 -o ../model_run \
 		$(MODEL_SOURCES) rtl/ctrl.sv >build/model/verilator.build.log
 

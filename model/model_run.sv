@@ -62,10 +62,11 @@ module model_run;
     initial begin
         int fd;
         int out_fd;
-        int bits_fd = 0;
+        int bits_fd;
         int speed_value;
         real input_value;
 
+        bits_fd = 0;
         if (!$value$plusargs("params=%s", params_path)) $fatal(1, "+params=FILE is missing");
         if (!$value$plusargs("inputs=%s", inputs_path)) $fatal(1, "+inputs=FILE is missing");
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "+out=FILE is missing");
