@@ -157,7 +157,7 @@ the runs named under each.
    Model spectra of a -6 dBFS sine at both speeds, schedule running, 256
    conversions with the sine in bin 13, parameters from the block runs on
    the extracted int1 at tt (``signoff sim signoff/dolmen_slice.toml
-   model_sndr``, RUN_SNDR).
+   model_sndr`` on commit bd17170, which gave 87.41 dB and 71.19 dB at tt).
 
 .. figure:: curve_dc.png
 
@@ -170,7 +170,7 @@ the runs named under each.
 
    First-integrator current per clock cycle through a fast conversion, all
    slices on and schedule running, at tt (``make adc-typical``, schematic,
-   RUN_POWER).
+   ``signoff sim ... adc_power --corner tt`` on commit dc15eb9: 8.854 uA against 15.647 uA, ratio 0.5658).
 
 .. figure:: int1_layout.png
 

@@ -166,7 +166,8 @@ def plot_spectrum(sndr_run, out):
         values = sine_record(sndr_run, speed)
         figures[speed] = sndr_db(values, model.SINE_CYCLES)
         db = spectrum_db(values)
-        axes.plot(np.arange(db.size), db, lw=0.8, label=f"{speed}, SNDR {figures[speed]:.1f} dB")
+        # DC is left out: the mean is taken off before the transform
+        axes.plot(np.arange(1, db.size), db[1:], lw=0.8, label=f"{speed}, SNDR {figures[speed]:.1f} dB")
     axes.set_xlabel(f"bin ({model.SINE_CONVERSIONS} conversions, sine in bin {model.SINE_CYCLES})")
     axes.set_ylabel("power (dBFS)")
     axes.set_title("Model spectra of a -6 dBFS sine, schedule running")
