@@ -58,6 +58,16 @@ def _pyplot():
     return plt
 
 
+def _finish(figure, axes, out, xlabel, ylabel, title, legend):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(**legend)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+
+
 def plot_current(power_run, out):
     power_run = Path(power_run)
     curves = {}
@@ -68,13 +78,8 @@ def plot_current(power_run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for label, (cycles, values) in curves.items():
         axes.step(cycles, values, where="post", label=f"{label}, mean {values[cycles >= -3].mean():.2f} uA")
-    axes.set_xlabel("clock cycle (0 = first integration cycle)")
-    axes.set_ylabel("VDD1 current per cycle (uA)")
-    axes.set_title("First integrator current through a fast conversion")
-    axes.grid(alpha=0.3)
-    axes.legend(loc="lower left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=DPI)
+    _finish(figure, axes, out, "clock cycle (0 = first integration cycle)", "VDD1 current per cycle (uA)",
+            "First integrator current through a fast conversion", {"loc": "lower left", "fontsize": 8})
     return {label: float(values.mean()) for label, (cycles, values) in curves.items()}
 
 
@@ -123,13 +128,8 @@ def plot_dc(dc_run, out, sweep=None):
     axes.plot(points[:, 0], 1e3 * (points[:, 1] - points[:, 0]), "o", color="black",
               label="transistors, fast, schedule running")
     axes.axhline(0, color="grey", lw=0.5)
-    axes.set_xlabel("differential input (V)")
-    axes.set_ylabel("code estimate minus input (mV)")
-    axes.set_title("DC transfer error")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=DPI)
+    _finish(figure, axes, out, "differential input (V)", "code estimate minus input (mV)", "DC transfer error",
+            {"fontsize": 8})
     return points
 
 
@@ -168,13 +168,8 @@ def plot_spectrum(sndr_run, out):
         db = spectrum_db(values)
         # DC is left out: the mean is taken off before the transform
         axes.plot(np.arange(1, db.size), db[1:], lw=0.8, label=f"{speed}, SNDR {figures[speed]:.1f} dB")
-    axes.set_xlabel(f"bin ({model.SINE_CONVERSIONS} conversions, sine in bin {model.SINE_CYCLES})")
-    axes.set_ylabel("power (dBFS)")
-    axes.set_title("Model spectra of a -6 dBFS sine, schedule running")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=DPI)
+    _finish(figure, axes, out, f"bin ({model.SINE_CONVERSIONS} conversions, sine in bin {model.SINE_CYCLES})",
+            "power (dBFS)", "Model spectra of a -6 dBFS sine, schedule running", {"fontsize": 8})
     return figures
 
 
