@@ -43,7 +43,6 @@ BOLTZMANN = 1.380649e-23
 CS_F = 1.0e-12  # four slices of 250 fF a side
 CD_F = 0.2e-12  # four slices of 50 fF a side
 SWING_V = 0.6   # differential; the OTAs' design range of +/-0.3 V a side
-NICENESS = 5
 
 PARAMETERS = ["vref_v", "a1_in", "a1_dac", "int1_pole", "int1_offset_v", "int1_settle_lin",
               "int1_settle_sq", "int1_feed", "int1_noise_v", "int1_swing_v", "int1_glitch3_v", "int1_glitch2_v",
@@ -248,9 +247,7 @@ def _run(folder, text, init_text):
     (folder / ".spiceinit").write_text(init_text)
     (folder / "run.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
-        # below normal priority, so the slow conversion keeps its core when CI runs every bench at once
-        proc = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", "run.sp"], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
+        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     lines = (folder / "run.log").read_text().splitlines()
     bad = [line for line in lines if line.lower().startswith(("error", "fatal"))
            or "timestep too small" in line.lower()]
