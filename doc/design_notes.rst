@@ -1197,3 +1197,27 @@ gave the same four codes as the transistors (-6018, -2150, 2150, 6018), so
 agreement_pct = 0.0 %; the ideal loop's parameters differ by two code steps
 at +/-0.7 V (0.0145 % FS), and its decisions part from the transistors' at
 decision 77.
+
+Block runs held CI's job slots
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run of commit 4973c92, model_sndr's block runs ran at
+nice 5 next to twelve DC conversions and the slow conversion. Each got about
+a quarter of a core, so the bench held three of the eight benches that
+signoff runs at once for about 45 minutes, and the benches queued behind it
+(int1_step, int1_glitch's 36 samples, adc_power) started late; adc_power
+started 104 minutes into the run. Fix: the block runs take normal priority,
+so the bench gives its slots back after one block run's time.
+
+Block runs at the conversions' solver options
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block runs first used signoff's options (reltol 1e-4, gear). The same
+deck at the conversions' options (reltol 1e-3, xtrtol 7), on the extracted
+int1 at tt, took 7,989 time points against 11,621 and gave a1_in 0.249654
+(0.249644), a1_dac 0.257248 (0.257238), pole 0.999877 (0.999866), offset
+-2.416 mV (-2.394 mV), int1_feed -3.824 mV/V (-3.826 mV/V), glitches 4.692,
+3.311 and 0.960 mV (4.692, 3.313 and 0.959 mV) and the same fit residual
+(34.6 uV rms); the model then gave 88.22 dB and 71.30 dB against 87.41 dB
+and 71.19 dB. The block runs now use the conversions' options, which also
+makes the agreement row compare like with like.

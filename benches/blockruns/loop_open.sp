@@ -88,7 +88,13 @@ XCWBIT cbit 0 cparasitic c=15f
 .ic v(xdut.xs2.nm)={vdd} v(xdut.xs2.nmb)=0 v(xdut.xs2.ns)=0 v(xdut.xs2.nq)={vdd}
 .ic v(xdut.xs3.nm)={vdd} v(xdut.xs3.nmb)=0 v(xdut.xs3.ns)=0 v(xdut.xs3.nq)={vdd}
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
-.option rshunt=1e11
+
+* The solver options of the whole-circuit conversions (benches/adc_conversion.sp), which the
+* model is compared with. Against signoff's reltol 1e-4 they took 31 % fewer time points on the
+* extracted int1 at tt and moved the fitted gains by 1e-5, the offset by 22 uV, the feed-through
+* by 0.002 mV/V and each glitch by at most 2 uV (design notes, Block runs at the conversions'
+* solver options).
+.option reltol=1e-3 xtrtol=7 rshunt=1e11
 
 .control
 set num_threads=1
