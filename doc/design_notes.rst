@@ -1221,3 +1221,25 @@ int1 at tt, took 7,989 time points against 11,621 and gave a1_in 0.249654
 (34.6 uV rms); the model then gave 88.22 dB and 71.30 dB against 87.41 dB
 and 71.19 dB. The block runs now use the conversions' options, which also
 makes the agreement row compare like with like.
+
+The slow conversion ran out of time in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit 4973c92 was the first with the model's
+benches. It kept the machine's eight cores loaded with 20 to 29 ngspice runs
+for two hours: twelve DC conversions and their block runs at nice 5,
+model_sndr's block runs at nice 5, the slow conversion and int1_glitch's
+samples at normal priority. The slow conversion had about 80 % of a core,
+and signoff stopped it at its 110-minute limit with both tries unfinished,
+and one block run of model_sndr at slow_cold at the bench's 40-minute limit.
+adc_power started 104 minutes into the run. The run was stopped at 8,097 s
+with adc_power unfinished, so its dolmen_slice part gave no verdict; its
+int1 part printed SIGNOFF PASS, and every bench that had ended met its rows
+(README, Results).
+
+Fixes: the block runs take normal priority and the conversions' solver
+options (Block runs held CI's job slots; Block runs at the conversions'
+solver options), model_sndr may take 60 minutes, and the first try of the
+slow conversion runs at nice -5 where the machine allows it, so that CI's
+longest run keeps a whole core. These fixes have not been through a full CI
+run: the next run of .ci/run on a clean clone is the first.

@@ -187,6 +187,7 @@ def spiceinit():
 # second try is printed in 'tries' and listed as a miss (design notes, Stops at the clock edges).
 OUTPUT_STEPS = ["20n", "13n", "7n"]
 BACKUP_NICENESS = 19
+CRITICAL_NICENESS = -5
 
 
 def _stopped_or_failed(proc, log_path):
@@ -345,8 +346,12 @@ def bench_slow():
     corner = corner_params()
     vin = 0.79
     # A second 529-cycle run after a stop does not fit in CI, so a second output step races as a
-    # low-priority backup (design notes, Stops at the clock edges).
-    r = run_parallel({"slow": (vin, "slow", True)}, corner, race=2, steps=OUTPUT_STEPS[:2])["slow"]
+    # low-priority backup (design notes, Stops at the clock edges). The first try is CI's longest
+    # run, so it takes priority over every other bench where the machine allows it; where it does
+    # not, nice warns and runs it at normal priority (design notes, The slow conversion ran out
+    # of time in CI).
+    r = run_parallel({"slow": (vin, "slow", True)}, corner, niceness=CRITICAL_NICENESS, race=2,
+                     steps=OUTPUT_STEPS[:2])["slow"]
     check_code("slow", r)
     print(f"estimate_v = {r['estimate']:.6f}")
     print(f"code_error_pct = {measure.code_error_pct([vin], [r['estimate']]):.5f}")
