@@ -27,39 +27,44 @@ remaining slice stay those of the full integrator.
 
 ## Results
 
-Figures come from the CI run, `.ci/run` on a clean clone of commit 05f7e85,
-which ran every bench at tt, slow_cold and fast_hot (the converter rows for
-power and the slow conversion at tt only). int1 is drawn: int1_step and
-int1_glitch simulate its extraction (capacitance only). The conversions,
-int1_wake, int1_noise and the OTA loops use schematics, and every other block
-is a schematic with estimated wire loads. A range is the spread over the
-corners, and the worst corner is named. The same run printed SIGNOFF PASS for
-signoff/int1.toml and SIGNOFF FAIL for signoff/dolmen_slice.toml, because inl,
-function and function_slow failed without a pending row. The cause of the
-inl and function misses was then found and fixed in the conversion clock
-(design notes, BIT changed at the edge after decision 58), and adc_dc at tt
-was rerun with it. A clean-clone CI run of commit 5fdbceb (new clock, measured
-schedule, stronger CMFB) printed SIGNOFF PASS for signoff/int1.toml; its
-dolmen_slice run had not ended when these figures were written.
+The figures below name their runs. "CI run of 4973c92" is `.ci/run` on a
+clean clone of commit 4973c92: every bench at tt, slow_cold and fast_hot,
+int1 drawn and extracted (capacitance only) for int1_step, int1_glitch and
+the model's block runs in model_sndr, schematics elsewhere. That run was
+stopped after 8,097 s: the slow conversion had reached its 110-minute limit
+unfinished and adc_power had not ended (design notes, The slow conversion
+ran out of time in CI), so it gave no verdict for signoff/dolmen_slice.toml;
+signoff/int1.toml printed SIGNOFF PASS (DRC, LVS, extraction, int1_step at
+three corners, both planted faults caught). The changes made after it (block
+runs at normal priority and the conversions' solver options, the slow
+conversion's priority) have not been through a full CI run. The datasheet
+(doc/datasheet.rst) has the same figures with the curves.
 
-| row | limit | figure | source |
+| row | limit | figure | source, run |
 |---|---|---|---|
-| settling, int1_step | ≤ 0.1 % | 0.0271 % to 0.0342 % (fast_hot) | extracted int1, CI run (both configurations) |
-| noise, int1_noise (estimate from .noise plus kT/C, held null weighted with its windows) | ≤ 15 µV | 12.88 µV to 14.57 µV (fast_hot) | schematic, CI run |
-| wake-up, int1_wake | ≤ 2 µs | 1.374 µs at tt, slow_cold and fast_hot, `signoff sim` on commit 1594128 | schematic (design notes, Wake at fast_hot read one sample late) |
-| ota1 phase margin, ota1_loop | ≥ 60° | 81.1° (fast_hot) to 86.0° | schematic, CI run |
-| ota1 CMFB phase margin | ≥ 45° | 75.5° (fast_hot) and 76.7° (tt), `signoff sim` on commit 1594128; 78.4° at slow_cold by hand | schematic |
-| ota2 phase margin, ota2_loop | ≥ 60° | 89.5° (fast_hot) to 102.3° | schematic, CI run |
-| ota2 CMFB phase margin | ≥ 45° | 85.8° (slow_cold) to 90.2° | schematic, CI run |
-| slice glitch, int1_glitch, 12 seeds | ≤ 2 mV | 5.25 mV to 12.25 mV (fast_hot, seed 2); 0.01 mV to 1.35 mV on the schematic | extracted int1, CI run; schematic from `signoff sim` on commit b6b707a; **unmet** on the extraction (design notes, Slices leave a step on the extracted X) |
-| INL and code error, adc_dc | ≤ 0.05 %, ≤ 0.25 % FS | 0.0046 % and 0.01453 % FS at tt, dout equal to the bits in all four conversions, tries 1 (`signoff sim` on commit e9af518, old schedule); 0.0 % and 0.0 % at slow_cold (CI run of 05f7e85) | schematic of int1; fast_hot not yet rerun |
-| slow conversion, adc_slow (tt only) | ≤ 0.25 % FS | 0.0146 % FS in the second try (+0.789766 V for +0.79 V) | schematic, CI run; **listed**, the first try stopped |
-| current ratio, adc_power (tt only) | ≤ 0.70 (stretch 0.60) | 0.6354 (9.866 µA against 15.527 µA) | schematic, CI run; met, stretch missed |
-| power, adc_power (tt only) | ≤ 50 µW | 14.53 µW analog; with the controller's 7.832 µW about 22.4 µW | analog core on the schematic, CI run of 05f7e85; controller from its routed netlist (a729dd2); adc_power now adds the two, not yet run in CI |
-| controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL, CI run |
-| model agreement, SNDR | | not built | |
-| controller flow, ctrl_flow | no violation, setup and hold slack ≥ 0 at slow and fast | 0 violations, setup 431.952 ns (slow), hold 0.1069 ns (fast) | routed layout, `signoff sim` on commit a729dd2 |
-| controller power, `make ctrl-power`, also inside adc_power | | 7.832 µW at tt over one fast conversion | routed netlist of commit a729dd2, VCD from Icarus |
+| inl, adc_dc | ≤ 0.05 % FS | 0.0046 % (tt), 0.0 % (slow_cold, fast_hot) | schematic int1, CI run of 4973c92 |
+| function, adc_dc | ≤ 0.25 % FS | 0.01453 % (tt), 0.0 % (slow_cold, fast_hot); dout equal to the bits, tries 1 everywhere | schematic int1, CI run of 4973c92 |
+| agreement, adc_dc | ≤ 0.03 % FS | 0.0 % (tt, slow_cold), 0.01453 % (fast_hot) | model with block runs on the schematic int1 against the transistor codes, CI run of 4973c92 |
+| function_slow, adc_slow (tt) | ≤ 0.25 % FS | 0.0146 % FS (+0.789766 V for +0.79 V), second try | schematic, CI run of 05f7e85, met again in that of 6c44666; stopped at its time limit in the CI run of 4973c92 |
+| sndr_slow, model_sndr | ≥ 80 dB | 87.41 dB (tt), 87.60 dB (slow_cold), 87.52 dB (fast_hot) | model, block runs on the extracted int1; tt and fast_hot CI run of 4973c92, slow_cold `signoff sim` on commit bd17170 |
+| sndr_fast (stretch), model_sndr | ≥ 70 dB | 71.19 dB (tt), 71.00 dB (slow_cold), 71.20 dB (fast_hot) | as sndr_slow |
+| settling, int1_step | ≤ 0.1 % | 0.0364 % (tt), 0.0140 % (slow_cold), 0.0262 % (fast_hot) | extracted int1, CI run of 4973c92 (both configurations) |
+| glitch, int1_glitch, 12 seeds | ≤ 2 mV | 7.91 to 9.23 mV (tt), 5.16 to 6.67 mV (slow_cold), 10.86 to 12.14 mV (fast_hot) | extracted int1, CI run of 4973c92; **unmet** after three recorded attempts (design notes, Slices leave a step on the extracted X); the schematic gave at most 1.35 mV |
+| noise, int1_noise (estimate from .noise plus sampled kT/C) | ≤ 15 µV | 13.51 µV (tt), 12.89 µV (slow_cold), 14.57 µV (fast_hot) | schematic, CI run of 4973c92 |
+| wake-up, int1_wake | ≤ 2 µs | 1.374 µs at every corner | schematic, CI run of 4973c92 |
+| ota1 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 81.1° to 86.0°, 75.5° to 78.4° (fast_hot worst) | schematic, CI run of 4973c92 |
+| ota2 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 89.5° to 102.3°, 85.8° to 90.2° | schematic, CI run of 4973c92 |
+| current ratio, adc_power (tt) | ≤ 0.70 (stretch 0.60) | 0.5658 (8.854 µA against 15.647 µA) | schematic, `signoff sim` on commit dc15eb9 (`make adc-typical`) |
+| power, adc_power (tt) | ≤ 50 µW | 21.136 µW (13.288 µW analog, 7.848 µW controller) | analog on the schematic, controller from its routed netlist, same run |
+| controller testbench, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus and Verilator, CI run of 4973c92 |
+| controller flow, ctrl_flow | no violation, slack ≥ 0 | 0 violations, setup 432.637 ns, hold 0.1012 ns | routed layout, CI run of 4973c92 |
+
+On the extracted int1 the model's block runs also show the DAC charge 3.0 %
+above the input charge and a -2.39 mV input offset at tt (0.03 % and
+0.005 mV on the schematic). The conversions run on the schematic int1, so
+inl and function do not see it; a conversion on the extraction would read
+about 3 % low (design notes, The extracted first integrator kicks X in phi1;
+signoff/pending, extracted_conversions).
 
 ### Layout of the first integrator
 
@@ -97,10 +102,16 @@ the lowest priority (nice 19), so that it takes only cores that nothing else wan
 | one fast conversion at slow_cold, deck settings (adc_dc, commit 734289b) | 1009 s to 1057 s |
 | one fast conversion at tt, reltol 1e-4 and trtol 1 (reference run) | 2340 s |
 
-The slow conversion (529 cycles, 4588 CPU s in its second try in the CI run) is the critical path of CI,
-so it starts first. The CI run took 4770 s (79.5 min) on 8 cores, over the 60 minutes
-required and the 30 aimed at; int1_glitch on the extraction and the twelve DC conversions
-take most of it.
+| one block run of the model, extracted int1, tt (19 cycles) | 11,621 time points at signoff's options, 7,989 at the conversions' (wall time only measured under load) |
+
+The slow conversion (529 cycles, 4588 CPU s in its second try in the CI run of
+05f7e85) is the critical path of CI, so it starts first. CI runs are far over
+the 60 minutes required and the 30 aimed at: 4770 s for the CI run of 05f7e85,
+6369 s for that of 6c44666, and the CI run of 4973c92, the first with the
+model's benches, was stopped at 8097 s unfinished (design notes, The slow
+conversion ran out of time in CI). int1_glitch on the extraction and the twelve
+DC conversions take most of it. This is listed in signoff/pending (cpu_budget,
+ci_time).
 
 ## Interface
 
