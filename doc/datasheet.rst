@@ -129,9 +129,39 @@ the schematic, the extracted first integrator (capacitance only) with every
 other block as its schematic, or the real-number model with its parameters
 from block runs on the named netlist at that corner. The run is named above
 the table. Rows that miss are listed with their cause in the project's open
-items, and the glitch row misses on the extraction.
+items, and the glitch row misses on the extraction. ``make datasheet-table``
+writes the same table from a finished signoff run (its spec/values.csv).
 
-.. include:: datasheet_table.rst
+The figures come from the clean-clone CI run of commit 4973c92, except where a
+cell names another run: that run was stopped before adc_power and the slow
+conversion had ended (design notes, The slow conversion ran out of time in CI).
+
+=====================  ===========  ============  ============  ============  ==================================
+row (bench)            limit        tt            slow_cold     fast_hot      source
+=====================  ===========  ============  ============  ============  ==================================
+inl (adc_dc)           <= 0.05 %FS  0.0046        0.0           0.0           schematic int1
+function (adc_dc)      <= 0.25 %FS  0.01453       0.0           0.0           schematic int1
+agreement (adc_dc)     <= 0.03 %FS  0.0           0.0           0.01453       model, block runs on the schematic
+function_slow          <= 0.25 %FS  0.0146 [1]_   not run       not run       schematic int1
+sndr_slow              >= 80 dB     87.41         87.60 [2]_    87.52         model, block runs on the extracted
+sndr_fast (stretch)    >= 70 dB     71.19         71.00 [2]_    71.20         model, block runs on the extracted
+settling (int1_step)   <= 0.1 %     0.0364        0.0140        0.0262        extracted int1
+glitch, 12 seeds       <= 2 mV      9.23 unmet    6.67 unmet    12.14 unmet   extracted int1
+noise (int1_noise)     <= 15 uV     13.51         12.89         14.57         schematic, estimate
+wakeup (int1_wake)     <= 2 us      1.374         1.374         1.374         schematic
+ota1 phase margin      >= 60 deg    82.35         86.01         81.08         schematic
+ota1 CM margin         >= 45 deg    76.73         78.45         75.53         schematic
+ota2 phase margin      >= 60 deg    90.27         102.28        89.48         schematic
+ota2 CM margin         >= 45 deg    88.55         85.76         90.25         schematic
+current_ratio          <= 0.70      0.5658 [3]_   not run       not run       schematic
+power                  <= 50 uW     21.136 [3]_   not run       not run       schematic and routed controller
+ctrl_sim failures      0            0             (no corner)                 RTL
+ctrl_flow violations   0            0             setup 432.6 ns, hold 0.101 ns at the flow's corners  routed layout
+=====================  ===========  ============  ============  ============  ==================================
+
+.. [1] CI run of commit 05f7e85, second try; the specification runs it at tt only.
+.. [2] ``signoff sim signoff/dolmen_slice.toml model_sndr`` on commit bd17170.
+.. [3] ``make adc-typical`` on commit dc15eb9 (8.854 uA against 15.647 uA; 13.288 uW analog and 7.848 uW controller).
 
 Model and block runs
 ~~~~~~~~~~~~~~~~~~~~
