@@ -1220,7 +1220,10 @@ int1 at tt, took 7,989 time points against 11,621 and gave a1_in 0.249654
 3.311 and 0.960 mV (4.692, 3.313 and 0.959 mV) and the same fit residual
 (34.6 uV rms); the model then gave 88.22 dB and 71.30 dB against 87.41 dB
 and 71.19 dB. The block runs now use the conversions' options, which also
-makes the agreement row compare like with like.
+makes the agreement row compare like with like. With them ``signoff sim ... model_sndr --corner slow_cold`` on commit
+f1aec99 gave 87.57 dB and 70.74 dB (87.60 dB and 71.00 dB before) in about eight
+minutes, and a DC-conversion check of adc_dc's block runs on the schematic at tt
+(the transistor codes of commit 14c35d1) gave agreement_pct = 0.0 again.
 
 The slow conversion ran out of time in CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
