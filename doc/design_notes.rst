@@ -1186,6 +1186,18 @@ extracted X). The conversions run on the schematic int1 (signoff/pending,
 extracted_conversions), so no row measures this yet; the layout is not
 changed.
 
+Planted fault that moves a model figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/faults/adder_x2_swapped.patch wires the adder's x2 capacitors to the
+opposite sides of Y. In ``signoff run signoff/dolmen_slice.toml --only
+faults`` on commit 3e7a358, the block runs of the patched copy fitted adder_x2 =
+-0.654 and model_sndr gave sndr_slow_db = -11.68 dB (tt), -11.08 dB
+(slow_cold) and -12.34 dB (fast_hot) against the 80 dB row. That command also
+reruns the clean rows on a copy of its own, which takes as long as CI, so it
+was stopped after the fault's runs and printed no verdict; the clean figures
+are those above.
+
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
