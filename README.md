@@ -177,6 +177,13 @@ parameter file):
 
     make model-dc-sweep
 
+Draw the datasheet curves from runs made before (a signoff run's folder,
+or SIGNOFF_RUN, POWER_RUN, DC_RUN and SNDR_RUN for single benches), and its
+performance table from a finished signoff run:
+
+    make datasheet-plots
+    make datasheet-table
+
 `bash .ci/run` does what CI does: builds everything from source, runs
 `make test`, then `signoff run` on every configuration in signoff/, and prints
 signoff/pending.
