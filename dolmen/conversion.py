@@ -173,15 +173,6 @@ def _edge_times(count):
     return first + np.arange(count) * PERIOD
 
 
-def spiceinit():
-    """The .spiceinit that signoff wrote for this run, else the kit's."""
-    for folder in Path(os.environ["SIGNOFF_DIR"]).parents:
-        candidate = folder / "spice" / ".spiceinit"
-        if candidate.exists():
-            return candidate
-    return None
-
-
 # Output steps tried in turn. A conversion that stops with 'timestep too small' is run again with
 # another output step, which moves the time points; the circuit and tolerances stay the same. A
 # second try is printed in 'tries' and listed as a miss (design notes, Stops at the clock edges).
@@ -209,8 +200,7 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPU
     counts."""
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
-    init = spiceinit()
-    init_text = init.read_text() if init else kit.spiceinit_text()
+    init_text = kit.run_spiceinit_text(os.environ["SIGNOFF_DIR"])
     text = deck(vin, speed, slicing, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     folders = []
     for attempt, step in enumerate(steps):

@@ -144,14 +144,10 @@ def spectrum_db(values):
 def sine_record(sndr_run, speed):
     """Input estimates of a model_sndr run's sine at one speed."""
     from dolmen import blockruns, model
-    folder = Path(sndr_run) / f"sine_{speed}"
-    lines = [line for line in (folder / "out.txt").read_text().split("\n") if line.strip()]
     try:
-        codes = [int(line) for line in lines[:-2]]
-    except ValueError:
-        raise measure.MeasureError(f"{folder / 'out.txt'}: a code line is garbled") from None
-    if len(codes) != model.SINE_CONVERSIONS:
-        raise measure.MeasureError(f"{folder / 'out.txt'}: {len(codes)} codes, not {model.SINE_CONVERSIONS}")
+        codes, _ = model.read_out(Path(sndr_run) / f"sine_{speed}" / "out.txt", model.SINE_CONVERSIONS)
+    except (OSError, model.ModelError) as error:
+        raise measure.MeasureError(str(error)) from None
     vref = blockruns.read_params(Path(sndr_run) / "model.params")["vref_v"]
     return model.estimates(codes, speed, vref)
 

@@ -20,6 +20,15 @@ CORNERS = {
 }
 
 
+def run_spiceinit_text(workdir):
+    """The .spiceinit that signoff wrote for the run holding workdir, else the kit's lines."""
+    for folder in Path(workdir).parents:
+        candidate = folder / "spice" / ".spiceinit"
+        if candidate.exists():
+            return candidate.read_text()
+    return spiceinit_text()
+
+
 def spiceinit_text():
     """ngspice start-up lines with the kit's compiled models named in full."""
     osdi = KIT / "libs.tech" / "ngspice" / "osdi"

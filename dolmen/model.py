@@ -49,10 +49,18 @@ def run(params_path, conversions, folder, seed=SEED, slicing=True, bits=False):
         proc = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if proc.returncode != 0:
         raise ModelError(f"the model failed (exit {proc.returncode}), see {folder / 'model.log'}")
-    lines = (folder / "out.txt").read_text().split("\n")
-    lines = [line for line in lines if line.strip()]
-    if len(lines) != len(conversions) + 2:
-        raise ModelError(f"{folder / 'out.txt'}: {len(lines)} lines for {len(conversions)} conversions")
+    codes, peaks = read_out(folder / "out.txt", len(conversions))
+    result = dict(codes=codes, **peaks)
+    if bits:
+        result["bits"] = (folder / "bits.txt").read_text().split()
+    return result
+
+
+def read_out(path, count):
+    """The model's output file: `count` codes, then the peaks of x1 and x2."""
+    lines = [line for line in Path(path).read_text().split("\n") if line.strip()]
+    if len(lines) != count + 2:
+        raise ModelError(f"{path}: {len(lines)} lines for {count} conversions")
     try:
         codes = [int(line) for line in lines[:-2]]
         peaks = {}
@@ -60,13 +68,10 @@ def run(params_path, conversions, folder, seed=SEED, slicing=True, bits=False):
             name, value = line.split()
             peaks[name] = float(value)
     except ValueError:
-        raise ModelError(f"{folder / 'out.txt'}: a line is not a code or a peak") from None
+        raise ModelError(f"{path}: a line is not a code or a peak") from None
     if set(peaks) != {"x1_peak", "x2_peak"}:
-        raise ModelError(f"{folder / 'out.txt'}: peaks {sorted(peaks)}")
-    result = dict(codes=codes, **peaks)
-    if bits:
-        result["bits"] = (folder / "bits.txt").read_text().split()
-    return result
+        raise ModelError(f"{path}: peaks {sorted(peaks)}")
+    return codes, peaks
 
 
 def estimates(codes, speed, vref):
@@ -82,11 +87,7 @@ def quiet(params):
 def characterise(workdir, corner, int1_schematic=False):
     """Block runs at the corner signoff runs; the parameter file's path and the parameters."""
     workdir = Path(workdir)
-    init = None
-    for folder in workdir.parents:
-        if (folder / "spice" / ".spiceinit").exists():
-            init = (folder / "spice" / ".spiceinit").read_text()
-            break
+    init = kit.run_spiceinit_text(workdir)
     params, residuals = blockruns.characterise(workdir / "blockruns", corner, os.environ["SIGNOFF_HEADER"],
                                                os.environ["SIGNOFF_NETLIST"], init, int1_schematic)
     path = workdir / "model.params"
