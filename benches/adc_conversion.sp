@@ -72,7 +72,7 @@ vrstn rst_n 0 pwl(0 0 {release} 0 {release + 2n} {vdd})
 vspeed speed 0 {speed*vdd}
 vslicing slicing 0 {slicing*vdd}
 
-xadc inp inn vrefp vrefn vcm ibias clk rst null en0 en1 en2 en3 bit vdd1 vdda vddd 0 adc
+xadc inp inn vrefp vrefn vcm ibias clk rst null_en en0 en1 en2 en3 bit vdd1 vdda vddd 0 adc
 
 * The hold capacitors keep their null between conversions, so they start where a null with no
 * offset leaves them.

@@ -17,7 +17,7 @@ ACTRL [ctrl_bit ctrl_slicing ctrl_speed ctrl_rst_n ctrl_clk]
 ACTRLOUT [ctrl_rst ctrl_null ctrl_en0 ctrl_en1 ctrl_en2 ctrl_en3]
 + [rst_raw null_raw en0_raw en1_raw en2_raw en3_raw] ctrl_out
 XBRST rst_raw RST VDDD 0 ctrlbuf
-XBNULL null_raw NULL VDDD 0 ctrlbuf
+XBNULL null_raw NULL_EN VDDD 0 ctrlbuf
 XBEN0 en0_raw EN0 VDDD 0 ctrlbuf
 XBEN1 en1_raw EN1 VDDD 0 ctrlbuf
 XBEN2 en2_raw EN2 VDDD 0 ctrlbuf
@@ -25,7 +25,7 @@ XBEN3 en3_raw EN3 VDDD 0 ctrlbuf
 
 * Wiring across the core
 XCWRST RST 0 cparasitic c=40f
-XCWNULL NULL 0 cparasitic c=40f
+XCWNULL NULL_EN 0 cparasitic c=40f
 XCWEN0 EN0 0 cparasitic c=20f
 XCWEN1 EN1 0 cparasitic c=20f
 XCWEN2 EN2 0 cparasitic c=20f

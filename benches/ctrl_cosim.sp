@@ -25,7 +25,7 @@ RBIT bitsrc BIT 1k
 
 * Slice enable and reset inputs of the core
 XLRST RST 0 cap_cmim w=6.3u l=6.3u
-XLNULL NULL 0 cap_cmim w=5.1u l=5.1u
+XLNULL NULL_EN 0 cap_cmim w=5.1u l=5.1u
 XLEN0 EN0 0 cap_cmim w=3.6u l=3.6u
 XLEN1 EN1 0 cap_cmim w=3.6u l=3.6u
 XLEN2 EN2 0 cap_cmim w=3.6u l=3.6u
@@ -33,7 +33,7 @@ XLEN3 EN3 0 cap_cmim w=3.6u l=3.6u
 
 .control
 set num_threads=1
-save v(CLK) v(RST) v(NULL) v(EN0) v(EN1) v(EN2) v(EN3) v(DRDY)
+save v(CLK) v(RST) v(NULL_EN) v(EN0) v(EN1) v(EN2) v(EN3) v(DRDY)
 + v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7) v(D8) v(D9)
 + v(D10) v(D11) v(D12) v(D13) v(D14) v(D15) v(D16) v(D17) v(D18)
 tran 2n 134u

@@ -1,10 +1,10 @@
 int1_glitch: move of X when slices 3, 2 and 1 leave, from a held null
 * The slices keep their null on the hold capacitors from one conversion to the next, so the
-* bench starts from the state that many conversions leave. RST and NULL are high, every slice
+* bench starts from the state that many conversions leave. RST and NULL_EN are high, every slice
 * is in its null window and the clock is stopped in phi2, so the operating point is the settled
 * null loop. The deck stays there for 4 us and prints how far each held null moves in the last
 * 3 us (held_drift_mv), to show that it is settled. The clock then runs one conversion start as the
-* controller drives it at either speed: NULL for two more reset cycles, then the last reset
+* controller drives it at either speed: NULL_EN for two more reset cycles, then the last reset
 * cycle, then integration. Slices 3, 2 and 1 leave in the first three integration cycles (EN
 * falls 1 ns after the CLK rise, so each still samples in that phi1 and leaves at the next
 * phi2). Both speeds null in the same two cycles before the last reset cycle, so one run covers
@@ -14,7 +14,7 @@ int1_glitch: move of X when slices 3, 2 and 1 leave, from a held null
 * at VCM and BIT alternates, so x1 stays small.
 *
 * Start: .ic sets the clock generator's phase lines as CLK low sets them, every enable latch
-* at EN (high), every null latch with NQ high as NULL high leaves it and the comparator latch
+* at EN (high), every null latch with NQ high as NULL_EN high leaves it and the comparator latch
 * in one state. While the slices null, their series
 * switches are open and X sits on capacitors alone, so a 100 Gohm shunt on every node
 * (rshunt=1e11) gives it a DC path. The operating point then converges without the transient
@@ -55,7 +55,7 @@ RRST rst_src rst_raw 200
 XBRST rst_raw rst vddd 0 ctrlbuf
 VNULL null_src 0 pwl(0 {vdd} {tpre+2*tper+1n} {vdd} {tpre+2*tper+1n+tedge} 0)
 RNULL null_src null_raw 200
-XBNULL null_raw null vddd 0 ctrlbuf
+XBNULL null_raw null_en vddd 0 ctrlbuf
 VEN0 en0_src 0 {vdd}
 REN0 en0_src en0_raw 200
 XBEN0 en0_raw en0 vddd 0 ctrlbuf
@@ -73,7 +73,7 @@ XBEN3 en3_raw en3 vddd 0 ctrlbuf
 VBIT bit_src 0 pulse(0 {vdd} {tpre+thalf+5n} {tedge} {tedge} {tper-tedge} {2*tper})
 RBIT bit_src bit 200
 
-XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null en0 en1 en2 en3 ib0 ib1 ib2 ib3 vdd1 0 int1
+XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null_en en0 en1 en2 en3 ib0 ib1 ib2 ib3 vdd1 0 int1
 
 * next stages, wired as in adc
 XINT2 xp xn yp yn vcm p1 p1b p1d p1db p2 p2b p2d p2db rst ibi2 vdda 0 int2

@@ -7,7 +7,7 @@ int1_noise: input-referred noise of one slow conversion with all slices on
 * rppd resistor, so no resistor noise is missing from the figure.
 *
 * The offset nulling adds its own term, also an estimate. The noise on the hold capacitors at
-* the moment NULL falls stays as a fixed offset for the whole conversion, so CoI2 does not
+* the moment NULL_EN falls stays as a fixed offset for the whole conversion, so CoI2 does not
 * average it. A second slice OTA sits in its nulling network (virtual grounds tied to VCM, Cint
 * off, outputs crossed onto the hold capacitors). The deck writes the loop's gain to the hold
 * capacitors and its noise there, and dolmen.null_noise, run after the deck, turns them into

@@ -46,7 +46,7 @@ RRST rst_src rst_raw 200
 XBRST rst_raw rst vddd 0 ctrlbuf
 VNULL null_src 0 0
 RNULL null_src null_raw 200
-XBNULL null_raw null vddd 0 ctrlbuf
+XBNULL null_raw null_en vddd 0 ctrlbuf
 VEN en_src 0 {vdd}
 REN en_src en_raw 200
 XBEN0 en_raw en0 vddd 0 ctrlbuf
@@ -58,7 +58,7 @@ XBEN3 en_raw en3 vddd 0 ctrlbuf
 VBIT bit_src 0 0
 RBIT bit_src bit 200
 
-XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null en0 en1 en2 en3 ib0 ib1 ib2 ib3 vdd1 0 int1
+XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null_en en0 en1 en2 en3 ib0 ib1 ib2 ib3 vdd1 0 int1
 
 * next stages, wired as in adc
 XINT2 xp xn yp yn vcm p1 p1b p1d p1db p2 p2b p2d p2db rst ibi2 vdda 0 int2

@@ -1,5 +1,5 @@
 int1_wake: one slice woken from either rail, X loaded by int2, the adder and the comparator
-* The slice is woken in a reset cycle (RST and NULL high). It counts as awake once its tail
+* The slice is woken in a reset cycle (RST and NULL_EN high). It counts as awake once its tail
 * bias is within 1% of its final value and the output common mode within 2 mV of its final
 * value; wake_us is the later of the two, from EN rising, worst of the two starting rails.
 * Both are read at the end of every phi1, so clock ripple does not count, and the figure
@@ -55,7 +55,7 @@ RRST rst_src rst_raw 200
 XBRST rst_raw rst vddd 0 ctrlbuf
 VNULL null_src 0 pwl(0 {vdd} {tnull} {vdd} {tnull+tedge} 0)
 RNULL null_src null_raw 200
-XBNULL null_raw null vddd 0 ctrlbuf
+XBNULL null_raw null_en vddd 0 ctrlbuf
 VEN en_src 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
 REN en_src en_raw 200
 XBEN en_raw en vddd 0 ctrlbuf
@@ -64,7 +64,7 @@ XBEN en_raw en vddd 0 ctrlbuf
 VBIT bit_src 0 pulse(0 {vdd} {thalf+tclk} {tedge} {tedge} {tper-tedge} {2*tper})
 RBIT bit_src bit 200
 
-XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null en ib vdd1 0 int1_slice
+XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null_en en ib vdd1 0 int1_slice
 
 * next stages, wired as in adc
 XINT2 xp xn yp yn vcm p1 p1b p1d p1db p2 p2b p2d p2db rst ibi2 vdda 0 int2

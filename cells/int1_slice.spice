@@ -28,7 +28,7 @@ XMN A G B VSS sg13_lv_nmos w={wn} l={nlength}
 XMP A GB B VDD sg13_lv_pmos w={wp} l={plength}
 .ends int1_tg
 
-.subckt int1_slice INP INN VREFP VREFN VCM XP XN P1 P1D P2 P2D BIT RST NULL EN IB VDD VSS
+.subckt int1_slice INP INN VREFP VREFN VCM XP XN P1 P1D P2 P2D BIT RST NULL_EN EN IB VDD VSS
 
 * enable flip-flop, captures EN at the fall of P1
 XIP1 P1 P1B VDD VSS int1_inv
@@ -61,16 +61,16 @@ XJ3 G3B G3 VDD VSS int1_inv
 XGRA RST NS RNB VDD VSS int1_nand2
 XGR OEN RNB GR VDD VSS int1_nand2
 XJR GR GRB VDD VSS int1_inv
-* The series switches wait for NQ to fall, half a cycle after NULL, so the hold switches have
+* The series switches wait for NQ to fall, half a cycle after NULL_EN, so the hold switches have
 * long opened when the outputs join X.
-XGS SQ NULL SEA VDD VSS int1_nor2
+XGS SQ NULL_EN SEA VDD VSS int1_nor2
 XGSN SEA NS SERB VDD VSS int1_nand2
 XJS SERB SER VDD VSS int1_inv
-XJN NULL NULLB VDD VSS int1_inv
+XJN NULL_EN NULLB VDD VSS int1_inv
 
-* null flip-flop, captures NULL and ENQ together at the fall of P1
+* null flip-flop, captures NULL_EN and ENQ together at the fall of P1
 * NQ rises one P1 fall after both are high, so a slice that wakes in the reset cycles has had
-* a cycle for its bias before it nulls. NQ falls at the first P1 fall after NULL, which holds
+* a cycle for its bias before it nulls. NQ falls at the first P1 fall after NULL_EN, which holds
 * the ties for half a cycle after the hold switches open.
 XGNE SQ NULLB NE VDD VSS int1_nor2
 XTNM NE NM P1 P1B VDD VSS int1_tg wn=0.3u wp=0.3u
@@ -81,7 +81,7 @@ XTNS NMB NS P1B P1 VDD VSS int1_tg wn=0.3u wp=0.3u
 XINS NS NQ VDD VSS int1_inv
 XMKNSN NS NQ VSS VSS sg13_lv_nmos w=0.15u l=1u
 XMKNSP NS NQ VDD VDD sg13_lv_pmos w=0.15u l=1u
-* The hold switches close only once the reset switches have opened, and open as NULL falls.
+* The hold switches close only once the reset switches have opened, and open as NULL_EN falls.
 * The OTA output then never drives the hold capacitors in unity gain, so they keep the null
 * from one window to the next and through a disabled spell.
 XGH GR NULLB NH VDD VSS int1_nor2

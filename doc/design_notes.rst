@@ -310,6 +310,22 @@ int1_step's operating point failed at tt
   lets gmin stepping converge at every corner. Any deck that starts with CLK
   low needs it.
 
+The null input of every slice joined nothing
+  int1 and int1_slice named their null-enable port NULL. ngspice takes a node
+  named null as one global node and never maps a port of that name, so inside
+  both subcircuits the port was that global node, and every slice's null
+  inverter and gates hung on it. Every deck happened to name its top-level net
+  null, which is the same global node, so the benches passed. Driven from any
+  other net name, each slice's NULLB sat near 1.19 V with the pin low or high
+  (null_port at tt, commit 87814f8: 1190.19 mV error on the extraction,
+  1188.79 mV on the schematic), and a converter's slices would never leave
+  nulling. The layout was fine, because LVS reads the name as an ordinary
+  net. Fix: the port is NULL_EN in int1, int1_slice and the layout label, and
+  the benches drive nets named null_en. The drawing is otherwise the same
+  (an XOR of the two GDS files is empty). null_port now gives 0.0035 mV at
+  tt, 0.0009 mV at slow_cold and 0.050 mV at fast_hot, and int1_step at tt
+  still gives 0.036418 % (extracted, ``signoff sim``).
+
 Second integrator, adder, comparator and bias
 ---------------------------------------------
 

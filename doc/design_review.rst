@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small
 ideal models, and reported only faults they could show. A second reading of the
 plan added two cases (R1 and R2), and the review of the first whole-circuit
-build added V1 to V9. P1 to P4 are faults that the project's own runs found
+build added V1 to V9. P1 to P5 are faults that the project's own runs found
 after that, P4 among them from the model's block runs. The table keeps each failing case, its
 severity, the fix and the bench or test that covers it. "Not run yet" means the
 covering bench or test does not exist or has not been run in CI.
@@ -205,3 +205,8 @@ covering bench or test does not exist or has not been run in CI.
      - On the extracted int1, X steps by up to 10 mV as phi1 starts and holds the step until phi2, the DAC charge is 3.0 % above the input charge and the input offset is -2.39 mV (block runs at tt; the schematic gives 0.1 mV, 0.03 % and 0.005 mV). A conversion on the extraction would read about 3 % low, 1.4 % FS at +0.7 V.
      - The model carries the phi1 feed-through (int1_feed, -3.83 mV per volt at tt), so its fit leaves 34.5 uV rms instead of 1.12 mV. The layout is not changed: the cause, coupling from the bottom-plate tracks into the summing nodes, is the one that the glitch row meets (design notes, The extracted first integrator kicks X in phi1).
      - model_sndr prints param_a1_in, param_a1_dac, param_int1_offset_v and param_int1_feed at every corner on the extraction; no row measures the gain error, because the conversions run on the schematic (signoff/pending, extracted_conversions)
+   * - P5
+     - serious
+     - The null-enable port was named NULL, which ngspice takes as its global node, so with any other top-level net name no slice left nulling.
+     - Port renamed NULL_EN in int1, int1_slice and the layout label.
+     - null_port at every corner, extracted int1 and a schematic slice

@@ -17,7 +17,7 @@ from dolmen.measure import MeasureError
 
 NOISE_GAIN = 1.2            # (Cs + Cd) / Cs
 SLICES = 4
-# The hold switches close half a cycle after NULL rises and open as it falls two cycles later.
+# The hold switches close half a cycle after NULL_EN rises and open as it falls two cycles later.
 WINDOW = 1.5 * PERIOD
 LOW = 1e3                   # below this the in-band term already counts the OTA noise
 POINTS_PER_TOOTH = 10

@@ -513,7 +513,7 @@ STRIP_BLOCKS = (("switches", ("XS3P", "XS3N", "XRSP", "XRSN", "XNVP", "XNVN", "X
 P_SIDE = {"INP", "XP", "VGP", "ON", "CTP", "CBP", "CDP", "HP", "FN", "SN", "NDN", "CT1"}
 N_SIDE = {"INN", "XN", "VGN", "OP", "CTN", "CBN", "CDN", "HN", "FP", "SP", "NDP", "CT2"}
 QUIET = {"VDD", "VSS", "VCM", "VREFP", "VREFN", "IB", "IB0", "IB1", "IB2", "IB3", "EN", "EN0", "EN1", "EN2",
-         "EN3", "NULL", "RST", "BN", "BC", "DIS", "ENQ", "NULLB", "TAILA", "BX", "SB"}
+         "EN3", "NULL_EN", "RST", "BN", "BC", "DIS", "ENQ", "NULLB", "TAILA", "BX", "SB"}
 
 
 def kind(net):

@@ -3,14 +3,14 @@ model block run: int1, int2, adder and comparator with the loop opened at the bi
 * steps through the four DC inputs of adc_dc, four integration cycles each, and BIT follows the
 * decisions of the ideal loop on that input, so x1 and x2 move as in a conversion. The slices
 * start from a held null and the conversion start of int1_glitch: the clock stops low for 4 us
-* with RST and NULL high, then NULL for two reset cycles and RST until the third. The case
+* with RST and NULL_EN high, then NULL_EN for two reset cycles and RST until the third. The case
 * leave=1 runs the same cycles with slices 3, 2 and 1 leaving in integration cycles 5, 9 and 13
 * (EN falls 1 ns after the CLK rise, as the controller drives it); leave=0 keeps them on.
 * x1 (XP - XN), x2 (YP - YN) and the adder's output (CP - CN) are written for the script to
 * read at the end of each phi1, where int2, the adder and the comparator take them.
 *
 * Start: as in int1_glitch, .ic sets the clock generator's phase lines as CLK low sets them,
-* every enable and null latch as EN and NULL high leave them, and the comparator latch in one
+* every enable and null latch as EN and NULL_EN high leave them, and the comparator latch in one
 * state; a 100 Gohm shunt on every node (rshunt=1e11) gives the isolated X a DC path while the
 * slices null, so the operating point converges without the transient fallback.
 
@@ -51,7 +51,7 @@ RRST rst_src rst_raw 200
 XBRST rst_raw rst vddd 0 ctrlbuf
 VNULL null_src 0 pwl(0 {vdd} {tpre+2*tper+1n} {vdd} {tpre+2*tper+1n+tedge} 0)
 RNULL null_src null_raw 200
-XBNULL null_raw null vddd 0 ctrlbuf
+XBNULL null_raw null_en vddd 0 ctrlbuf
 VEN0 en0_src 0 {vdd}
 REN0 en0_src en0_raw 200
 XBEN0 en0_raw en0 vddd 0 ctrlbuf
@@ -65,7 +65,7 @@ VEN3 en3_src 0 pwl(0 {vdd} {t3} {vdd} {t3+tedge} {vdd*(1-leave)})
 REN3 en3_src en3_raw 200
 XBEN3 en3_raw en3 vddd 0 ctrlbuf
 
-XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null en0 en1 en2 en3 ib0 ib1 ib2 ib3 vdd1 0 int1
+XDUT inp inn refp refn vcm xp xn p1 p1d p2 p2d bit rst null_en en0 en1 en2 en3 ib0 ib1 ib2 ib3 vdd1 0 int1
 
 * next stages, wired as in adc
 XINT2 xp xn yp yn vcm p1 p1b p1d p1db p2 p2b p2d p2db rst ibi2 vdda 0 int2
