@@ -114,23 +114,24 @@ def deck(leave, u, v, corner, header, netlist, int1_schematic=False):
                 .replace(".param leave=0", f".param leave={int(leave)}")
                 .replace("$ROOT", str(ROOT)))
     if not int1_schematic:
-        text = _extracted_names(text, Path(netlist).read_text())
+        text = extracted_names(text, Path(netlist).read_text())
     title, body = text.split("\n", 1)
     schematic = "".join(f".include {ROOT / 'cells' / name}\n" for name in ("int1_slice.spice", "int1.spice"))
     return (f"{title}, leave={int(leave)}\n.include {header}\n.include {netlist}\n"
             f"{schematic if int1_schematic else ''}{body}")
 
 
-def _extracted_names(text, netlist):
-    """Inner nets of a flat (extracted) int1 are named xsN_NET, where the schematic has xsN.NET."""
-    pattern = re.compile(r"xdut\.(xs\d)\.(\w+)")
+def extracted_names(text, netlist, instance="xdut"):
+    """Inner nets of a flat (extracted) int1 are named xsN_NET, where the schematic has xsN.NET;
+    instance is the path of int1 in the deck."""
+    pattern = re.compile(rf"{re.escape(instance)}\.(xs\d)\.(\w+)")
     if "xs0_mq" not in netlist.lower():
         return text
     names = {f"{a}_{b}".lower() for a, b in pattern.findall(text)}
     missing = sorted(name for name in names if not re.search(rf"\b{name}\b", netlist, re.IGNORECASE))
     if missing:
         raise BlockRunError(f"the extracted int1 has no nets {missing}")
-    return pattern.sub(r"xdut.\1_\2", text)
+    return pattern.sub(rf"{instance}.\1_\2", text)
 
 
 def read_blocks(path, times):

@@ -1,7 +1,8 @@
 """Whole-modulator conversions on transistors: decks, parallel runs and their figures.
 
-Used as the command benches adc_dc, adc_power and adc_slow:
-    python3 -m dolmen.conversion dc | power | slow
+Used as the command benches adc_dc, adc_power and adc_slow, and adc_dc_extracted of
+sim/extracted.toml:
+    python3 -m dolmen.conversion dc | power | slow | dc-extracted
 and to compare two runs of one fast conversion:
     python3 -m dolmen.conversion compare RUN_A/conversion.txt RUN_B/conversion.txt
 """
@@ -49,9 +50,15 @@ def stop_time(speed):
     return (cycles(speed) + 4) * PERIOD
 
 
-def deck(vin, speed, slicing, header, netlist, options=None):
-    """benches/adc_conversion.sp with the corner's models and cells ahead of it and its case set."""
+def deck(vin, speed, slicing, header, netlist, options=None, int1_schematic=True):
+    """benches/adc_conversion.sp with the corner's models and cells ahead of it and its case set.
+    Without int1_schematic, int1 is the one in the netlist, normally its extraction."""
     text = (ROOT / "benches" / "adc_conversion.sp").read_text()
+    if not int1_schematic:
+        if SCHEMATIC_INT1 not in text:
+            raise SystemExit("benches/adc_conversion.sp has lost its int1 includes")
+        text = blockruns.extracted_names(text.replace(SCHEMATIC_INT1, "* int1 from the netlist above\n"),
+                                         Path(netlist).read_text(), "xadc.xint1")
     # ngspice does not expand $ROOT inside an included file, so the harness goes in as text
     harness = (ROOT / "benches" / "ctrl_cosim.inc").read_text()
     if HARNESS_LINE not in text:
@@ -70,6 +77,11 @@ def deck(vin, speed, slicing, header, netlist, options=None):
 
 
 CASE_LINE = ".param vin=0.25 speed=0 slicing=1"
+SCHEMATIC_INT1 = """* int1 enters as its schematic, because its extraction makes a conversion about twice as slow,
+* which does not fit CI (design notes, Conversions on the schematic of int1).
+.include $ROOT/cells/int1_slice.spice
+.include $ROOT/cells/int1.spice
+"""
 OPTION_LINE = ".option reltol=1e-3 xtrtol=7 rshunt=1e11"
 HARNESS_LINE = ".include $ROOT/benches/ctrl_cosim.inc"
 
@@ -192,7 +204,8 @@ def _stopped_or_failed(proc, log_path):
     return "ran", ""
 
 
-def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPUT_STEPS, race=1):
+def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPUT_STEPS, race=1,
+             int1_schematic=True):
     """One conversion, tried with each output step in turn until one runs through.
 
     The first `race` tries start at once, the later ones as low-priority backups, which keeps a
@@ -201,7 +214,8 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPU
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
     init_text = kit.run_spiceinit_text(os.environ["SIGNOFF_DIR"])
-    text = deck(vin, speed, slicing, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    text = deck(vin, speed, slicing, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                int1_schematic=int1_schematic)
     folders = []
     for attempt, step in enumerate(steps):
         folder = workdir / f"try{attempt}"
@@ -247,10 +261,10 @@ def run_case(name, vin, speed, slicing, corner, workdir, niceness=0, steps=OUTPU
     return figures
 
 
-def run_parallel(cases, corner, niceness=0, race=1, steps=OUTPUT_STEPS):
+def run_parallel(cases, corner, niceness=0, race=1, steps=OUTPUT_STEPS, int1_schematic=True):
     workdir = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, steps, race)
+        futures = {name: pool.submit(run_case, name, *args, corner, workdir, niceness, steps, race, int1_schematic)
                    for name, args in cases.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -262,17 +276,19 @@ def check_code(name, r):
         raise SystemExit(f"{name}: dout {r['code']} differs from the decoded bit stream {r['code_from_bits']}")
 
 
-def bench_dc():
+def bench_dc(int1_schematic=True):
+    """adc_dc, or with int1_schematic False the same conversions and block runs on the int1 of
+    the netlist (adc_dc_extracted)."""
     corner = corner_params()
     workdir = Path(os.environ["SIGNOFF_DIR"])
     cases = {f"dc{i}": (vin, "fast", True) for i, vin in enumerate(DC_INPUTS)}
-    # The model's block runs go alongside the conversions, on the same schematic int1.
+    # The model's block runs go alongside the conversions, on the same int1.
     # Below normal priority, so the power pair keeps its cores when CI runs every bench at once.
     # A conversion that stops is run again with the next output step, and tries > 1 is a listed
     # miss (design notes, Stops at the clock edges).
     with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(model.characterise, workdir, blockruns.corner_from_environment(), True)
-        results = run_parallel(cases, corner, niceness=5)
+        blocks = pool.submit(model.characterise, workdir, blockruns.corner_from_environment(), int1_schematic)
+        results = run_parallel(cases, corner, niceness=5, int1_schematic=int1_schematic)
         params_path, params, residuals = blocks.result()
     estimates = [results[f"dc{i}"]["estimate"] for i in range(len(DC_INPUTS))]
     for i, vin in enumerate(DC_INPUTS):
@@ -365,6 +381,8 @@ if __name__ == "__main__":
         compare(sys.argv[2], sys.argv[3])
     elif sys.argv[1:2] == ["dc"]:
         bench_dc()
+    elif sys.argv[1:2] == ["dc-extracted"]:
+        bench_dc(int1_schematic=False)
     elif sys.argv[1:2] == ["power"]:
         bench_power()
     elif sys.argv[1:2] == ["slow"]:

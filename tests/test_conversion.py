@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dolmen import conversion, measure
+from dolmen import blockruns, conversion, measure
 from tests.test_measure import ideal_bits
 
 PERIOD = conversion.PERIOD
@@ -156,3 +156,22 @@ def test_x1_difference_needs_its_columns_and_the_whole_run():
     short = {name: values[: len(values) // 2] for name, values in base.items()}
     with pytest.raises(measure.MeasureError):
         conversion.x1_difference_uv(base, short, "fast")
+
+
+def test_deck_on_the_extracted_int1(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    flat = "".join(f"X{i} xs{i}_hp xs{i}_hn xs{i}_mq VSS sg13_lv_nmos\n" for i in range(4))
+    netlist.write_text(".subckt int1 A B\n" + flat + ".ends int1\n")
+    text = conversion.deck(0.25, "fast", True, "header.spice", str(netlist), int1_schematic=False)
+    assert "cells/int1.spice" not in text and "cells/int1_slice.spice" not in text
+    assert "v(xadc.xint1.xs3_hn)" in text and "xint1.xs3.hn" not in text
+    # the schematic deck keeps its own int1
+    text = conversion.deck(0.25, "fast", True, "header.spice", str(netlist))
+    assert "cells/int1.spice" in text and "v(xadc.xint1.xs3.hn)" in text
+
+
+def test_deck_on_an_extraction_without_the_probed_nets_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt int1 A B\nX0 xs0_mq A B VSS sg13_lv_nmos\n.ends int1\n")
+    with pytest.raises(blockruns.BlockRunError):
+        conversion.deck(0.25, "fast", True, "header.spice", str(netlist), int1_schematic=False)
