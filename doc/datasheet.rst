@@ -16,9 +16,11 @@ The first integrator is cut into four equal slices, each with its own OTA,
 sampling capacitor, DAC capacitor and integrating capacitor, joined at the
 integrator output. During a conversion the controller switches slices 3, 2
 and 1 off at scheduled cycles. CoI2 weights late cycles little, so the noise
-that the late cycles gain costs little, while the remaining slices keep the
-gain, bandwidth and slew of the full integrator. This saves about 40 % of the
-first integrator's current.
+that the late cycles gain costs little. The remaining slices keep the
+bandwidth and slew of the full integrator. On the extracted int1 the DAC
+charge per decision falls slightly as slices leave, by 0.90 %, 0.62 % and
+0.64 % with 3, 2 and 1 slices on (model_sndr's block runs at tt, commit
+a1277da). Slicing saves about 40 % of the first integrator's current.
 
 Blocks
 ------
@@ -141,13 +143,13 @@ row (bench)            limit        tt            slow_cold     fast_hot      so
 =====================  ===========  ============  ============  ============  ==================================
 inl (adc_dc)           <= 0.05 %FS  0.0046        0.0           0.0           schematic int1
 function (adc_dc)      <= 0.25 %FS  0.01453       0.0           0.0           schematic int1
-agreement (adc_dc)     <= 0.03 %FS  0.0           0.0           0.01453       model, block runs on the schematic
+agreement (adc_dc)     <= 0.03 %FS  0.0           0.0           0.01453       model, block runs on the schematic [4]_
 function_slow          <= 0.25 %FS  0.0146 [1]_   not run       not run       schematic int1
-sndr_slow              >= 80 dB     87.41         87.60 [2]_    87.52         model, block runs on the extracted
-sndr_fast (stretch)    >= 70 dB     71.19         71.00 [2]_    71.20         model, block runs on the extracted
+sndr_slow              >= 80 dB     87.41         87.60 [2]_    87.52         model, block runs on the extracted [4]_
+sndr_fast (stretch)    >= 70 dB     71.19         71.00 [2]_    71.20         model, block runs on the extracted [4]_
 settling (int1_step)   <= 0.1 %     0.0364        0.0140        0.0262        extracted int1
 glitch, 12 seeds       <= 2 mV      9.23 unmet    6.67 unmet    12.14 unmet   extracted int1
-noise (int1_noise)     <= 15 uV     13.51         12.89         14.57         schematic, estimate
+noise (int1_noise)     <= 15 uV     13.51         12.89         14.57         schematic, estimate [5]_
 wakeup (int1_wake)     <= 2 us      1.374         1.374         1.374         schematic
 ota1 phase margin      >= 60 deg    82.35         86.01         81.08         schematic
 ota1 CM margin         >= 45 deg    76.73         78.45         75.53         schematic
@@ -156,12 +158,14 @@ ota2 CM margin         >= 45 deg    88.55         85.76         90.25         sc
 current_ratio          <= 0.70      0.5658 [3]_   not run       not run       schematic
 power                  <= 50 uW     21.136 [3]_   not run       not run       schematic and routed controller
 ctrl_sim failures      0            0             (no corner)                 RTL
-ctrl_flow violations   0            0             setup 432.6 ns, hold 0.101 ns at the flow's corners  routed layout
+ctrl_flow violations   0            0             (no corner)                 routed layout; setup 432.6 ns, hold 0.101 ns at the flow's corners
 =====================  ===========  ============  ============  ============  ==================================
 
 .. [1] CI run of commit 05f7e85, second try; the specification runs it at tt only.
 .. [2] ``signoff sim signoff/dolmen_slice.toml model_sndr`` on commit bd17170.
 .. [3] ``make adc-typical`` on commit dc15eb9 (8.854 uA against 15.647 uA; 13.288 uW analog and 7.848 uW controller).
+.. [4] The model with block runs on the extraction fails agreement against conversions on the extracted int1.
+.. [5] Unmet at 1.08 V and 70 °C: 15.11 uV with ss and 15.04 uV with tt transistors (``signoff sim ... int1_noise --schematic`` on commit a1277da).
 
 Model and block runs
 ~~~~~~~~~~~~~~~~~~~~

@@ -9,8 +9,10 @@ single-bit quantizer and CoI2 reconstruction. Its first integrator is cut into
 four equal slices, each with its own OTA, sampling capacitor, DAC capacitor and
 integrating capacitor. During a conversion the controller switches slices 3, 2
 and 1 off at scheduled cycles. CoI2 weights late cycles less, so the extra
-noise costs little, while the integrator gain, bandwidth and slew of every
-remaining slice stay those of the full integrator.
+noise costs little. The remaining slices keep the bandwidth and slew of the
+full integrator. On the extracted int1 the DAC charge per decision falls
+slightly as slices leave, by 0.90 %, 0.62 % and 0.64 % with 3, 2 and 1
+slices on (model_sndr's block runs at tt, commit a1277da).
 
 ```
             +-----------------------------------------------+
@@ -44,13 +46,13 @@ conversion's priority) have not been through a full CI run. The datasheet
 |---|---|---|---|
 | inl, adc_dc | ≤ 0.05 % FS | 0.0046 % (tt), 0.0 % (slow_cold, fast_hot) | schematic int1, CI run of 4973c92 |
 | function, adc_dc | ≤ 0.25 % FS | 0.01453 % (tt), 0.0 % (slow_cold, fast_hot); dout equal to the bits, tries 1 everywhere | schematic int1, CI run of 4973c92 |
-| agreement, adc_dc | ≤ 0.03 % FS | 0.0 % (tt, slow_cold), 0.01453 % (fast_hot) | model with block runs on the schematic int1 against the transistor codes, CI run of 4973c92 |
+| agreement, adc_dc | ≤ 0.03 % FS | 0.0 % (tt, slow_cold), 0.01453 % (fast_hot) | model with block runs on the schematic int1 against the transistor codes, CI run of 4973c92; the model with block runs on the extraction fails agreement against conversions on the extracted int1 |
 | function_slow, adc_slow (tt) | ≤ 0.25 % FS | 0.0146 % FS (+0.789766 V for +0.79 V), second try | schematic, CI run of 05f7e85, met again in that of 6c44666; stopped at its time limit in the CI run of 4973c92 |
-| sndr_slow, model_sndr | ≥ 80 dB | 87.41 dB (tt), 87.60 dB (slow_cold), 87.52 dB (fast_hot) | model, block runs on the extracted int1; tt and fast_hot CI run of 4973c92, slow_cold `signoff sim` on commit bd17170 |
-| sndr_fast (stretch), model_sndr | ≥ 70 dB | 71.19 dB (tt), 71.00 dB (slow_cold), 71.20 dB (fast_hot) | as sndr_slow |
+| sndr_slow, model_sndr | ≥ 80 dB | 87.41 dB (tt), 87.60 dB (slow_cold), 87.52 dB (fast_hot) | model, block runs on the extracted int1; tt and fast_hot CI run of 4973c92, slow_cold `signoff sim` on commit bd17170; the model with block runs on the extraction fails agreement against conversions on the extracted int1 |
+| sndr_fast (stretch), model_sndr | ≥ 70 dB | 71.19 dB (tt), 71.00 dB (slow_cold), 71.20 dB (fast_hot) | as sndr_slow; the model with block runs on the extraction fails agreement against conversions on the extracted int1 |
 | settling, int1_step | ≤ 0.1 % | 0.0364 % (tt), 0.0140 % (slow_cold), 0.0262 % (fast_hot) | extracted int1, CI run of 4973c92 (both configurations) |
 | glitch, int1_glitch, 12 seeds | ≤ 2 mV | 7.91 to 9.23 mV (tt), 5.16 to 6.67 mV (slow_cold), 10.86 to 12.14 mV (fast_hot) | extracted int1, CI run of 4973c92; **unmet** after three recorded attempts (design notes, Slices leave a step on the extracted X); the schematic gave at most 1.35 mV |
-| noise, int1_noise (estimate from .noise plus sampled kT/C) | ≤ 15 µV | 13.51 µV (tt), 12.89 µV (slow_cold), 14.57 µV (fast_hot) | schematic, CI run of 4973c92 |
+| noise, int1_noise (estimate from .noise plus sampled kT/C) | ≤ 15 µV | 13.51 µV (tt), 12.89 µV (slow_cold), 14.57 µV (fast_hot); **unmet** at 1.08 V and 70 °C, 15.11 µV (ss) and 15.04 µV (tt) | schematic, CI run of 4973c92; 1.08 V and 70 °C `signoff sim ... int1_noise --schematic` on commit a1277da (signoff/pending, noise_hot_low) |
 | wake-up, int1_wake | ≤ 2 µs | 1.374 µs at every corner | schematic, CI run of 4973c92 |
 | ota1 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 81.1° to 86.0°, 75.5° to 78.4° (fast_hot worst) | schematic, CI run of 4973c92 |
 | ota2 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 89.5° to 102.3°, 85.8° to 90.2° | schematic, CI run of 4973c92 |
