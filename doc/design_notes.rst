@@ -1132,9 +1132,9 @@ Real-number model
 The model (model/, one module a block, built by ``make model`` in Verilator
 5.046) runs the loop equations of the plan around the real rtl/ctrl.sv. int1
 keeps a state s1 that each active slice steps in phi2 by
-s(e) = e (1 - lin - sq |e|), with e = a1_in (u + off1) - a1_dac v Vr, a pole
-p1 for its finite gain, a per-cycle noise that scales as 4/s for s active
-slices, and a step of its own when each slice leaves. int2 integrates
+s(e) = e (1 - lin - sq |e|), with e = a1_in (u + off1) - a1_dac[s] v Vr for s
+active slices, a pole p1 for its finite gain, a per-cycle noise that scales as
+4/s, and a step of its own when each slice leaves. int2 integrates
 a2 (x1 + off2) with its own pole, the adder sums wu u + w1 x1 + w2 x2, and the
 comparator adds its offset and noise. Both integrators clip at their swing.
 
@@ -1144,7 +1144,10 @@ the loop opened at BIT, 16 integration cycles through the four DC inputs of
 adc_dc with BIT following the ideal loop, once with every slice on and once
 with slices 3, 2 and 1 leaving. A least-squares fit to x1, x2 and the adder
 output, read where the next stage takes them (end of phi1), gives every
-parameter but three: the per-cycle noise is the sampled kT/C of the noise
+parameter but three. The run with slices leaving, against the one that keeps
+them on, gives the DAC gain a1_dac3, a1_dac2 and a1_dac1 over the cycles with
+3, 2 and 1 slices on, and each slice's step in the cycle it leaves. Three
+parameters are not fitted: the per-cycle noise is the sampled kT/C of the noise
 budget at the corner's temperature, the swings are the OTAs' design ranges,
 and the comparator's own offset and noise are zero (the loop shapes them).
 The parameter file says which line comes from where, and each bench prints

@@ -12,8 +12,9 @@ parameters are fitted to the loop equations of the model:
     sum[k]  = wu u[k] + w1 x1[k] + w2 x2[k] + c
 
 lin is held at 0 because the fitted gains carry the linear part of the settling error. The
-adder's offset c goes into the comparator's offset, where the model adds it. Each glitch is the
-step of (x1 leaving - x1 kept on) in the cycle that its slice leaves. The per-cycle noise is the
+adder's offset c goes into the comparator's offset, where the model adds it. With slices leaving,
+x1 leaving - x1 kept on gives the DAC gain a1_dac3, a1_dac2 and a1_dac1 with 3, 2 and 1 slices
+on, fitted over the cycles of each count, and the glitch of the cycle in which each slice leaves. The per-cycle noise is the
 sampled kT/C of the plan's noise budget at the corner's temperature, and the swings are the OTAs'
 design ranges; neither is a run, and the parameter file says so.
 """
@@ -44,7 +45,7 @@ CS_F = 1.0e-12  # four slices of 250 fF a side
 CD_F = 0.2e-12  # four slices of 50 fF a side
 SWING_V = 0.6   # differential; the OTAs' design range of +/-0.3 V a side
 
-PARAMETERS = ["vref_v", "a1_in", "a1_dac", "int1_pole", "int1_offset_v", "int1_settle_lin",
+PARAMETERS = ["vref_v", "a1_in", "a1_dac", "a1_dac3", "a1_dac2", "a1_dac1", "int1_pole", "int1_offset_v", "int1_settle_lin",
               "int1_settle_sq", "int1_feed", "int1_noise_v", "int1_swing_v", "int1_glitch3_v", "int1_glitch2_v",
               "int1_glitch1_v", "a2", "int2_pole", "int2_offset_v", "int2_swing_v", "adder_u",
               "adder_x1", "adder_x2", "comp_offset_v", "comp_noise_v"]
@@ -64,6 +65,14 @@ def stimulus(vref=0.96):
         v.append(decision)
         x1, x2 = x1 + 0.25 * (value - decision * vref), x2 + 0.2 * x1
     return u, np.array(v)
+
+
+def slice_spans(cycles):
+    """Integration cycles [first, last) with each count of slices on, as the deck's slices leave."""
+    edges = [0] + [LEAVE_CYCLES[slice_] for slice_ in (3, 2, 1)] + [cycles]
+    if any(b <= a for a, b in zip(edges, edges[1:])):
+        raise BlockRunError(f"{cycles} cycles do not hold every switch-off of {LEAVE_CYCLES}")
+    return {4 - i: (edges[i], edges[i + 1]) for i in range(4)}
 
 
 def _cycle_start(k):
@@ -179,13 +188,36 @@ def fit(kept, leaving, u, v, vref, temp_c):
     (wu, w1, w2, c), *_ = np.linalg.lstsq(basis, total[:-1], rcond=None)
     adder_rms = float(np.sqrt(np.mean((basis @ np.array([wu, w1, w2, c]) - total[:-1]) ** 2)))
 
+    # With slices leaving, the DAC charge per decision of each slice count and the glitch of the
+    # cycle in which a slice leaves, fitted to the difference from the run that keeps them on.
     move = leaving["x1"] - x1
-    glitch = {s: float(move[k + 1] - pole * move[k]) for s, k in LEAVE_CYCLES.items()}
+    drift = move[1:] - pole * move[:-1]
+
+    def settled(dac, k):
+        error = a_in * (u[k] + offset) - dac * v[k] * vref
+        return error * (1 - sq * abs(error))
+
+    dac_of, glitch = {}, {}
+    for count, (first, last) in slice_spans(len(u)).items():
+        if count == 4:
+            continue
+        cycles = np.arange(first, last)
+
+        def spell_residual(q):
+            dac, step = q
+            return np.array([drift[k] - settled(dac, k) + settled(a_dac, k) - (step if k == first else 0.0)
+                             for k in cycles])
+
+        spell = least_squares(spell_residual, [a_dac, 0.0], x_scale=[1e-3, 1e-3])
+        if not spell.success:
+            raise BlockRunError(f"the fit with {count} slices on did not converge: {spell.message}")
+        dac_of[count], glitch[count] = (float(value) for value in spell.x)
 
     kelvin = temp_c + 273.15
     noise = math.sqrt(14 / 3 * BOLTZMANN * kelvin * (CS_F + CD_F) / CS_F ** 2)
 
-    params = dict(vref_v=vref, a1_in=a_in, a1_dac=a_dac, int1_pole=pole, int1_offset_v=offset,
+    params = dict(vref_v=vref, a1_in=a_in, a1_dac=a_dac, a1_dac3=dac_of[3], a1_dac2=dac_of[2], a1_dac1=dac_of[1],
+                  int1_pole=pole, int1_offset_v=offset,
                   int1_settle_lin=0.0, int1_settle_sq=sq, int1_feed=feed, int1_noise_v=noise, int1_swing_v=SWING_V,
                   int1_glitch3_v=glitch[3], int1_glitch2_v=glitch[2], int1_glitch1_v=glitch[1],
                   a2=a2, int2_pole=p2, int2_offset_v=a2_off / a2, int2_swing_v=SWING_V,

@@ -7,6 +7,9 @@ package model_params;
     real vref_v;
     real a1_in;
     real a1_dac;
+    real a1_dac3;
+    real a1_dac2;
+    real a1_dac1;
     real int1_pole;
     real int1_offset_v;
     real int1_settle_lin;
@@ -27,7 +30,7 @@ package model_params;
     real comp_offset_v;
     real comp_noise_v;
 
-    localparam int COUNT = 22;
+    localparam int COUNT = 25;
 
     function automatic string trim(string text);
         int first = 0;
@@ -45,6 +48,9 @@ package model_params;
             "vref_v":          vref_v = value;
             "a1_in":           a1_in = value;
             "a1_dac":          a1_dac = value;
+            "a1_dac3":         a1_dac3 = value;
+            "a1_dac2":         a1_dac2 = value;
+            "a1_dac1":         a1_dac1 = value;
             "int1_pole":       int1_pole = value;
             "int1_offset_v":   int1_offset_v = value;
             "int1_settle_lin": int1_settle_lin = value;

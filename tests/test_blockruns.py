@@ -11,12 +11,16 @@ TRUE = dict(pole=0.9985, a_in=0.2480, a_dac=0.2510, offset=0.8e-3, sq=2e-3, feed
             p2=0.9990, a2=0.1970, off2=-0.5e-3, wu=0.031, w1=0.245, w2=0.61, c=0.2e-3)
 
 
-def synthetic(true, glitches=None):
-    """Readings of the loop equations for the deck's stimulus; glitches add to x1 when a slice leaves."""
+def synthetic(true, glitches=None, dacs=None):
+    """Readings of the loop equations for the deck's stimulus; glitches add to x1 when a slice
+    leaves, and dacs gives the DAC gain with 3, 2 and 1 slices on."""
     u, v = blockruns.stimulus(VREF)
+    spans = blockruns.slice_spans(len(u))
     x1, x2 = [0.0], [0.0]
     for k in range(len(u)):
-        e = true["a_in"] * (u[k] + true["offset"]) - true["a_dac"] * v[k] * VREF
+        count = next(n for n, (first, last) in spans.items() if first <= k < last)
+        dac = dacs[count] if dacs and count in dacs else true["a_dac"]
+        e = true["a_in"] * (u[k] + true["offset"]) - dac * v[k] * VREF
         step = e * (1 - true["sq"] * abs(e))
         for slice_, cycle in LEAVE_CYCLES.items():
             if glitches and cycle == k:
@@ -61,7 +65,29 @@ def test_fit_recovers_a_known_loop():
     assert params["int1_glitch3_v"] == pytest.approx(1.5e-3, abs=1e-9)
     assert params["int1_glitch2_v"] == pytest.approx(-0.7e-3, abs=1e-9)
     assert params["int1_glitch1_v"] == pytest.approx(0.2e-3, abs=1e-9)
+    for name in ("a1_dac3", "a1_dac2", "a1_dac1"):
+        assert params[name] == pytest.approx(TRUE["a_dac"], rel=1e-6)
     assert max(residuals.values()) < 1e-9
+
+
+def test_dac_gain_of_each_slice_count_and_the_glitches_apart():
+    dacs = {3: 0.2535, 2: 0.2498, 1: 0.2470}
+    glitches = {3: 1.5e-3, 2: -0.7e-3, 1: 0.2e-3}
+    u, v, kept = synthetic(TRUE)
+    _, _, leaving = synthetic(TRUE, glitches, dacs)
+    params, _ = blockruns.fit(kept, leaving, u, v, VREF, 27.0)
+    assert params["a1_dac"] == pytest.approx(TRUE["a_dac"], rel=1e-5)
+    assert params["a1_dac3"] == pytest.approx(dacs[3], rel=1e-5)
+    assert params["a1_dac2"] == pytest.approx(dacs[2], rel=1e-5)
+    assert params["a1_dac1"] == pytest.approx(dacs[1], rel=1e-5)
+    for slice_, value in glitches.items():
+        assert params[f"int1_glitch{slice_}_v"] == pytest.approx(value, abs=1e-8)
+
+
+def test_slice_spans_follow_the_switch_offs():
+    assert blockruns.slice_spans(16) == {4: (0, 5), 3: (5, 9), 2: (9, 13), 1: (13, 16)}
+    with pytest.raises(BlockRunError):
+        blockruns.slice_spans(12)
 
 
 def test_input_and_dac_gains_are_not_swapped():

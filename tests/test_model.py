@@ -32,9 +32,24 @@ def test_estimates_follow_the_input_at_both_speeds(tmp_path):
 
 
 def test_a_doubled_dac_gain_halves_the_estimate(tmp_path):
-    path = with_params(tmp_path, a1_dac=0.5)
+    path = with_params(tmp_path, a1_dac=0.5, a1_dac3=0.5, a1_dac2=0.5, a1_dac1=0.5)
     codes = model.run(path, [("fast", 0.4)], tmp_path / "run")["codes"]
     assert model.estimates(codes, "fast", 0.96)[0] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_dac_gain_of_each_slice_count_acts_with_the_schedule(tmp_path):
+    ideal = model.run(IDEAL, [("fast", 0.4), ("fast", -0.4)], tmp_path / "ideal")["codes"]
+    moved = {}
+    for name in ("a1_dac3", "a1_dac1"):
+        path = with_params(tmp_path, **{name: 0.26})
+        on = model.run(path, [("fast", 0.4), ("fast", -0.4)], tmp_path / f"{name}_on")["codes"]
+        off = model.run(path, [("fast", 0.4), ("fast", -0.4)], tmp_path / f"{name}_off", slicing=False)["codes"]
+        assert off == ideal
+        # more DAC charge reads the input smaller, on either side
+        assert abs(on[0]) < abs(ideal[0]) and abs(on[1]) < abs(ideal[1])
+        moved[name] = ideal[0] - on[0]
+    # three slices are on in earlier cycles than one, where CoI2 weighs the decisions more
+    assert moved["a1_dac3"] > 2 * moved["a1_dac1"] > 0
 
 
 def test_input_offset_moves_every_estimate(tmp_path):
