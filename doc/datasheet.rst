@@ -143,10 +143,11 @@ row (bench)            limit        tt            slow_cold     fast_hot      so
 =====================  ===========  ============  ============  ============  ==================================
 inl (adc_dc)           <= 0.05 %FS  0.0046        0.0           0.0           schematic int1
 function (adc_dc)      <= 0.25 %FS  0.01453       0.0           0.0           schematic int1
-agreement (adc_dc)     <= 0.03 %FS  0.0           0.0           0.01453       model, block runs on the schematic [4]_
+agreement (adc_dc)     <= 0.03 %FS  0.0           0.0           0.01453       model, block runs on the schematic
 function_slow          <= 0.25 %FS  0.0146 [1]_   not run       not run       schematic int1
-sndr_slow              >= 80 dB     87.41         87.60 [2]_    87.52         model, block runs on the extracted [4]_
-sndr_fast (stretch)    >= 70 dB     71.19         71.00 [2]_    71.20         model, block runs on the extracted [4]_
+agreement, extracted   <= 0.03 %FS  0.01453 [4]_  not run       not run       model against the extracted int1
+sndr_slow              >= 80 dB     81.37 [2]_    81.89 [2]_    80.16 [2]_    model, block runs on the extracted
+sndr_fast (stretch)    >= 70 dB     67.12 [2]_    68.06 [2]_    66.44 [2]_    model, block runs on the extracted
 settling (int1_step)   <= 0.1 %     0.0364        0.0140        0.0262        extracted int1
 glitch, 12 seeds       <= 2 mV      9.23 unmet    6.67 unmet    12.14 unmet   extracted int1
 noise (int1_noise)     <= 15 uV     13.51         12.89         14.57         schematic, estimate [5]_
@@ -162,9 +163,9 @@ ctrl_flow violations   0            0             (no corner)                 ro
 =====================  ===========  ============  ============  ============  ==================================
 
 .. [1] CI run of commit 05f7e85, second try; the specification runs it at tt only.
-.. [2] ``signoff sim signoff/dolmen_slice.toml model_sndr`` on commit bd17170.
+.. [2] ``signoff sim signoff/dolmen_slice.toml model_sndr`` on commit d6c088d, with the DAC gain of each slice count.
 .. [3] ``make adc-typical`` on commit dc15eb9 (8.854 uA against 15.647 uA; 13.288 uW analog and 7.848 uW controller).
-.. [4] The model with block runs on the extraction fails agreement against conversions on the extracted int1.
+.. [4] The model with block runs on the extracted int1 (commit d6c088d) against four fast conversions on the extracted int1 (``make extracted-agreement`` on commit 24fc895, whose model with one DAC gain gave 0.24709).
 .. [5] Unmet at 1.08 V and 70 °C: 15.11 uV with ss and 15.04 uV with tt transistors (``signoff sim ... int1_noise --schematic`` on commit a1277da).
 
 Model and block runs
@@ -175,10 +176,13 @@ controller's own RTL. Its parameters come from block runs of int1, int2, the
 adder and the comparator at the corner, with the loop opened at the bit (see
 the design notes, Real-number model). On the extracted int1 the block runs
 show a DAC charge 3.0 % above the input charge and a -2.39 mV input offset
-at tt, where the schematic shows 0.03 % and 0.005 mV: a conversion through
-the drawn int1 would read about 3 % low. The whole-circuit conversions run on
-the schematic int1, so the table's inl and function figures do not include
-this.
+at tt, where the schematic shows 0.03 % and 0.005 mV, and the DAC charge
+per decision falls by 0.62 % to 0.90 % once slices leave. The model takes
+the DAC gain of each slice count from the run with slices leaving. Four fast
+conversions through the drawn int1 at tt read 2.1 % low at +/-0.7 V (code
+error 1.206 % FS, INL 0.0197 %, ``make extracted-agreement`` on commit
+24fc895). The whole-circuit conversions of the table run on the schematic
+int1, so its inl and function figures do not include this.
 
 Curves
 ------
@@ -191,7 +195,7 @@ the runs named under each.
    Model spectra of a -6 dBFS sine at both speeds, schedule running, 256
    conversions with the sine in bin 13, parameters from the block runs on
    the extracted int1 at tt (``signoff sim signoff/dolmen_slice.toml
-   model_sndr`` on commit bd17170, which gave 87.41 dB and 71.19 dB at tt).
+   model_sndr`` on commit d6c088d, which gave 81.37 dB and 67.12 dB at tt).
 
 .. figure:: curve_dc.png
 

@@ -1229,6 +1229,38 @@ agreement_pct = 0.0 %; the ideal loop's parameters differ by two code steps
 at +/-0.7 V (0.0145 % FS), and its decisions part from the transistors' at
 decision 77.
 
+The model held the DAC gain as slices left
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model with block runs on the extracted int1 had never been held against
+conversions on the extracted int1. ``make extracted-agreement`` on commit
+24fc895 did that at tt: four fast conversions on the extracted int1 gave
+-5892, -2120, 2080 and 5854, the model -5858, -2102, 2070 and 5824, so
+agreement_pct = 0.24709 % against 0.03 %, nearly all of it gain. The block
+run with slices leaving, against the one that keeps them on, shows why: with
+3, 2 and 1 slices on, x1 steps by 2.21, 1.52 and 1.57 mV less per decision
+out of 247 mV, following the sign of the decision and not of the input. On
+the drawn int1 the slices' DAC bottom-plate tracks couple into the other
+slices' summing nodes (8 fF from slice 3's Cd bottom plate to slice 0's Cs
+top plate, for example), and a disabled slice stops switching its tracks.
+The model took a1_dac from the all-on run and so held the DAC gain constant,
+and its glitch of each slice carried that cycle's DAC change as well.
+
+Fix: the fit takes a1_dac3, a1_dac2 and a1_dac1 over the cycles with 3, 2
+and 1 slices on, and each slice's glitch apart from them; the model's int1
+takes the DAC gain of the slices it has on. Refitted on the block runs of
+the same make run and held against its four conversions, the model gives
+-5894, -2118, 2082 and 5856, agreement_pct = 0.01453 % (two code steps). The
+SNDR figures fall with it, because a gain that changes within a conversion
+leaves a pattern error that CoI2 does not weight away: model_sndr (``signoff
+sim``, commit d6c088d) gives sndr_slow 81.37 dB (tt), 81.89 dB (slow_cold) and
+80.16 dB (fast_hot), and sndr_fast 67.12, 68.06 and 66.44 dB, where the
+constant gain gave 87.4 to 88.2 dB and 70.7 to 71.3 dB. The coupling itself
+is left in the drawing, because sndr_slow holds at every corner and the
+grounded shields that cut it cost the settling row (Slices leave a step on
+the extracted X). The fast-speed stretch row is unmet (signoff/pending,
+sndr_fast_stretch).
+
 Block runs held CI's job slots
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -46,10 +46,11 @@ conversion's priority) have not been through a full CI run. The datasheet
 |---|---|---|---|
 | inl, adc_dc | ≤ 0.05 % FS | 0.0046 % (tt), 0.0 % (slow_cold, fast_hot) | schematic int1, CI run of 4973c92 |
 | function, adc_dc | ≤ 0.25 % FS | 0.01453 % (tt), 0.0 % (slow_cold, fast_hot); dout equal to the bits, tries 1 everywhere | schematic int1, CI run of 4973c92 |
-| agreement, adc_dc | ≤ 0.03 % FS | 0.0 % (tt, slow_cold), 0.01453 % (fast_hot) | model with block runs on the schematic int1 against the transistor codes, CI run of 4973c92; the model with block runs on the extraction fails agreement against conversions on the extracted int1 |
+| agreement, adc_dc | ≤ 0.03 % FS | 0.0 % (tt, slow_cold), 0.01453 % (fast_hot) | model with block runs on the schematic int1 against the transistor codes, CI run of 4973c92 |
+| agreement on the extraction, adc_dc_extracted (tt) | ≤ 0.03 % FS | 0.01453 % (two code steps) | model with the DAC gain of each slice count and block runs on the extracted int1 (commit d6c088d) against four conversions on the extracted int1, `make extracted-agreement` on commit 24fc895; the model of that commit, with one DAC gain, gave 0.24709 % |
 | function_slow, adc_slow (tt) | ≤ 0.25 % FS | 0.0146 % FS (+0.789766 V for +0.79 V), second try | schematic, CI run of 05f7e85, met again in that of 6c44666; stopped at its time limit in the CI run of 4973c92 |
-| sndr_slow, model_sndr | ≥ 80 dB | 87.41 dB (tt), 87.60 dB (slow_cold), 87.52 dB (fast_hot) | model, block runs on the extracted int1; tt and fast_hot CI run of 4973c92, slow_cold `signoff sim` on commit bd17170; the model with block runs on the extraction fails agreement against conversions on the extracted int1 |
-| sndr_fast (stretch), model_sndr | ≥ 70 dB | 71.19 dB (tt), 71.00 dB (slow_cold), 71.20 dB (fast_hot) | as sndr_slow; the model with block runs on the extraction fails agreement against conversions on the extracted int1 |
+| sndr_slow, model_sndr | ≥ 80 dB | 81.37 dB (tt), 81.89 dB (slow_cold), 80.16 dB (fast_hot) | model with the DAC gain of each slice count, block runs on the extracted int1, `signoff sim` on commit d6c088d |
+| sndr_fast (stretch), model_sndr | ≥ 70 dB | 67.12 dB (tt), 68.06 dB (slow_cold), 66.44 dB (fast_hot); **unmet** | as sndr_slow |
 | settling, int1_step | ≤ 0.1 % | 0.0364 % (tt), 0.0140 % (slow_cold), 0.0262 % (fast_hot) | extracted int1, CI run of 4973c92 (both configurations) |
 | glitch, int1_glitch, 12 seeds | ≤ 2 mV | 7.91 to 9.23 mV (tt), 5.16 to 6.67 mV (slow_cold), 10.86 to 12.14 mV (fast_hot) | extracted int1, CI run of 4973c92; **unmet** after three recorded attempts (design notes, Slices leave a step on the extracted X); the schematic gave at most 1.35 mV |
 | noise, int1_noise (estimate from .noise plus sampled kT/C) | ≤ 15 µV | 13.51 µV (tt), 12.89 µV (slow_cold), 14.57 µV (fast_hot); **unmet** at 1.08 V and 70 °C, 15.11 µV (ss) and 15.04 µV (tt) | schematic, CI run of 4973c92; 1.08 V and 70 °C `signoff sim ... int1_noise --schematic` on commit a1277da (signoff/pending, noise_hot_low) |
@@ -63,10 +64,12 @@ conversion's priority) have not been through a full CI run. The datasheet
 
 On the extracted int1 the model's block runs also show the DAC charge 3.0 %
 above the input charge and a -2.39 mV input offset at tt (0.03 % and
-0.005 mV on the schematic). The conversions run on the schematic int1, so
-inl and function do not see it; a conversion on the extraction would read
-about 3 % low (design notes, The extracted first integrator kicks X in phi1;
-signoff/pending, extracted_conversions).
+0.005 mV on the schematic). The conversions of CI run on the schematic int1,
+so inl and function do not see it. The four DC conversions on the extracted
+int1 at tt (`make extracted-agreement` on commit 24fc895) read 2.1 % low at
+±0.7 V, a code error of 1.206 % FS against the 0.25 % function row, with an
+INL of 0.0197 % (design notes, The extracted first integrator kicks X in
+phi1; signoff/pending, extracted_conversions).
 
 ### Layout of the first integrator
 
@@ -179,6 +182,12 @@ with ±1 mV of offset (the plan's ideal loop, or PARAMS=FILE for a block run's
 parameter file):
 
     make model-dc-sweep
+
+Run adc_dc's four conversions and the model's block runs on the extracted
+int1 at tt, with the model's agreement (about an hour on six cores, outside
+CI; the log lands in build/extracted_agreement):
+
+    make extracted-agreement
 
 Draw the datasheet curves from runs made before (a signoff run's folder,
 or SIGNOFF_RUN, POWER_RUN, DC_RUN and SNDR_RUN for single benches), and its
