@@ -166,7 +166,7 @@ ctrl_flow violations   0            0             (no corner)                 ro
 .. [2] ``signoff sim signoff/dolmen_slice.toml model_sndr`` on commit d6c088d, with the DAC gain of each slice count.
 .. [3] ``make adc-typical`` on commit dc15eb9 (8.854 uA against 15.647 uA; 13.288 uW analog and 7.848 uW controller).
 .. [4] The model with block runs on the extracted int1 (commit d6c088d) against four fast conversions on the extracted int1 (``make extracted-agreement`` on commit 24fc895, whose model with one DAC gain gave 0.24709).
-.. [5] Unmet at 1.08 V and 70 °C: 15.11 uV with ss and 15.04 uV with tt transistors (``signoff sim ... int1_noise --schematic`` on commit a1277da).
+.. [5] Unmet at 1.08 V and 70 °C: 15.11 uV with ss and 15.04 uV with tt transistors (``signoff sim ... int1_noise --schematic`` on commit a1277da). With the noise gain of the extracted top plates (1.381, int1_noise_drawn on commit 6220606) it is 16.95 uV (tt), 17.04 uV (ss) and 16.84 uV (ff) there.
 
 Model and block runs
 ~~~~~~~~~~~~~~~~~~~~

@@ -310,6 +310,19 @@ int1_step's operating point failed at tt
   lets gmin stepping converge at every corner. Any deck that starts with CLK
   low needs it.
 
+Noise over 15 uV at 1.08 V and 70 C
+  int1_noise met its row at the three corners, but at 1.08 V and 70 C it gave
+  15.11 uV with ss and 15.04 uV with tt transistors (``signoff sim ...
+  int1_noise --schematic`` on commit a1277da), because the slice OTA's noise
+  from 1 Hz to 1 kHz rises there (18.77 uV at ss, against 15.34 uV at
+  slow_cold). The bench also took the schematic's noise gain of 1.2. On the
+  drawn int1 each Cs top plate carries 34 fF to 56 fF of wiring that it
+  switches against, which raises the gain. int1_noise_drawn takes the gain and
+  the kT/C charge from the extracted top plates and runs the row at 1.08 V
+  and 70 C for each kind of transistor: gain 1.381 and 16.84 uV to 17.04 uV
+  (commit 6220606). The circuit is not mended yet (signoff/pending,
+  noise_drawn).
+
 The null input of every slice joined nothing
   int1 and int1_slice named their null-enable port NULL. ngspice takes a node
   named null as one global node and never maps a port of that name, so inside

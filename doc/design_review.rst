@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small
 ideal models, and reported only faults they could show. A second reading of the
 plan added two cases (R1 and R2), and the review of the first whole-circuit
-build added V1 to V9. P1 to P6 are faults that the project's own runs found
+build added V1 to V9. P1 to P7 are faults that the project's own runs found
 after that, P4 among them from the model's block runs. The table keeps each failing case, its
 severity, the fix and the bench or test that covers it. "Not run yet" means the
 covering bench or test does not exist or has not been run in CI.
@@ -215,3 +215,8 @@ covering bench or test does not exist or has not been run in CI.
      - The model held the DAC gain constant as slices left, while the drawn int1 loses up to 0.9 % of it, so against extracted conversions agreement was 0.247 % FS.
      - The model takes the DAC gain of each slice count from the block runs.
      - make extracted-agreement (0.0145 % FS at tt); model_sndr at every corner
+   * - P7
+     - minor
+     - At 1.08 V and 70 C the noise estimate exceeds 15 uV (15.11 uV ss, schematic gain), and the drawn top plates raise the noise gain from 1.2 to 1.38 (17.04 uV).
+     - Not mended yet; listed.
+     - int1_noise_drawn at 1.08 V and 70 C, every kind of transistor
