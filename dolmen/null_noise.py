@@ -132,12 +132,14 @@ def band_rms(freq, density, low=LOW):
     return math.sqrt(np.trapezoid(_on_grid(freq, density, grid), grid))
 
 
-def input_noise(ota_slice, ktc, null_slice):
+def input_noise(ota_slice, ktc, null_slice, gain=NOISE_GAIN):
     """Input-referred noise of a conversion from the per-slice OTA and null terms and the kT/C term."""
     terms = (ota_slice, ktc, null_slice)
     if not all(math.isfinite(t) and t >= 0 for t in terms):
         raise MeasureError(f"noise terms must be finite and not negative, got {terms}")
-    per_side = NOISE_GAIN / math.sqrt(SLICES)
+    if not (math.isfinite(gain) and gain >= 1):
+        raise MeasureError(f"noise gain must be at least 1, got {gain}")
+    per_side = gain / math.sqrt(SLICES)
     return math.sqrt((per_side * ota_slice) ** 2 + ktc ** 2 + (per_side * null_slice) ** 2)
 
 
@@ -167,15 +169,13 @@ def read_table(path, columns):
     return data
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("no run folder: give it or set SIGNOFF_DIR")
+def figures(folder):
+    """The deck's terms and the held null's, from a run folder of the int1_noise deck."""
     folder = Path(folder)
     try:
         printed = log_figures((folder / "run.log").read_text(), ["ota_slice_uv", "ktc_uv", "held_gain"])
     except OSError as error:
-        raise SystemExit(f"cannot read the deck's log: {error}")
+        raise MeasureError(f"cannot read the deck's log: {error}") from None
     if printed["held_gain"] <= 0:
         raise MeasureError(f"held_gain = {printed['held_gain']} must be positive")
     gain = read_table(folder / "null_gain.txt", 1)
@@ -183,12 +183,19 @@ def main(argv):
     freq, held = spectrum[:, 0], (spectrum[:, 1] / printed["held_gain"]) ** 2
 
     tau = loop_tau(gain[:, 0], gain[:, 1])
-    loop_uv = band_rms(freq, held) * 1e6
-    held_uv = math.sqrt(held_variance(freq, held, tau, WINDOW, cycles("slow") * PERIOD)) * 1e6
-    print(f"null_tau_us = {tau * 1e6:.4f}")
-    print(f"null_loop_slice_uv = {loop_uv:.4f}")
-    print(f"null_slice_uv = {held_uv:.4f}")
-    print(f"noise_uv = {input_noise(printed['ota_slice_uv'], printed['ktc_uv'], held_uv):.4f}")
+    return dict(printed, null_tau_us=tau * 1e6, null_loop_slice_uv=band_rms(freq, held) * 1e6,
+                null_slice_uv=math.sqrt(held_variance(freq, held, tau, WINDOW, cycles("slow") * PERIOD)) * 1e6)
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("no run folder: give it or set SIGNOFF_DIR")
+    terms = figures(folder)
+    print(f"null_tau_us = {terms['null_tau_us']:.4f}")
+    print(f"null_loop_slice_uv = {terms['null_loop_slice_uv']:.4f}")
+    print(f"null_slice_uv = {terms['null_slice_uv']:.4f}")
+    print(f"noise_uv = {input_noise(terms['ota_slice_uv'], terms['ktc_uv'], terms['null_slice_uv']):.4f}")
 
 
 if __name__ == "__main__":
