@@ -16,12 +16,14 @@ MIM_AREA_F = 1.5e-15
 MIM_EDGE_F = 40e-18
 
 # The figure is an estimate, like int1_noise. Each Cs top plate of the drawn int1 carries wiring
-# capacitance, and all of it except the part to the slice's own summing node on that side is
-# switched between VCM (phi1) and the virtual ground (phi2), as Cd is. So it adds to the noise
-# gain (Cs + Cd + Cwire)/Cs of the OTA and null terms and to the charge of the sampled kT/C.
-# Wiring to the other slices' summing nodes is counted as well. On the same side it cancels in
-# the sum of the slices, so the figure errs high.
+# capacitance, and the part of it that the plate switches against moves charge into Cint every
+# cycle, as Cd does. So it adds to the noise gain (Cs + Cd + Cwire)/Cs of the OTA and null terms
+# and to the charge of the sampled kT/C. The plate goes from VCM (phi1) to its virtual ground
+# (phi2), and so does every summing node on the same side in every slice, so wiring between them
+# carries no charge into the sum of the slices and is left out. Wiring to a summing node of the
+# other side moves twice the differential charge and counts twice. The rest counts once.
 SIDES = {"p": ("ctp", "cbp", "vgp"), "n": ("ctn", "cbn", "vgn")}
+OPPOSITE = {"p": "n", "n": "p"}
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -61,11 +63,22 @@ def capacitors(text):
     return found
 
 
+def weight(net, side):
+    """How many times wiring from a top plate on 'side' to 'net' counts in the noise gain."""
+    match = re.fullmatch(r"xs\d+_(\w+)", net)
+    kind = match.group(1) if match else None
+    if kind in (SIDES[side][0], SIDES[side][2]):
+        return 0
+    if kind in (SIDES[OPPOSITE[side]][0], SIDES[OPPOSITE[side]][2]):
+        return 2
+    return 1
+
+
 def top_plates(text):
     """Cs, Cd and switched wiring of every slice side, {(slice, side): dict} in farads.
 
     Cs is the MIM from the top plate to the input plate, Cd every other MIM on the top plate,
-    and the wiring every plain capacitor on it except the one to its own virtual ground.
+    and the wiring the plain capacitors on it, each taken weight() times.
     """
     caps = capacitors(text)
     slices = sorted({int(m.group(1)) for a, b, _, _ in caps for m in
@@ -74,9 +87,10 @@ def top_plates(text):
         raise MeasureError("the netlist has no slice top plate (xsN_ctp): not a flat int1")
     plates = {}
     for index in slices:
-        for side, (top, bottom, ground) in SIDES.items():
-            top, bottom, ground = (f"xs{index}_{name}" for name in (top, bottom, ground))
+        for side, (top, bottom, _) in SIDES.items():
+            top, bottom = f"xs{index}_{top}", f"xs{index}_{bottom}"
             sampling = switched = wiring = 0.0
+            found = False
             for a, b, farads, is_mim in caps:
                 if top not in (a, b) or a == b:
                     continue
@@ -85,13 +99,14 @@ def top_plates(text):
                     sampling += farads
                 elif is_mim:
                     switched += farads
-                elif other != ground:
-                    wiring += farads
+                else:
+                    found = True
+                    wiring += weight(other, side) * farads
             if sampling <= 0:
                 raise MeasureError(f"slice {index}: no Cs from {top} to {bottom}")
             if switched <= 0:
                 raise MeasureError(f"slice {index}: no Cd on {top}")
-            if wiring <= 0:
+            if not found:
                 raise MeasureError(f"slice {index}: {top} has no wiring capacitance, so the netlist is not extracted")
             plates[(index, side)] = dict(cs=sampling, cd=switched, wire=wiring)
     return plates

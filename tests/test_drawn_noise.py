@@ -55,6 +55,22 @@ def test_top_plate_wiring_leaves_out_the_own_virtual_ground():
         assert plate["cd"] == pytest.approx(CD)
 
 
+def test_wiring_between_summing_nodes_counts_by_side():
+    lines = netlist(EVEN).splitlines()[:-1] + [
+        "Cx1 xs0_ctp xs1_ctp 14f",
+        "Cx2 xs2_vgp xs0_ctp 3f",
+        "Cx3 xs0_ctp xs0_ctn 1f",
+        "Cx4 xs3_vgn xs0_ctp 2f",
+        "Cx5 xs1_ctn xs2_ctn 9f",
+        ".ends",
+    ]
+    plates = drawn_noise.top_plates("\n".join(lines))
+    assert plates[(0, "p")]["wire"] == pytest.approx((60 + 2 * 1 + 2 * 2) * 1e-15, rel=1e-6)
+    assert plates[(0, "n")]["wire"] == pytest.approx((60 + 2 * 1) * 1e-15, rel=1e-6)
+    assert plates[(1, "n")]["wire"] == pytest.approx(60e-15, rel=1e-6)
+    assert plates[(1, "p")]["wire"] == pytest.approx(60e-15, rel=1e-6)
+
+
 def test_gain_of_known_plates():
     plates = drawn_noise.top_plates(netlist(EVEN))
     expected = (CS + CD + 60e-15) / CS
