@@ -2,8 +2,8 @@
 .subckt ota1 INP INN OUTP OUTN SNP SNN VCM HP HN IB ENB VDD VSS
 
 * input pair
-XM1 FN INP TAIL VSS sg13_lv_nmos w=40u l=1u ng=4  $ 40 um2, 5.8 uV of 1/f, gm/ID 27 at 70 C, 0.8 uA
-XM2 FP INN TAIL VSS sg13_lv_nmos w=40u l=1u ng=4
+XM1 FN INP TAIL VSS sg13_lv_nmos w=40u l=2u ng=4  $ 80 um2, 4.3 uV of 1/f, gm/ID 27 at 70 C, 0.88 uA
+XM2 FP INN TAIL VSS sg13_lv_nmos w=40u l=2u ng=4
 
 * nulling pair
 * It has its own tail, so it can never take more than an eighth of the folding current. The
@@ -15,22 +15,22 @@ XMA2 FP HN TAILA VSS sg13_lv_nmos w=0.15u l=80u
 XMTA TAILA BN VSS VSS sg13_lv_nmos w=1u l=2u  $ triode at 30 to 40 mV, wide enough for 6 mV of range
 
 * tail
-XMT TAIL BN VSS VSS sg13_lv_nmos w=6u l=2u ng=2  $ 1.6 uA, sized at the fast_hot DIBL
+XMT TAIL BN VSS VSS sg13_lv_nmos w=6.8u l=2u ng=2  $ 1.75 uA, sized at the fast_hot DIBL
 
 * folding sources
-* Long, so their 1/f noise is small at the input. They are not longer because their gate
+* Long, so their 1/f noise is small at the input. They are no larger because their gate
 * charge moves when a slice wakes, and IB must settle from that kick within a cycle.
-XM3 FN IB VDD VDD sg13_lv_pmos w=4u l=4u  $ 1.3 uA at VSD 0.2 V, gm/ID 9
-XM4 FP IB VDD VDD sg13_lv_pmos w=4u l=4u
+XM3 FN IB VDD VDD sg13_lv_pmos w=4.9u l=4.9u  $ 1.3 uA at VSD 0.18 V, 7.9 uV at the input
+XM4 FP IB VDD VDD sg13_lv_pmos w=4.9u l=4.9u
 
 * cascodes
-* The PMOS cascodes share IB, so VSD of the sources is the difference of two VSG (0.16 V at slow_cold).
-XM5 OUTN IB FN VDD sg13_lv_pmos w=4u l=0.5u  $ VSG 0.31 V at 0.4 uA and 70 C
-XM6 OUTP IB FP VDD sg13_lv_pmos w=4u l=0.5u
+* The PMOS cascodes share IB, so VSD of the sources is the difference of two VSG (0.18 V at slow_cold).
+XM5 OUTN IB FN VDD sg13_lv_pmos w=8u l=1u  $ VSG 0.28 V at 0.3 uA and 70 C, 8 um2 against 1/f
+XM6 OUTP IB FP VDD sg13_lv_pmos w=8u l=1u
 XM7 OUTN BC SN VSS sg13_lv_nmos w=4u l=1u  $ gm/ID 28 at 0.4 uA
 XM8 OUTP BC SP VSS sg13_lv_nmos w=4u l=1u
-XM9 SN CMN VSS VSS sg13_lv_nmos w=1u l=4u  $ 0.4 uA, twice XMDC, 5.6 uV at the input
-XM10 SP CMN VSS VSS sg13_lv_nmos w=1u l=4u
+XM9 SN CMN VSS VSS sg13_lv_nmos w=1.22u l=4.9u  $ 0.3 uA, 1.4 times XMDC, 3.4 uV at the input
+XM10 SP CMN VSS VSS sg13_lv_nmos w=1.22u l=4.9u
 
 * slew boost sinks
 * They carry no current at rest, so their diodes add no noise. The CMFB drives both main
@@ -71,12 +71,12 @@ XMCT1 CT1 BN VSS VSS sg13_lv_nmos w=1u l=2u  $ 0.2 uA
 XMCT2 CT2 BN VSS VSS sg13_lv_nmos w=1u l=2u
 XMCA CMA CMA VDD VDD sg13_lv_pmos w=1u l=2u
 XMCB CMN CMA VDD VDD sg13_lv_pmos w=1u l=2u  $ 0.2 uA
-XMDC CMN CMN VSS VSS sg13_lv_nmos w=0.5u l=4u
+XMDC CMN CMN VSS VSS sg13_lv_nmos w=0.86u l=4.9u
 
 * bias
 * IB always flows in XMP0, so a disabled slice never moves the bias block's sink.
-XMP0 IB IB VDD VDD sg13_lv_pmos w=0.62u l=4u  $ VSG 0.55 V at 0.25 uA
-XMPN BX IB VDD VDD sg13_lv_pmos w=0.62u l=4u  $ 0.25 uA
+XMP0 IB IB VDD VDD sg13_lv_pmos w=0.76u l=4.9u  $ VSG 0.55 V at 0.25 uA
+XMPN BX IB VDD VDD sg13_lv_pmos w=0.76u l=4.9u  $ 0.25 uA
 XMSX BX ENB BC VDD sg13_lv_pmos w=1u l=0.13u
 XMNC BC BC BN VSS sg13_lv_nmos w=4u l=1u  $ cascode gate 0.17 V above BN
 XMNT BN BN VSS VSS sg13_lv_nmos w=1.25u l=2u

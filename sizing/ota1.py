@@ -5,14 +5,14 @@ import numpy as np
 from dolmen import gmid, kit
 
 I_BIAS = 0.25e-6
-I_TAIL = 1.6e-6
+I_TAIL = 1.75e-6
 I_AUX = I_TAIL / 8
-I_BRANCH = 0.4e-6
+I_BRANCH = 0.3e-6
 CS, CD, CINT = 254e-15, 51e-15, 1018e-15
 CX = 150e-15                # X load per side: int2, adder and wiring
 C_OUT = 30e-15              # own drain and wire capacitance at each output
 C_SWITCH = 10e-15           # S3, wiring and the nulling pair at each virtual ground
-NOISE_BUDGET = 19e-6        # per slice at its virtual ground, 1 Hz to 1 kHz
+NOISE_BUDGET = 15e-6        # per slice at its virtual ground, 1 Hz to 1 kHz; int1_noise_drawn decides
 T_PHASE = 446e-9
 
 
@@ -67,12 +67,13 @@ def main():
     hot = "tt_hot"
 
     # input pair: area for 1/f first, then gm at 70 C
+    # A longer pair adds gate charge at the virtual ground, so settling sets the length.
     i_in = (I_TAIL) / 2
-    w_in, l_in = 40.0, 1.0
+    w_in, l_in = 40.0, 2.0
     op_in = point(hot, "nmos", l_in, w_in, i_in)
     gm = op_in["gm_id"] * i_in
     v_in = gate_noise(hot, "nmos", l_in, w_in, i_in)
-    print(f"XM1 XM2     w={w_in:g}u l={l_in:g}u ng=4   {w_in*l_in:.0f} um2, {v_in*1e6:.1f} uV each (1 Hz to 1 kHz), "
+    print(f"XM1 XM2     w={w_in:g}u l={l_in:g}u ng=4    {w_in*l_in:.0f} um2, {v_in*1e6:.1f} uV each (1 Hz to 1 kHz), "
           f"gm/ID {op_in['gm_id']:.1f} at 70 C, {i_in*1e6:.2f} uA")
 
     # nulling pair on its own tail, an eighth of the main pair
@@ -95,42 +96,50 @@ def main():
         dibl[corner] = (current_at(corner, "nmos", 2.0, 1.0, v_bn, v_tail)
                         / current_at(corner, "nmos", 2.0, 1.0, v_bn, v_bn))
         print(f"            {corner}: tail node {v_tail:.2f} V, diode {v_bn:.2f} V, DIBL x{dibl[corner]:.2f}")
-    w_tail = np.floor(I_TAIL / I_BIAS * 1.25 / max(dibl.values()) * 2) / 2
-    print(f"XMT         w={w_tail:g}u l=2u ng=2      {w_tail/1.25:.1f} times the diode width for {I_TAIL*1e6:.1f} uA")
+    w_tail = np.floor(I_TAIL / I_BIAS * 1.25 / max(dibl.values()) * 5) / 5
+    print(f"XMT         w={w_tail:g}u l=2u ng=2      {w_tail/1.25:.1f} times the diode width for {I_TAIL*1e6:.2f} uA")
 
-    # folding sources: long, out of the signal path
+    # folding sources: area for 1/f, as much as the IB line's wake allows (int1_wake)
+    # The diode and the sources keep their W/L of 0.62u/4u and 4u/4u, so IB sits where the bias
+    # block expects it and the folding current stays. The wider tail takes more of it, which
+    # raises gm and leaves the cascode branches about 0.3 uA.
     i_p = i_in + I_AUX / 2 + I_BRANCH
-    w_p, l_p = 4.0, 4.0
+    l_p = 4.9
+    w_diode = round(0.62 * l_p / 4, 2)
+    w_p = l_p
     op_p = point(hot, "pmos", l_p, w_p, i_p)
-    op_c = point(hot, "pmos", 0.5, 4.0, I_BRANCH)
+    op_c = point(hot, "pmos", 1.0, 8.0, I_BRANCH)
     v_p = gate_noise(hot, "pmos", l_p, w_p, i_p)
     share_p = v_p * op_p["gm_id"] * i_p / gm
-    print(f"XM3 XM4     w={w_p:g}u l={l_p:g}u         {i_p*1e6:.2f} uA, gm/ID {op_p['gm_id']:.1f}, "
-          f"{share_p*1e6:.1f} uV each at the input; L stays at 4 um so IB settles within a cycle of a wake")
+    print(f"XM3 XM4     w={w_p:g}u l={l_p:g}u      {i_p*1e6:.2f} uA, gm/ID {op_p['gm_id']:.1f}, "
+          f"{share_p*1e6:.1f} uV each at the input")
     # The sources sit at VSD 0.18 V against their diode's 0.55 V, which the tables' VDS grid
-    # resolves poorly, so the diode width comes from a DC run of the mirror itself.
-    for w_diode in np.arange(0.80, 0.45, -0.02):
-        if mirror_current("tt", w_diode, w_p, l_p, 0.18) >= i_p:
-            break
+    # resolves poorly, so their current comes from a DC run of the mirror itself.
     print(f"XMP0 XMPN   w={w_diode:.2f}u l={l_p:g}u      {I_BIAS*1e6:.2f} uA each, "
           f"{mirror_current('tt', w_diode, w_p, l_p, 0.18)*1e6:.2f} uA in a source at VSD 0.18 V")
     for corner in ("tt", "slow_cold", "fast_hot"):
-        vsd = point(corner, "pmos", l_p, w_p, i_p)["vgs"] - point(corner, "pmos", 0.5, 4.0, I_BRANCH)["vgs"]
+        vsd = point(corner, "pmos", l_p, w_p, i_p)["vgs"] - point(corner, "pmos", 1.0, 8.0, I_BRANCH)["vgs"]
         print(f"            VSD of the sources {vsd:.2f} V at {corner} (cascodes share their gate)")
-    print(f"XM5 XM6     w=4u l=0.5u            VSG {op_c['vgs']:.2f} V at {I_BRANCH*1e6:.1f} uA")
+    print(f"XM5 XM6     w=8u l=1u              VSG {op_c['vgs']:.2f} V at {I_BRANCH*1e6:.1f} uA, 8 um2 against 1/f")
 
     # sinks and their diodes
-    op_s = point(hot, "nmos", 4.0, 1.0, I_BRANCH)
-    v_s = gate_noise(hot, "nmos", 4.0, 1.0, I_BRANCH)
+    # Area for 1/f at the W/L of 1u/4u. More gate on CMN slows the output common mode of a
+    # waking slice (int1_wake).
+    w_s, l_s = 1.22, 4.9
+    op_s = point(hot, "nmos", l_s, w_s, I_BRANCH)
+    v_s = gate_noise(hot, "nmos", l_s, w_s, I_BRANCH)
     share_s = v_s * op_s["gm_id"] * I_BRANCH / gm
-    print(f"XM9 XM10    w=1u l=4u              {I_BRANCH*1e6:.1f} uA, twice XMDC (w=0.5u), "
+    # The sinks carry what the tail leaves against the 0.2 uA of XMDC, so a sink is 1.4 times
+    # XMDC. The CMFB pairs then sit balanced with the output common mode where it was with
+    # 0.4 uA sinks, and a waking slice's common mode settles in time (int1_wake).
+    print(f"XM9 XM10    w={w_s:g}u l={l_s:g}u       {I_BRANCH*1e6:.1f} uA, 1.4 times XMDC (w={w_s / 1.42:.2f}u), "
           f"{share_s*1e6:.1f} uV each at the input")
     op_n = point("tt", "nmos", 1.0, 4.0, I_BRANCH)
     print(f"XM7 XM8     w=4u l=1u              gm/ID {op_n['gm_id']:.1f}, VGS {op_n['vgs']:.2f} V")
 
     # noise of one slice at its virtual ground
     total = np.sqrt(2 * v_in**2 + 2 * share_p**2 + 2 * share_s**2)
-    print(f"  slice 1/f estimate {total*1e6:.1f} uV against {NOISE_BUDGET*1e6:.0f} uV")
+    print(f"  slice 1/f estimate {total*1e6:.1f} uV against {NOISE_BUDGET*1e6:.1f} uV")
 
     # folding-node clamps and slew sensors
     # The clamp diode takes the pair's excess current once a folding node collapses, and the
