@@ -19,6 +19,10 @@ int1_wake: one slice woken from either rail, X loaded by int2, the adder and the
 .include $ROOT/cells/int2.spice
 .include $ROOT/benches/clock_corners.inc
 
+* The kit's models stop with 'timestep too small' 3.6 ns after the first CLK fall at slow_cold,
+* in the held-null run from the low rail. A tighter truncation-error check runs through and
+* moves no reading at the three corners.
+.option trtol=1
 .param tper=952n thalf=476n tedge=2n tclk=5n ton=1.003u
 .param vstart=0 hold_p=0.6 hold_n=0.6 tnull=100u toff=100u
 
@@ -40,9 +44,9 @@ VINN inn_src 0 {vcm}
 RINN inn_src inn 1k
 
 * the other slices' bias lines, each on the diode that its slice presents
-XMB1 ib1 ib1 vdd1 vdd1 sg13_lv_pmos w=0.62u l=4u
-XMB2 ib2 ib2 vdd1 vdd1 sg13_lv_pmos w=0.62u l=4u
-XMB3 ib3 ib3 vdd1 vdd1 sg13_lv_pmos w=0.62u l=4u
+XMB1 ib1 ib1 vdd1 vdd1 sg13_lv_pmos w=0.76u l=4.9u
+XMB2 ib2 ib2 vdd1 vdd1 sg13_lv_pmos w=0.76u l=4.9u
+XMB3 ib3 ib3 vdd1 vdd1 sg13_lv_pmos w=0.76u l=4.9u
 
 * clock
 XCLKSRC clk_src 0 clock_corners period={tper} delay={tclk}
