@@ -150,7 +150,8 @@ sndr_slow              >= 80 dB     81.37 [2]_    81.89 [2]_    80.16 [2]_    mo
 sndr_fast (stretch)    >= 70 dB     67.12 [2]_    68.06 [2]_    66.44 [2]_    model, block runs on the extracted
 settling (int1_step)   <= 0.1 %     0.0364        0.0140        0.0262        extracted int1
 glitch, 12 seeds       <= 2 mV      9.23 unmet    6.67 unmet    12.14 unmet   extracted int1
-noise (int1_noise)     <= 15 uV     13.51         12.89         14.57         schematic, estimate [5]_
+noise (int1_noise)     <= 15 uV     11.18 [5]_    10.57 [5]_    12.40 [5]_    schematic, estimate
+noise_drawn, 1.08 V    <= 15 uV     13.77 [5]_    13.67 [5]_    14.06 [5]_    extracted top plates, estimate
 wakeup (int1_wake)     <= 2 us      1.374         1.374         1.374         schematic
 ota1 phase margin      >= 60 deg    82.35         86.01         81.08         schematic
 ota1 CM margin         >= 45 deg    76.73         78.45         75.53         schematic
@@ -166,7 +167,7 @@ ctrl_flow violations   0            0             (no corner)                 ro
 .. [2] ``signoff sim signoff/dolmen_slice.toml model_sndr`` on commit d6c088d, with the DAC gain of each slice count.
 .. [3] ``make adc-typical`` on commit dc15eb9 (8.854 uA against 15.647 uA; 13.288 uW analog and 7.848 uW controller).
 .. [4] The model with block runs on the extracted int1 (commit d6c088d) against four fast conversions on the extracted int1 (``make extracted-agreement`` on commit 24fc895, whose model with one DAC gain gave 0.24709).
-.. [5] Unmet at 1.08 V and 70 °C: 15.11 uV with ss and 15.04 uV with tt transistors (``signoff sim ... int1_noise --schematic`` on commit a1277da). With the noise gain of the extracted top plates (1.381, int1_noise_drawn on commit 6220606) it is 16.95 uV (tt), 17.04 uV (ss) and 16.84 uV (ff) there.
+.. [5] ``signoff sim`` on commit 2b16ffb. noise_drawn runs int1_noise at 1.08 V and 70 °C with the tt, ss and ff transistors of each column, with the noise gain (1.381) and kT/C of the extracted Cs top plates.
 
 Model and block runs
 ~~~~~~~~~~~~~~~~~~~~
@@ -212,5 +213,5 @@ the runs named under each.
 
 .. figure:: int1_layout.png
 
-   Layout of the first integrator, 479.6 um by 872.4 um, four slices
+   Layout of the first integrator, 479.6 um by 888.4 um, four slices
    interleaved about a shared core (``make int1-picture``).

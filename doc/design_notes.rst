@@ -313,15 +313,32 @@ int1_step's operating point failed at tt
 Noise over 15 uV at 1.08 V and 70 C
   int1_noise met its row at the three corners, but at 1.08 V and 70 C it gave
   15.11 uV with ss and 15.04 uV with tt transistors (``signoff sim ...
-  int1_noise --schematic`` on commit a1277da), because the slice OTA's noise
-  from 1 Hz to 1 kHz rises there (18.77 uV at ss, against 15.34 uV at
-  slow_cold). The bench also took the schematic's noise gain of 1.2. On the
-  drawn int1 each Cs top plate carries 34 fF to 56 fF of wiring that it
-  switches against, which raises the gain. int1_noise_drawn takes the gain and
-  the kT/C charge from the extracted top plates and runs the row at 1.08 V
-  and 70 C for each kind of transistor: gain 1.381 and 16.84 uV to 17.04 uV
-  (commit 6220606). The circuit is not mended yet (signoff/pending,
-  noise_drawn).
+  int1_noise --schematic`` on commit a1277da). It also refers the OTA terms to
+  the input with the schematic's (Cs + Cd)/Cs = 1.2, while each extracted Cs
+  top plate carries 34 fF to 56 fF of wiring that switches between VCM and
+  the virtual ground, as Cd does. int1_noise_drawn takes the noise gain and
+  the kT/C from the extraction (gain 1.381) and gave 16.95 uV with tt,
+  17.04 uV with ss and 16.84 uV with ff transistors, all at 1.08 V and 70 C
+  (commit 6220606). At ss, 1.08 V and 70 C the folding sources gave 47 % of
+  the in-band noise, the sinks 26 %, the pair 15 % and the cascodes 12 %
+  (.noise of the slice network), and the held null is mostly their thermal
+  noise. Area alone was capped by int1_wake: four times the source area kicked
+  IB for too long, and four times the sink area slowed the common mode
+  through CMN. A wider tail lowers every term, but it leaves less current in
+  the sinks, and with XMDC unchanged the CMFB pairs sat unbalanced and a
+  waking slice's common mode settled a cycle late.
+
+  Fix: ota1 has a 1.75 uA tail, sinks at 1.4 times XMDC, 4.9u/4.9u sources,
+  1.22u/4.9u sinks, 8u/1u cascodes and a 40u/2u pair. On commit 2b16ffb
+  int1_noise_drawn gives 13.77, 13.67 and 14.06 uV and int1_noise 11.18,
+  10.57 and 12.40 uV at the three corners. int1_step on the extraction gives
+  0.0164 %, 0.0119 % and 0.00098 %, ota1_loop 76.1 to 79.8 degrees, int1_wake
+  1.374 us, and int1 draws 17.66 uA at tt, 3.2 % more (``signoff sim`` on
+  commit d55e5b3). On the same three fast_hot seeds int1_glitch moved from
+  11.92, 12.14 and 11.02 mV to 11.49, 11.70 and 11.87 mV. int1_wake's stand-in
+  diodes follow XMP0, and the bench runs with trtol=1, because at slow_cold
+  it stopped with 'timestep too small' 3.6 ns after the first clock fall; at
+  tt and fast_hot the option moves no reading.
 
 The null input of every slice joined nothing
   int1 and int1_slice named their null-enable port NULL. ngspice takes a node

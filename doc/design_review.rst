@@ -217,6 +217,6 @@ covering bench or test does not exist or has not been run in CI.
      - make extracted-agreement (0.0145 % FS at tt); model_sndr at every corner
    * - P7
      - minor
-     - At 1.08 V and 70 C the noise estimate exceeds 15 uV (15.11 uV ss, schematic gain), and the drawn top plates raise the noise gain from 1.2 to 1.38 (17.04 uV).
-     - Not mended yet; listed.
-     - int1_noise_drawn at 1.08 V and 70 C, every kind of transistor
+     - The noise row took the schematic's noise gain of 1.2; the extracted top plates give 1.38, and 17.04 uV at ss, 1.08 V, 70 C.
+     - ota1 resized: wider tail, larger sources, sinks, cascodes and pair.
+     - int1_noise_drawn at 1.08 V and 70 C: 13.67 to 14.06 uV

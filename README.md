@@ -53,7 +53,8 @@ conversion's priority) have not been through a full CI run. The datasheet
 | sndr_fast (stretch), model_sndr | ≥ 70 dB | 67.12 dB (tt), 68.06 dB (slow_cold), 66.44 dB (fast_hot); **unmet** | as sndr_slow |
 | settling, int1_step | ≤ 0.1 % | 0.0364 % (tt), 0.0140 % (slow_cold), 0.0262 % (fast_hot) | extracted int1, CI run of 4973c92 (both configurations) |
 | glitch, int1_glitch, 12 seeds | ≤ 2 mV | 7.91 to 9.23 mV (tt), 5.16 to 6.67 mV (slow_cold), 10.86 to 12.14 mV (fast_hot) | extracted int1, CI run of 4973c92; **unmet** after three recorded attempts (design notes, Slices leave a step on the extracted X); the schematic gave at most 1.35 mV |
-| noise, int1_noise (estimate from .noise plus sampled kT/C) | ≤ 15 µV | 13.51 µV (tt), 12.89 µV (slow_cold), 14.57 µV (fast_hot); **unmet** at 1.08 V and 70 °C, 15.11 µV (ss) and 15.04 µV (tt); with the extracted top plates (int1_noise_drawn, noise gain 1.381) 16.95 µV (tt), 17.04 µV (ss), 16.84 µV (ff) at 1.08 V and 70 °C | schematic, CI run of 4973c92; 1.08 V and 70 °C `signoff sim ... int1_noise --schematic` on commit a1277da, int1_noise_drawn on commit 6220606 (signoff/pending, noise_drawn) |
+| noise, int1_noise (estimate from .noise plus sampled kT/C) | ≤ 15 µV | 11.18 µV (tt), 10.57 µV (slow_cold), 12.40 µV (fast_hot) | schematic noise gain 1.2, `signoff sim` on commit 2b16ffb |
+| noise_drawn, int1_noise_drawn at 1.08 V and 70 °C (same estimate) | ≤ 15 µV | 13.77 µV (tt), 13.67 µV (ss), 14.06 µV (ff) | noise gain 1.381 and kT/C from the extracted top plates, `signoff sim` on commit 2b16ffb |
 | wake-up, int1_wake | ≤ 2 µs | 1.374 µs at every corner | schematic, CI run of 4973c92 |
 | ota1 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 81.1° to 86.0°, 75.5° to 78.4° (fast_hot worst) | schematic, CI run of 4973c92 |
 | ota2 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 89.5° to 102.3°, 85.8° to 90.2° | schematic, CI run of 4973c92 |
@@ -73,7 +74,7 @@ phi1; signoff/pending, extracted_conversions).
 
 ### Layout of the first integrator
 
-int1 measures 479.6 µm by 872.4 µm with 756 devices. The four slices sit in
+int1 measures 479.6 µm by 888.4 µm with 756 devices. The four slices sit in
 strips, two above and two below a shared core, with their input pairs, Cs,
 Cd and Cint interleaved so that their offsets match. The kit's KLayout DRC
 deck finds no error, LVS matches, and the planted via and slew-boost faults
