@@ -655,6 +655,19 @@ Conversion runtime
   fast conversion costs 13.0 CPU min at slow_cold (57.7 CPU s for the 10
   cycles) against the 5 min bound, so the bound is not met and stays listed.
 
+  KLU, which this ngspice is built with, then replaced Sparse 1.3 in every
+  configuration. On the decks that signoff wrote for commit 27b08ba at tt,
+  run by hand with other runs sharing the cores, a DC conversion (schematic)
+  took 1360 CPU s against 1438, an int1_glitch sample (extracted) 274 against
+  363 and a model block run (extracted) 221 against 286; the conversion gave
+  the same dout with x1 within 5.8 uV, and the glitch moves and the block
+  fit agree to six digits. The extracted netlist gains most, since its
+  matrix is larger. int1_glitch then took reltol 1e-3, as the conversions and
+  the block runs have: on sample 1 at tt and slow_cold and sample 2 at
+  fast_hot (KLU, by hand on the same decks) its moves differ from those at
+  reltol 1e-4 by at most 4.4 uV of 11.7 mV, and a sample takes 206 to 225
+  CPU s against 308 to 339.
+
 Solver settings against a reference run
   A fast conversion of +0.25 V at tt (schematic, commit 734289b) was run
   once with the deck's settings (reltol 1e-3, xtrtol=7, the clock corners)
