@@ -96,10 +96,10 @@ XCWBIT cbit 0 cparasitic c=15f
 .ic v(xdut.xs2.nm)={vdd} v(xdut.xs2.nmb)=0 v(xdut.xs2.ns)=0 v(xdut.xs2.nq)={vdd}
 .ic v(xdut.xs3.nm)={vdd} v(xdut.xs3.nmb)=0 v(xdut.xs3.ns)=0 v(xdut.xs3.nq)={vdd}
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
-* reltol 1e-3, as in the conversions and the model's block runs: on samples 1 at tt and
-* slow_cold and 2 at fast_hot the moves differ from reltol 1e-4 by at most 4.4 uV, in 27 to 39 %
-* less CPU time
-.option rshunt=1e11 reltol=1e-3
+* reltol 1e-3, as in the conversions and the model's block runs, and the KLU solver: on samples
+* 1 at tt and slow_cold and 2 at fast_hot the moves differ from reltol 1e-4 with Sparse 1.3 by at
+* most 4.4 uV, in about 40 % less CPU time (design notes, Conversion runtime)
+.option rshunt=1e11 reltol=1e-3 klu
 
 .control
 set num_threads=1

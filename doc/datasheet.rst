@@ -108,7 +108,8 @@ stays on. The table comes from an exhaustive search over every schedule
 (``make schedule``), which keeps the least mean first-integrator current
 while the CoI2-weighted noise rises at most 15 % above its all-on value. Its
 per-slice current and noise come from block runs of int1 at tt (``make
-schedule-weights``, schematic).
+schedule-weights``, schematic), taken before the slice OTA was resized for
+noise and not taken again since.
 
 =====  ===============  ===============================  ==================
 speed  k1, k2, k3       predicted current ratio           noise rise

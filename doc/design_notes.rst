@@ -199,7 +199,10 @@ previous table, (23, 63, 91), predicts a ratio of 0.632 and a noise rise of
 9.7 % at fast speed, near the 0.6354 that adc_power measured with it (CI run
 of commit 05f7e85, schematic). The predicted ratios count int1 at tt alone,
 without switching transients, and the noise rule rests on the estimate above.
-No conversion has been run with the new table yet.
+The weights were taken before the slice OTA was resized for noise (commit
+12209a6, about 3 % more slice current at tt), and make schedule-weights has
+not been run since, so the table above and rtl/schedule.svh are those of the
+earlier OTA; adc_power measures the ratio on the resized one.
 
 First integrator
 ----------------
@@ -655,18 +658,25 @@ Conversion runtime
   fast conversion costs 13.0 CPU min at slow_cold (57.7 CPU s for the 10
   cycles) against the 5 min bound, so the bound is not met and stays listed.
 
-  KLU, which this ngspice is built with, then replaced Sparse 1.3 in every
-  configuration. On the decks that signoff wrote for commit 27b08ba at tt,
-  run by hand with other runs sharing the cores, a DC conversion (schematic)
-  took 1360 CPU s against 1438, an int1_glitch sample (extracted) 274 against
-  363 and a model block run (extracted) 221 against 286; the conversion gave
-  the same dout with x1 within 5.8 uV, and the glitch moves and the block
-  fit agree to six digits. The extracted netlist gains most, since its
-  matrix is larger. int1_glitch then took reltol 1e-3, as the conversions and
-  the block runs have: on sample 1 at tt and slow_cold and sample 2 at
-  fast_hot (KLU, by hand on the same decks) its moves differ from those at
-  reltol 1e-4 by at most 4.4 uV of 11.7 mV, and a sample takes 206 to 225
-  CPU s against 308 to 339.
+  KLU, which this ngspice is built with, was then tried in place of Sparse
+  1.3. On the decks that signoff wrote for commit 27b08ba at tt, run by hand
+  with other runs sharing the cores, a DC conversion (schematic) took 1360
+  CPU s against 1438, an int1_glitch sample (extracted) 274 against 363 and
+  a model block run (extracted) 221 against 286. The conversion gave the
+  same dout with x1 within 5.8 uV, and the glitch moves and the block fit
+  agree to six digits; the extracted netlist gains most, since its matrix is
+  larger. With KLU in every configuration (CI run of commit e729da4, stopped
+  when it had failed), model_sndr gave the SNDR of the run before to the
+  printed 0.01 dB at the three corners, but int1_step on the extraction
+  stopped at fast_hot with "timestep too small" at 0.958 us on node refp.
+  KLU is therefore set in the two decks that gain most and were run through
+  at each corner with it, int1_glitch and the block runs, and every other
+  deck keeps Sparse 1.3; the conversions, which would gain 5 %, keep the
+  solver whose stops have been counted. int1_glitch also took reltol 1e-3,
+  as the conversions and the block runs have: on sample 1 at tt and
+  slow_cold and sample 2 at fast_hot (KLU, by hand on the same decks) its
+  moves differ from those at reltol 1e-4 by at most 4.4 uV of 11.7 mV, and a
+  sample takes 206 to 225 CPU s against 308 to 339.
 
 Solver settings against a reference run
   A fast conversion of +0.25 V at tt (schematic, commit 734289b) was run

@@ -18,7 +18,7 @@ def deck_inputs(work, corner):
     work.mkdir(parents=True, exist_ok=True)
     header = work / "header.spice"
     header.write_text(kit.header(corner) + ".param vrefp=1.0 vrefn=0.2 vcm=0.6 ibias=1e-6\n"
-                      + ".option reltol=1e-4 method=gear klu\n")
+                      + ".option reltol=1e-4 method=gear\n")
     netlist = work / "cells.spice"
     netlist.write_text("\n".join((kit.ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAVES))
     return header, netlist

@@ -108,7 +108,7 @@ the lowest priority (nice 19), so that it takes only cores that nothing else wan
 | one fast conversion at tt, deck settings (adc_dc, commit 734289b) | 1229 s to 1269 s |
 | one fast conversion at slow_cold, deck settings (adc_dc, commit 734289b) | 1009 s to 1057 s |
 | one fast conversion at tt, reltol 1e-4 and trtol 1 (reference run) | 2340 s |
-| one fast conversion at tt, deck settings, Sparse 1.3 and KLU (by hand on the deck that adc_dc wrote for commit 27b08ba, runs sharing the cores) | 1438 s and 1360 s |
+| one fast conversion at tt, deck settings, Sparse 1.3 and KLU (by hand on the deck that adc_dc wrote for commit 27b08ba, runs sharing the cores) | 1438 s and 1360 s; the conversions keep Sparse 1.3 |
 | one int1_glitch sample at tt, extracted, reltol 1e-4, Sparse 1.3 and KLU run side by side (the same way) | 363 s and 274 s |
 | the same sample with KLU at reltol 1e-4 and 1e-3, run side by side in a later batch | 312 s and 211 s |
 
