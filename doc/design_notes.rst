@@ -669,10 +669,15 @@ Conversion runtime
   when it had failed), model_sndr gave the SNDR of the run before to the
   printed 0.01 dB at the three corners, but int1_step on the extraction
   stopped at fast_hot with "timestep too small" at 0.958 us on node refp.
-  KLU is therefore set in the two decks that gain most and were run through
-  at each corner with it, int1_glitch and the block runs, and every other
-  deck keeps Sparse 1.3; the conversions, which would gain 5 %, keep the
-  solver whose stops have been counted. int1_glitch also took reltol 1e-3,
+  KLU was then set in the two decks that gain most, int1_glitch and the
+  block runs. In the next CI run (commit 6cf939b, stopped) the block runs
+  of adc_dc, on the schematic int1, had taken 15 CPU min each after 39
+  minutes and were still running, where one takes 199 CPU s with Sparse
+  1.3, and the same block run by hand with KLU had taken 196 CPU s without
+  ending when it was stopped. KLU therefore stays in int1_glitch alone, whose 36 samples ran
+  through with it in both CI runs and by hand at the three corners, and
+  every other deck keeps Sparse 1.3; the conversions, which would gain 5 %,
+  keep the solver whose stops have been counted. int1_glitch also took reltol 1e-3,
   as the conversions and the block runs have: on sample 1 at tt and
   slow_cold and sample 2 at fast_hot (KLU, by hand on the same decks) its
   moves differ from those at reltol 1e-4 by at most 4.4 uV of 11.7 mV, and a

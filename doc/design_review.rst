@@ -153,7 +153,7 @@ covering bench or test does not exist or has not been run in CI.
    * - V3
      - serious
      - CI took about 100 of its 120 minutes.
-     - The slow conversion starts first and races two output steps, the DC conversions run at lower priority, both configurations are signed off at once, and the conversions take the schematic of int1 rather than its extraction. xtrtol=7 cuts the cost of a conversion by 1.5 where it is used. int1_glitch and the block runs use KLU (about 0.75 of Sparse 1.3's CPU time on the extraction), and int1_glitch runs at the conversions' reltol of 1e-3.
+     - The slow conversion starts first and races two output steps, the DC conversions run at lower priority, both configurations are signed off at once, and the conversions take the schematic of int1 rather than its extraction. xtrtol=7 cuts the cost of a conversion by 1.5 where it is used. int1_glitch uses KLU (about 0.75 of Sparse 1.3's CPU time on the extraction) and the conversions' reltol of 1e-3.
      - .ci/run on a clean clone of commit 05f7e85 took 4770 s (79.5 min) on 8 cores. Not met (60 min); int1_glitch on the extraction and the twelve DC conversions take most of it
    * - V4
      - serious

@@ -93,9 +93,8 @@ XCWBIT cbit 0 cparasitic c=15f
 * model is compared with. Against signoff's reltol 1e-4 they took 31 % fewer time points on the
 * extracted int1 at tt and moved the fitted gains by 1e-5, the offset by 22 uV, the feed-through
 * by 0.002 mV/V and each glitch by at most 2 uV (design notes, Block runs at the conversions'
-* solver options). KLU takes about 0.77 of Sparse 1.3's CPU time on the extracted int1, and the
-* model gave the same SNDR to 0.01 dB at the three corners (design notes, Conversion runtime).
-.option reltol=1e-3 xtrtol=7 rshunt=1e11 klu
+* solver options).
+.option reltol=1e-3 xtrtol=7 rshunt=1e11
 
 .control
 set num_threads=1
