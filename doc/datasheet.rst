@@ -135,40 +135,40 @@ the table. Rows that miss are listed with their cause in the project's open
 items, and the glitch row misses on the extraction. ``make datasheet-table``
 writes the same table from a finished signoff run (its spec/values.csv).
 
-The figures come from the clean-clone CI run of commit 4973c92, except where a
-cell names another run: that run was stopped before adc_power and the slow
-conversion had ended (design notes, The slow conversion ran out of time in CI).
+The figures come from the clean-clone CI run of commit 512de55 (.ci/run with
+an empty HOME, SIGNOFF OPEN for signoff/dolmen_slice.toml with the glitch row
+open, SIGNOFF PASS for signoff/int1.toml), except where a cell names another
+run.
 
 =====================  ===========  ============  ============  ============  ==================================
 row (bench)            limit        tt            slow_cold     fast_hot      source
 =====================  ===========  ============  ============  ============  ==================================
 inl (adc_dc)           <= 0.05 %FS  0.0046        0.0           0.0           schematic int1
 function (adc_dc)      <= 0.25 %FS  0.01453       0.0           0.0           schematic int1
-agreement (adc_dc)     <= 0.03 %FS  0.0           0.0           0.01453       model, block runs on the schematic
-function_slow          <= 0.25 %FS  0.0146 [1]_   not run       not run       schematic int1
+agreement (adc_dc)     <= 0.03 %FS  0.0           0.0           0.0           model, block runs on the schematic
+function_slow          <= 0.25 %FS  0.01462       not run       not run       schematic int1, tt only by the specification
 agreement, extracted   <= 0.03 %FS  0.01453 [4]_  not run       not run       model against the extracted int1
-sndr_slow              >= 80 dB     81.37 [2]_    81.89 [2]_    80.16 [2]_    model, block runs on the extracted
-sndr_fast (stretch)    >= 70 dB     67.12 [2]_    68.06 [2]_    66.44 [2]_    model, block runs on the extracted
-settling (int1_step)   <= 0.1 %     0.0364        0.0140        0.0262        extracted int1
-glitch, 12 seeds       <= 2 mV      9.23 unmet    6.67 unmet    12.14 unmet   extracted int1
-noise (int1_noise)     <= 15 uV     11.18 [5]_    10.57 [5]_    12.40 [5]_    schematic, estimate
+sndr_slow              >= 80 dB     81.54         81.88         81.05         model, block runs on the extracted
+sndr_fast (stretch)    >= 70 dB     67.34 unmet   68.02 unmet   66.55 unmet   model, block runs on the extracted
+settling (int1_step)   <= 0.1 %     0.0164        0.0119        0.00098       extracted int1
+glitch, 12 seeds       <= 2 mV      9.09 unmet    6.37 unmet    12.09 unmet   extracted int1
+noise (int1_noise)     <= 15 uV     11.18         10.56         12.40         schematic, estimate
 noise_drawn, 1.08 V    <= 15 uV     13.77 [5]_    13.67 [5]_    14.06 [5]_    extracted top plates, estimate
 wakeup (int1_wake)     <= 2 us      1.374         1.374         1.374         schematic
-ota1 phase margin      >= 60 deg    82.35         86.01         81.08         schematic
-ota1 CM margin         >= 45 deg    76.73         78.45         75.53         schematic
+ota1 phase margin      >= 60 deg    77.04         79.84         76.14         schematic
+ota1 CM margin         >= 45 deg    81.80         84.57         79.43         schematic
 ota2 phase margin      >= 60 deg    90.27         102.28        89.48         schematic
 ota2 CM margin         >= 45 deg    88.55         85.76         90.25         schematic
-current_ratio          <= 0.70      0.5658 [3]_   not run       not run       schematic
-power                  <= 50 uW     21.136 [3]_   not run       not run       schematic and routed controller
+current_ratio          <= 0.70      0.5647 [3]_   not run       not run       schematic
+power                  <= 50 uW     21.437 [3]_   not run       not run       schematic and routed controller
+null_port              <= 50 mV     0.0035        0.0009        0.0496        extracted int1 and a schematic slice
 ctrl_sim failures      0            0             (no corner)                 RTL
 ctrl_flow violations   0            0             (no corner)                 routed layout; setup 432.6 ns, hold 0.101 ns at the flow's corners
 =====================  ===========  ============  ============  ============  ==================================
 
-.. [1] CI run of commit 05f7e85, second try; the specification runs it at tt only.
-.. [2] ``signoff sim signoff/dolmen_slice.toml model_sndr`` on commit d6c088d, with the DAC gain of each slice count.
-.. [3] ``make adc-typical`` on commit dc15eb9 (8.854 uA against 15.647 uA; 13.288 uW analog and 7.848 uW controller).
-.. [4] The model with block runs on the extracted int1 (commit d6c088d) against four fast conversions on the extracted int1 (``make extracted-agreement`` on commit 24fc895, whose model with one DAC gain gave 0.24709).
-.. [5] ``signoff sim`` on commit 2b16ffb. noise_drawn runs int1_noise at 1.08 V and 70 °C with the tt, ss and ff transistors of each column, with the noise gain (1.381) and kT/C of the extracted Cs top plates.
+.. [3] 9.106 uA scheduled against 16.124 uA all on; 13.589 uW analog and 7.848 uW controller. The schedule's weights were taken before the slice OTA was resized (Slicing schedule).
+.. [4] The model with block runs on the extracted int1 (commit d6c088d) against four fast conversions on the extracted int1 (``make extracted-agreement`` on commit 24fc895, whose model with one DAC gain gave 0.24709), both with the slice OTA as it was before its resize for noise. ``make extracted-agreement`` on commit 0fa63e8, with the resized OTA, ran at low priority beside two CI runs and stopped at its 180-minute limit with no figure, so this figure has not been taken again with the resized OTA.
+.. [5] noise_drawn runs int1_noise at 1.08 V and 70 °C with the tt, ss and ff transistors of each column, with the noise gain (1.381) and kT/C of the extracted Cs top plates.
 
 Model and block runs
 ~~~~~~~~~~~~~~~~~~~~

@@ -1365,5 +1365,9 @@ Fixes: the block runs take normal priority and the conversions' solver
 options (Block runs held CI's job slots; Block runs at the conversions'
 solver options), model_sndr may take 60 minutes, and the first try of the
 slow conversion runs at nice -5 where the machine allows it, so that CI's
-longest run keeps a whole core. These fixes have not been through a full CI
-run: the next run of .ci/run on a clean clone is the first.
+longest run keeps a whole core. With these fixes the CI run of 27b08ba still
+did not end within its 7200 s, after the slice OTA's resize and two more
+benches. int1_glitch then took KLU and reltol 1e-3 (Conversion runtime), and
+the clean-clone CI run of 512de55 ended in 6023 s (45,448 CPU s on 8 cores)
+with every bench run and every conversion through on its first try. signoff
+starts adc_power last, after the 36 glitch samples, about 57 minutes in.

@@ -154,7 +154,7 @@ covering bench or test does not exist or has not been run in CI.
      - serious
      - CI took about 100 of its 120 minutes.
      - The slow conversion starts first and races two output steps, the DC conversions run at lower priority, both configurations are signed off at once, and the conversions take the schematic of int1 rather than its extraction. xtrtol=7 cuts the cost of a conversion by 1.5 where it is used. int1_glitch uses KLU (about 0.75 of Sparse 1.3's CPU time on the extraction) and the conversions' reltol of 1e-3.
-     - .ci/run on a clean clone of commit 05f7e85 took 4770 s (79.5 min) on 8 cores. Not met (60 min); int1_glitch on the extraction and the twelve DC conversions take most of it
+     - .ci/run on a clean clone of commit 512de55 took 6023 s (100.4 min) on 8 cores, after the CI run of 27b08ba had not ended within 7200 s. Not met (60 min); listed (ci_time)
    * - V4
      - serious
      - On a fresh clone make test stopped with "No module named pytest".
