@@ -674,11 +674,13 @@ Conversion runtime
   of adc_dc, on the schematic int1, had taken 15 CPU min each after 39
   minutes and were still running, where one takes 199 CPU s with Sparse
   1.3, and the same block run by hand with KLU had taken 196 CPU s without
-  ending when it was stopped. KLU therefore stays in int1_glitch alone, whose 36 samples ran
-  through with it in both CI runs and by hand at the three corners, and
+  ending when it was stopped. KLU therefore stays in int1_glitch alone, and
   every other deck keeps Sparse 1.3; the conversions, which would gain 5 %,
-  keep the solver whose stops have been counted. int1_glitch also took reltol 1e-3,
-  as the conversions and the block runs have: on sample 1 at tt and
+  keep the solver whose stops have been counted. Every int1_glitch sample
+  that ran with KLU ran through: 7 and 8 at tt in the two stopped CI runs,
+  three by hand, and all 36 in the clean-clone CI run of 512de55.
+  int1_glitch also took reltol 1e-3, as the conversions and the block runs
+  have: on sample 1 at tt and
   slow_cold and sample 2 at fast_hot (KLU, by hand on the same decks) its
   moves differ from those at reltol 1e-4 by at most 4.4 uV of 11.7 mV, and a
   sample takes 206 to 225 CPU s against 308 to 339.
