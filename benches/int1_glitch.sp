@@ -97,8 +97,9 @@ XCWBIT cbit 0 cparasitic c=15f
 .ic v(xdut.xs3.nm)={vdd} v(xdut.xs3.nmb)=0 v(xdut.xs3.ns)=0 v(xdut.xs3.nq)={vdd}
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 * reltol 1e-3, as in the conversions and the model's block runs, and the KLU solver: on samples
-* 1 at tt and slow_cold and 2 at fast_hot the moves differ from reltol 1e-4 with Sparse 1.3 by at
-* most 4.4 uV, in about 40 % less CPU time (design notes, Conversion runtime)
+* 1 at tt and slow_cold and 2 at fast_hot the moves differ from reltol 1e-4 by at most 4.4 uV,
+* and a sample takes about 40 % less CPU time than with Sparse 1.3 at reltol 1e-4 (design
+* notes, Conversion runtime)
 .option rshunt=1e11 reltol=1e-3 klu
 
 .control
