@@ -100,7 +100,8 @@ the lowest priority (nice 19), so that it takes only cores that nothing else wan
 
 | run | CPU time |
 |---|---|
-| 10-cycle whole-circuit deck, slow_cold (`make time-deck`, commit 72cfbbf, this tree; a CI run shared the cores) | 97.1 s, so 21.9 min per fast conversion against the 5 min bound |
+| 10-cycle whole-circuit deck, slow_cold (`make time-deck`, commit 25f83f4, this tree; make extracted-agreement shared the cores) | 119.1 s, so 26.8 min per fast conversion against the 5 min bound |
+| the same deck on commit 72cfbbf (a CI run shared the cores) | 97.1 s, so 21.9 min per fast conversion |
 | the same deck whole-circuit deck, slow_cold (`make time-deck`, commit 2a416de, with the held null and the clock corners) | 77.4 s, so 17.4 min per fast conversion against the 5 min bound |
 | the same deck on commit acb83cd, before the held null (other runs sharing the cores) | 62.9 s (14.2 min per conversion) |
 | the same deck before the clock corners of the stop remedy (commit d4fc5fe) | 51.4 s to 60.2 s (11.6 to 13.6 min per conversion) |
