@@ -147,7 +147,7 @@ inl (adc_dc)           <= 0.05 %FS  0.0046        0.0           0.0           sc
 function (adc_dc)      <= 0.25 %FS  0.01453       0.0           0.0           schematic int1
 agreement (adc_dc)     <= 0.03 %FS  0.0           0.0           0.0           model, block runs on the schematic
 function_slow          <= 0.25 %FS  0.01462       not run       not run       schematic int1, tt only by the specification
-agreement, extracted   <= 0.03 %FS  0.01453 [4]_  not run       not run       model against the extracted int1
+agreement, extracted   <= 0.03 %FS  0.02907 [4]_  not run       not run       model against the extracted int1
 sndr_slow              >= 80 dB     81.54         81.88         81.05         model, block runs on the extracted
 sndr_fast (stretch)    >= 70 dB     67.34 unmet   68.02 unmet   66.55 unmet   model, block runs on the extracted
 settling (int1_step)   <= 0.1 %     0.0164        0.0119        0.00098       extracted int1
@@ -167,7 +167,7 @@ ctrl_flow violations   0            0             (no corner)                 ro
 =====================  ===========  ============  ============  ============  ==================================
 
 .. [3] 9.106 uA scheduled against 16.124 uA all on; 13.589 uW analog and 7.848 uW controller. The schedule's weights were taken before the slice OTA was resized (Slicing schedule).
-.. [4] The model with block runs on the extracted int1 (commit d6c088d) against four fast conversions on the extracted int1 (``make extracted-agreement`` on commit 24fc895, whose model with one DAC gain gave 0.24709), both with the slice OTA as it was before its resize for noise. ``make extracted-agreement`` on commit 0fa63e8, with the resized OTA, ran at low priority beside two CI runs and stopped at its 180-minute limit with no figure, so this figure has not been taken again with the resized OTA.
+.. [4] The model with the DAC gain of each slice count and block runs on the extracted int1 against four fast conversions on the extracted int1 (``make extracted-agreement`` on commit 25f83f4: codes -5896, -2120, 2078 and 5850, each in one try). On commit 24fc895, before the slice OTA's resize for noise, it gave 0.01453, and the model with one DAC gain 0.24709.
 .. [5] noise_drawn runs int1_noise at 1.08 V and 70 °C with the tt, ss and ff transistors of each column, with the noise gain (1.381) and kT/C of the extracted Cs top plates.
 
 Model and block runs
@@ -182,8 +182,8 @@ at tt, where the schematic shows 0.03 % and 0.005 mV, and the DAC charge
 per decision falls by 0.62 % to 0.90 % once slices leave. The model takes
 the DAC gain of each slice count from the run with slices leaving. Four fast
 conversions through the drawn int1 at tt read 2.1 % low at +/-0.7 V (code
-error 1.206 % FS, INL 0.0197 %, ``make extracted-agreement`` on commit
-24fc895). The whole-circuit conversions of the table run on the schematic
+error 1.2355 % FS, INL 0.01694 %, ``make extracted-agreement`` on commit
+25f83f4). The whole-circuit conversions of the table run on the schematic
 int1, so its inl and function figures do not include this.
 
 Curves

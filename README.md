@@ -45,7 +45,7 @@ try. The datasheet (doc/datasheet.rst) has the same figures with the curves.
 | inl, adc_dc | ≤ 0.05 % FS | 0.0046 % (tt), 0.0 % (slow_cold, fast_hot) | schematic int1, CI run of 512de55 |
 | function, adc_dc | ≤ 0.25 % FS | 0.01453 % (tt), 0.0 % (slow_cold, fast_hot); dout equal to the bits, tries 1 everywhere | schematic int1, CI run of 512de55 |
 | agreement, adc_dc | ≤ 0.03 % FS | 0.0 % at each corner | model with block runs on the schematic int1 against the transistor codes, CI run of 512de55 |
-| agreement on the extraction, adc_dc_extracted (tt) | ≤ 0.03 % FS | 0.01453 % (two code steps) | model with the DAC gain of each slice count and block runs on the extracted int1 (commit d6c088d) against four conversions on the extracted int1, `make extracted-agreement` on commit 24fc895, both before the slice OTA's resize for noise; the model of that commit, with one DAC gain, gave 0.24709 %. `make extracted-agreement` on commit 0fa63e8, with the resized OTA, ran at low priority beside two CI runs and stopped at its 180-minute limit with no figure |
+| agreement on the extraction, adc_dc_extracted (tt) | ≤ 0.03 % FS | 0.02907 % (four code steps at +0.7 V; codes -5896, -2120, 2078, 5850) | model with the DAC gain of each slice count and block runs on the extracted int1 against four conversions on the extracted int1, each in one try, `make extracted-agreement` on commit 25f83f4; on commit 24fc895, before the slice OTA's resize for noise, it gave 0.01453 %, and the model with one DAC gain 0.24709 % |
 | function_slow, adc_slow (tt) | ≤ 0.25 % FS | 0.01462 % FS (+0.789766 V for +0.79 V), first try | schematic, CI run of 512de55 |
 | sndr_slow, model_sndr | ≥ 80 dB | 81.54 dB (tt), 81.88 dB (slow_cold), 81.05 dB (fast_hot) | model with the DAC gain of each slice count, block runs on the extracted int1, CI run of 512de55 |
 | sndr_fast (stretch), model_sndr | ≥ 70 dB | 67.34 dB (tt), 68.02 dB (slow_cold), 66.55 dB (fast_hot); **unmet** | as sndr_slow |
@@ -66,9 +66,9 @@ On the extracted int1 the model's block runs also show the DAC charge 3.0 %
 above the input charge and a -2.39 mV input offset at tt (0.03 % and
 0.005 mV on the schematic). The conversions of CI run on the schematic int1,
 so inl and function do not see it. The four DC conversions on the extracted
-int1 at tt (`make extracted-agreement` on commit 24fc895) read 2.1 % low at
-±0.7 V, a code error of 1.206 % FS against the 0.25 % function row, with an
-INL of 0.0197 % (design notes, The extracted first integrator kicks X in
+int1 at tt (`make extracted-agreement` on commit 25f83f4) read 2.1 % low at
+±0.7 V, a code error of 1.2355 % FS against the 0.25 % function row, with an
+INL of 0.01694 % (design notes, The extracted first integrator kicks X in
 phi1; signoff/pending, extracted_conversions).
 
 ### Layout of the first integrator
