@@ -1319,7 +1319,10 @@ constant gain gave 87.4 to 88.2 dB and 70.7 to 71.3 dB. The coupling itself
 is left in the drawing, because sndr_slow holds at every corner and the
 grounded shields that cut it cost the settling row (Slices leave a step on
 the extracted X). The fast-speed stretch row is unmet (signoff/pending,
-sndr_fast_stretch).
+sndr_fast_stretch). After the slice OTA's resize for noise, make
+extracted-agreement on commit 25f83f4 gave agreement_pct = 0.02907 % (four
+code steps at +0.7 V), and the CI run of 512de55 gave sndr_slow 81.54, 81.88
+and 81.05 dB and sndr_fast 67.34, 68.02 and 66.55 dB.
 
 Block runs held CI's job slots
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
