@@ -1,11 +1,13 @@
 int1_step: worst charge step, all slices on, loaded by int2, the adder and the comparator
 * The error is taken against the same step with its phi2 stretched by 3 us.
-* The deck starts in phi2 of a reset cycle. The enable latches, the comparator latch, the
-* clock generator's phase lines and the hold capacitors start from .ic, so the operating
-* point converges by gmin stepping and never falls back to a transient. The hold capacitors
-* start at VCM, where a nulled reset leaves the nulling pair balanced. Left to the fallback
-* they sank toward ground and turned the pair off, which hid the overshoot of the earlier
-* slew boost (0.025 % against 0.145 % at fast_hot, schematic).
+* The deck starts from the state that many conversions leave. RST and NULL_EN are high, every
+* slice is in its null window and the clock is stopped in phi2, so the operating point is the
+* settled null loop and the hold capacitors start where the null leaves them. The clock runs
+* the last null cycle, the last reset cycle, one sample and one integration, as the controller
+* drives them. The phase lines of the clock generator and the enable, null and comparator
+* latches start from .ic. While the slices null, their series switches are open and X sits on
+* capacitors alone, so a 100 Gohm shunt on every node (rshunt=1e11) gives it a DC path, and
+* the operating point converges without the transient fallback.
 
 .include $ROOT/cells/int2.spice
 
@@ -31,7 +33,8 @@ RINP inp_src inp 1k
 VINN inn_src 0 {vcm-0.4}
 RINN inn_src inn 1k
 
-* clock: two reset cycles, then one sample and one normal or stretched integration
+* clock: the last null cycle, the last reset cycle, then one sample and one normal or
+* stretched integration
 VCLK clk_src 0 pwl(0 0 {tclk} 0 {tclk+tedge} {vdd} {tclk+thalf} {vdd} {tclk+thalf+tedge} 0
 + {tper+tclk} 0 {tper+tclk+tedge} {vdd} {tper+tclk+thalf} {vdd} {tper+tclk+thalf+tedge} 0
 + {2*tper+tclk} 0 {2*tper+tclk+tedge} {vdd} {2*tper+tclk+thalf} {vdd} {2*tper+tclk+thalf+tedge} 0
@@ -40,11 +43,12 @@ RCLK clk_src clk 100
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db latch vddd 0 clkgen
 
 * controller outputs through their buffers
-* RST falls 1 ns after the third CLK rise, as the controller's register follows the clock.
+* NULL_EN falls 1 ns after the second CLK rise and RST 1 ns after the third, as the controller's
+* registers follow the clock.
 VRST rst_src 0 pwl(0 {vdd} {2*tper+tclk+1n} {vdd} {2*tper+tclk+1n+tedge} 0)
 RRST rst_src rst_raw 200
 XBRST rst_raw rst vddd 0 ctrlbuf
-VNULL null_src 0 0
+VNULL null_src 0 pwl(0 {vdd} {tper+tclk+1n} {vdd} {tper+tclk+1n+tedge} 0)
 RNULL null_src null_raw 200
 XBNULL null_raw null_en vddd 0 ctrlbuf
 VEN en_src 0 {vdd}
@@ -72,15 +76,19 @@ XCWBIT cbit 0 cparasitic c=15f
 
 * start states
 * The two phase lines of the clock generator interlock through P1D and P2D, and at tt the
-* operating point does not find the state that CLK low sets without help.
+* operating point does not find the state that CLK low sets without help. Each null latch
+* starts with NQ high, as NULL_EN high leaves it.
 .ic v(xclk.ph1)=0 v(xclk.ph2)={vdd}
 .ic v(xdut.xs0.mq)={vdd} v(xdut.xs0.mqb)=0 v(xdut.xs0.sq)=0 v(xdut.xs0.enq)={vdd}
 .ic v(xdut.xs1.mq)={vdd} v(xdut.xs1.mqb)=0 v(xdut.xs1.sq)=0 v(xdut.xs1.enq)={vdd}
 .ic v(xdut.xs2.mq)={vdd} v(xdut.xs2.mqb)=0 v(xdut.xs2.sq)=0 v(xdut.xs2.enq)={vdd}
 .ic v(xdut.xs3.mq)={vdd} v(xdut.xs3.mqb)=0 v(xdut.xs3.sq)=0 v(xdut.xs3.enq)={vdd}
-.ic v(xdut.xs0.hp)={vcm} v(xdut.xs0.hn)={vcm} v(xdut.xs1.hp)={vcm} v(xdut.xs1.hn)={vcm}
-.ic v(xdut.xs2.hp)={vcm} v(xdut.xs2.hn)={vcm} v(xdut.xs3.hp)={vcm} v(xdut.xs3.hn)={vcm}
+.ic v(xdut.xs0.nm)={vdd} v(xdut.xs0.nmb)=0 v(xdut.xs0.ns)=0 v(xdut.xs0.nq)={vdd}
+.ic v(xdut.xs1.nm)={vdd} v(xdut.xs1.nmb)=0 v(xdut.xs1.ns)=0 v(xdut.xs1.nq)={vdd}
+.ic v(xdut.xs2.nm)={vdd} v(xdut.xs2.nmb)=0 v(xdut.xs2.ns)=0 v(xdut.xs2.nq)={vdd}
+.ic v(xdut.xs3.nm)={vdd} v(xdut.xs3.nmb)=0 v(xdut.xs3.ns)=0 v(xdut.xs3.nq)={vdd}
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
+.option rshunt=1e11
 
 .control
 set num_threads=1
