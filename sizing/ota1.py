@@ -14,6 +14,8 @@ C_OUT = 30e-15              # own drain and wire capacitance at each output
 C_SWITCH = 10e-15           # S3, wiring and the nulling pair at each virtual ground
 NOISE_BUDGET = 15e-6        # per slice at its virtual ground, 1 Hz to 1 kHz; int1_noise_drawn decides
 T_PHASE = 446e-9
+X_STEP = 0.445              # X after the largest step (int1_step)
+VCM = 0.6
 
 
 def point(corner, device, length, width, current, vds=0.3):
@@ -108,19 +110,27 @@ def main():
     w_diode = round(0.62 * l_p / 4, 2)
     w_p = l_p
     op_p = point(hot, "pmos", l_p, w_p, i_p)
-    op_c = point(hot, "pmos", 1.0, 8.0, I_BRANCH)
+    w_c, l_c = 8.0, 1.5
+    op_c = point(hot, "pmos", l_c, w_c, I_BRANCH)
     v_p = gate_noise(hot, "pmos", l_p, w_p, i_p)
     share_p = v_p * op_p["gm_id"] * i_p / gm
     print(f"XM3 XM4     w={w_p:g}u l={l_p:g}u      {i_p*1e6:.2f} uA, gm/ID {op_p['gm_id']:.1f}, "
           f"{share_p*1e6:.1f} uV each at the input")
-    # The sources sit at VSD 0.18 V against their diode's 0.55 V, which the tables' VDS grid
-    # resolves poorly, so their current comes from a DC run of the mirror itself.
+    # The high output of the largest step leaves the cascode what the source does not take of
+    # the room above it, and that room is smallest at 1.08 V and 70 C.
+    vsd = {}
+    for corner in ("tt", "slow_cold", "fast_hot", "slow_hot"):
+        vsd[corner] = (point(corner, "pmos", l_p, w_p, i_p)["vgs"]
+                       - point(corner, "pmos", l_c, w_c, I_BRANCH)["vgs"])
+        room = kit.CORNERS[corner]["vdd"] - VCM - X_STEP / 2 - vsd[corner]
+        print(f"            {corner}: sources at VSD {vsd[corner]:.2f} V (cascodes share their gate), "
+              f"{room:.2f} V left on a cascode at the largest step")
+    # The sources sit far below their diode's 0.55 V, which the tables' VDS grid resolves
+    # poorly, so their current comes from a DC run of the mirror itself.
     print(f"XMP0 XMPN   w={w_diode:.2f}u l={l_p:g}u      {I_BIAS*1e6:.2f} uA each, "
-          f"{mirror_current('tt', w_diode, w_p, l_p, 0.18)*1e6:.2f} uA in a source at VSD 0.18 V")
-    for corner in ("tt", "slow_cold", "fast_hot"):
-        vsd = point(corner, "pmos", l_p, w_p, i_p)["vgs"] - point(corner, "pmos", 1.0, 8.0, I_BRANCH)["vgs"]
-        print(f"            VSD of the sources {vsd:.2f} V at {corner} (cascodes share their gate)")
-    print(f"XM5 XM6     w=8u l=1u              VSG {op_c['vgs']:.2f} V at {I_BRANCH*1e6:.1f} uA, 8 um2 against 1/f")
+          f"{mirror_current('tt', w_diode, w_p, l_p, vsd['tt'])*1e6:.2f} uA in a source at VSD {vsd['tt']:.2f} V")
+    print(f"XM5 XM6     w={w_c:g}u l={l_c:g}u              VSG {op_c['vgs']:.2f} V at {I_BRANCH*1e6:.1f} uA, "
+          f"{w_c*l_c:g} um2 against 1/f")
 
     # sinks and their diodes
     # Area for 1/f at the W/L of 1u/4u. More gate on CMN slows the output common mode of a
