@@ -331,7 +331,7 @@ Noise over 15 uV at 1.08 V and 70 C
   the sinks, and with XMDC unchanged the CMFB pairs sat unbalanced and a
   waking slice's common mode settled a cycle late.
 
-  Fix: ota1 has a 1.75 uA tail, sinks at 1.4 times XMDC, 4.9u/4.9u sources,
+  Fix: ota1 got a 1.75 uA tail, sinks at 1.4 times XMDC, 4.9u/4.9u sources,
   1.22u/4.9u sinks, 8u/1u cascodes and a 40u/2u pair. On commit 2b16ffb
   int1_noise_drawn gives 13.77, 13.67 and 14.06 uV and int1_noise 11.18,
   10.57 and 12.40 uV at the three corners. int1_step on the extraction gives
@@ -358,6 +358,48 @@ The null input of every slice joined nothing
   (an XOR of the two GDS files is empty). null_port now gives 0.0035 mV at
   tt, 0.0009 mV at slow_cold and 0.050 mV at fast_hot, and int1_step at tt
   still gives 0.036418 % (extracted, ``signoff sim``).
+
+Settling near its limit at 1.08 V and 70 C
+  After the noise resize, int1_step read 0.0783 % with ss and 0.0935 % with
+  tt transistors at 1.08 V and 70 C on the extraction (``signoff sim`` on
+  commit d425c09). The corner rows run hot only at 1.32 V, so none had seen
+  it. Started with the hold capacitors at 0.48 V and no null, the same
+  extraction read 0.245 % and 0.102 %. After the largest step each output
+  sits about 0.22 V from VCM, both CMFB sense pairs steer their whole tails,
+  and the common-mode loop has almost no gain left. The output common mode
+  then drifts for microseconds toward the side whose branch current is the
+  larger. At ss, 1.08 V and 70 C the tail takes least, so the PMOS branches
+  give about 15 % more than the sinks, and the high output crept up by 16 mV
+  to 29 mV into its cascode's triode region. X moved with it.
+
+  Fix: the cascodes are 8u/1.5u, a W/L of 5.3 against 8. The folding nodes
+  sit about 10 mV higher, the branches carry a little less, and at the end of
+  the largest step the high output's cascode keeps 0.109 V against 0.082 V
+  (schematic, ss, 1.08 V, 70 C). int1_step on the extraction gives 0.0326 %
+  (ss) and 0.0577 % (tt) at 1.08 V and 70 C, and 0.0166 %, 0.0041 % and
+  0.0007 % at tt, slow_cold and fast_hot (CI run of 07105f9). In the same
+  run int1_noise_drawn gives 13.65, 13.56 and 13.87 uV with tt, ss and ff
+  transistors at 1.08 V and 70 C, ota1_loop 73.1 to 76.2 degrees (79.0 to
+  84.0 in common mode) and int1_wake 1.374 us at every corner, and
+  int1_glitch moves X by 5.39 mV to 12.30 mV, against 5.28 mV to 12.09 mV
+  before. ``make extracted-agreement`` was not run again.
+  With NULL_EN held low and the holds started at 0.48 V the extraction gives
+  0.128 % (ss) and 0.064 % (tt), so that state stays listed (signoff/pending,
+  settling_held_low).
+
+  Narrower cascodes helped more but broke int1_wake. At 6u/2u they gave
+  0.0157 % on the schematic, but 0.096 % with 4 % wider sources, and they
+  took 15 % of the branch current. The CMFB pairs then sat unbalanced, and at
+  fast_hot closing a waking slice's null ties moved its common mode by
+  2.9 mV, so int1_wake read 2.326 us against 2.0 us. Sinks at 1.5 times XMDC
+  with them gave 0.0006 %, and a CMFB at twice its current 0.0088 %, but both
+  left the same wake-up. Sense pairs of 0.3u/8u, for more range, gave
+  0.140 % on their own. Sources at a W/L of 2 or 4 leave the cascodes more
+  room but raise int1_noise to 12.95 uV and 13.93 uV. What remains is the
+  tail's DIBL, which moves the branch current against the sinks by 14 % to
+  18 % between fast_hot and ss at 1.08 V and 70 C, so no one sink ratio keeps
+  the pairs balanced at fast_hot and the PMOS side the weaker at slow, hot
+  corners.
 
 Second integrator, adder, comparator and bias
 ---------------------------------------------
@@ -1321,8 +1363,9 @@ grounded shields that cut it cost the settling row (Slices leave a step on
 the extracted X). The fast-speed stretch row is unmet (signoff/pending,
 sndr_fast_stretch). After the slice OTA's resize for noise, make
 extracted-agreement on commit 25f83f4 gave agreement_pct = 0.02907 % (four
-code steps at +0.7 V), and the CI run of 512de55 gave sndr_slow 81.54, 81.88
-and 81.05 dB and sndr_fast 67.34, 68.02 and 66.55 dB.
+code steps at +0.7 V). With the cascodes resized for settling at 1.08 V and
+70 C, the CI run of 07105f9 gave sndr_slow 81.42, 82.43 and 80.78 dB and
+sndr_fast 67.03, 67.37 and 66.65 dB.
 
 Block runs held CI's job slots
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1375,4 +1418,6 @@ did not end within its 7200 s, after the slice OTA's resize and two more
 benches. int1_glitch then took KLU and reltol 1e-3 (Conversion runtime), and
 the clean-clone CI run of 512de55 ended in 6023 s (45,448 CPU s on 8 cores)
 with every bench run and every conversion through on its first try. signoff
-starts adc_power last, after the 36 glitch samples, about 57 minutes in.
+starts adc_power last, after the 36 glitch samples, about 57 minutes in. The
+clean-clone CI run of 07105f9 ended in 4757 s (35,742 CPU s), every
+conversion again through on its first try.

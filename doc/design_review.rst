@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small
 ideal models, and reported only faults they could show. A second reading of the
 plan added two cases (R1 and R2), and the review of the first whole-circuit
-build added V1 to V9. P1 to P7 are faults that the project's own runs found
+build added V1 to V9. P1 to P8 are faults that the project's own runs found
 after that, P4 among them from the model's block runs. The table keeps each failing case, its
 severity, the fix and the bench or test that covers it. "Not run yet" means the
 covering bench or test does not exist or has not been run in CI.
@@ -219,4 +219,9 @@ covering bench or test does not exist or has not been run in CI.
      - minor
      - The noise row took the schematic's noise gain of 1.2; the extracted top plates give 1.38, and 17.04 uV at ss, 1.08 V, 70 C.
      - ota1 resized: wider tail, larger sources, sinks, cascodes and pair.
-     - int1_noise_drawn at 1.08 V and 70 C: 13.67 to 14.06 uV
+     - int1_noise_drawn at 1.08 V and 70 C: 13.56 to 13.87 uV (CI run of 07105f9)
+   * - P8
+     - serious
+     - After the largest step at ss, 1.08 V, 70 C the high output crept into its cascode's triode region (0.078 %, 0.245 % with holds at 0.48 V).
+     - Cascodes 8u/1.5u.
+     - settling_low_hot: int1_step, extracted, tt and ss at 1.08 V, 70 C

@@ -29,38 +29,39 @@ slices on (model_sndr's block runs at tt, commit a1277da).
 
 ## Results
 
-The figures below name their runs. "CI run of 512de55" is `.ci/run` on a
-clean clone of commit 512de55 with an empty HOME: every bench at tt,
+The figures below name their runs. "CI run of 07105f9" is `.ci/run` on a
+clean clone of commit 07105f9 with an empty HOME: every bench at tt,
 slow_cold and fast_hot, int1 drawn and extracted (capacitance only) for
 int1_step, int1_glitch, int1_noise_drawn, null_port and the model's block
-runs in model_sndr, schematics elsewhere. It ended with exit 0 in 6023 s:
+runs in model_sndr, schematics elsewhere. It ended with exit 0 in 4757 s:
 SIGNOFF OPEN for signoff/dolmen_slice.toml, where only the glitch row is
 open and listed, with both planted faults caught, and SIGNOFF PASS for
-signoff/int1.toml (DRC, LVS, extraction, int1_step at three corners, both
-planted faults caught). Every conversion in it ran through on its first
+signoff/int1.toml (DRC, LVS, extraction, int1_step at three corners and at
+1.08 V and 70 °C with tt and ss transistors, both planted faults caught). Every conversion in it ran through on its first
 try. The datasheet (doc/datasheet.rst) has the same figures with the curves.
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| inl, adc_dc | ≤ 0.05 % FS | 0.0046 % (tt), 0.0 % (slow_cold, fast_hot) | schematic int1, CI run of 512de55 |
-| function, adc_dc | ≤ 0.25 % FS | 0.01453 % (tt), 0.0 % (slow_cold, fast_hot); dout equal to the bits, tries 1 everywhere | schematic int1, CI run of 512de55 |
-| agreement, adc_dc | ≤ 0.03 % FS | 0.0 % at each corner | model with block runs on the schematic int1 against the transistor codes, CI run of 512de55 |
-| agreement on the extraction, adc_dc_extracted (tt) | ≤ 0.03 % FS | 0.02907 % (four code steps at +0.7 V; codes -5896, -2120, 2078, 5850) | model with the DAC gain of each slice count and block runs on the extracted int1 against four conversions on the extracted int1, each in one try, `make extracted-agreement` on commit 25f83f4; on commit 24fc895, before the slice OTA's resize for noise, it gave 0.01453 %, and the model with one DAC gain 0.24709 % |
-| function_slow, adc_slow (tt) | ≤ 0.25 % FS | 0.01462 % FS (+0.789766 V for +0.79 V), first try | schematic, CI run of 512de55 |
-| sndr_slow, model_sndr | ≥ 80 dB | 81.54 dB (tt), 81.88 dB (slow_cold), 81.05 dB (fast_hot) | model with the DAC gain of each slice count, block runs on the extracted int1, CI run of 512de55 |
-| sndr_fast (stretch), model_sndr | ≥ 70 dB | 67.34 dB (tt), 68.02 dB (slow_cold), 66.55 dB (fast_hot); **unmet** | as sndr_slow |
-| settling, int1_step | ≤ 0.1 % | 0.0164 % (tt), 0.0119 % (slow_cold), 0.00098 % (fast_hot) | extracted int1, CI run of 512de55 (both configurations) |
-| glitch, int1_glitch, 12 seeds | ≤ 2 mV | 8.07 to 9.09 mV (tt), 5.28 to 6.37 mV (slow_cold), 11.14 to 12.09 mV (fast_hot) | extracted int1, CI run of 512de55; **unmet** after three recorded attempts (design notes, Slices leave a step on the extracted X); the schematic gave at most 1.35 mV |
-| noise, int1_noise (estimate from .noise plus sampled kT/C) | ≤ 15 µV | 11.18 µV (tt), 10.56 µV (slow_cold), 12.40 µV (fast_hot) | schematic noise gain 1.2, CI run of 512de55 |
-| noise_drawn, int1_noise_drawn at 1.08 V and 70 °C (same estimate) | ≤ 15 µV | 13.77 µV (tt), 13.67 µV (ss), 14.06 µV (ff) | noise gain 1.381 and kT/C from the extracted top plates, CI run of 512de55 |
-| null_port, each slice's NULLB against the NULL_EN pin | ≤ 50 mV | 0.0035 mV (tt), 0.0009 mV (slow_cold), 0.0496 mV (fast_hot) | extracted int1 and a schematic slice, CI run of 512de55 |
-| wake-up, int1_wake | ≤ 2 µs | 1.374 µs at every corner | schematic, CI run of 512de55 |
-| ota1 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 76.1° to 79.8°, 79.4° to 84.6° (fast_hot worst) | schematic, CI run of 512de55 |
-| ota2 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 89.5° to 102.3°, 85.8° to 90.2° | schematic, CI run of 512de55 |
-| current ratio, adc_power (tt) | ≤ 0.70 (stretch 0.60) | 0.5647 (9.106 µA against 16.124 µA) | schematic, CI run of 512de55; the schedule's weights were taken before the slice OTA's resize |
-| power, adc_power (tt) | ≤ 50 µW | 21.437 µW (13.589 µW analog, 7.848 µW controller) | analog on the schematic, controller from its routed netlist, same run |
-| controller testbench, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus and Verilator, CI run of 512de55 |
-| controller flow, ctrl_flow | no violation, slack ≥ 0 | 0 violations, setup 432.637 ns, hold 0.1012 ns | routed layout, CI run of 512de55 |
+| inl, adc_dc | ≤ 0.05 % FS | 0.0046 % (tt), 0.0 % (slow_cold, fast_hot) | schematic int1, CI run of 07105f9 |
+| function, adc_dc | ≤ 0.25 % FS | 0.01453 % (tt), 0.0 % (slow_cold, fast_hot); dout equal to the bits, tries 1 everywhere | schematic int1, CI run of 07105f9 |
+| agreement, adc_dc | ≤ 0.03 % FS | 0.0 % at each corner | model with block runs on the schematic int1 against the transistor codes, CI run of 07105f9 |
+| agreement on the extraction, adc_dc_extracted (tt) | ≤ 0.03 % FS | 0.02907 % (four code steps at +0.7 V; codes -5896, -2120, 2078, 5850) | model with the DAC gain of each slice count and block runs on the extracted int1 against four conversions on the extracted int1, each in one try, `make extracted-agreement` on commit 25f83f4, with the earlier 8u/1u cascodes of the slice OTA (not run again after their resize); on commit 24fc895, before the slice OTA's resize for noise, it gave 0.01453 %, and the model with one DAC gain 0.24709 % |
+| function_slow, adc_slow (tt) | ≤ 0.25 % FS | 0.01462 % FS (+0.789766 V for +0.79 V), first try | schematic, CI run of 07105f9 |
+| sndr_slow, model_sndr | ≥ 80 dB | 81.42 dB (tt), 82.43 dB (slow_cold), 80.78 dB (fast_hot) | model with the DAC gain of each slice count, block runs on the extracted int1, CI run of 07105f9 |
+| sndr_fast (stretch), model_sndr | ≥ 70 dB | 67.03 dB (tt), 67.37 dB (slow_cold), 66.65 dB (fast_hot); **unmet** | as sndr_slow |
+| settling, int1_step | ≤ 0.1 % | 0.0166 % (tt), 0.0041 % (slow_cold), 0.0007 % (fast_hot) | extracted int1, CI run of 07105f9 (both configurations) |
+| settling_low_hot, int1_step at 1.08 V and 70 °C | ≤ 0.1 % | 0.0577 % (tt), 0.0326 % (ss) | extracted int1, CI run of 07105f9 (signoff/int1.toml) |
+| glitch, int1_glitch, 12 seeds | ≤ 2 mV | 8.15 to 9.25 mV (tt), 5.39 to 6.53 mV (slow_cold), 11.23 to 12.30 mV (fast_hot) | extracted int1, CI run of 07105f9; **unmet** after three recorded attempts (design notes, Slices leave a step on the extracted X); the schematic gave at most 1.35 mV |
+| noise, int1_noise (estimate from .noise plus sampled kT/C) | ≤ 15 µV | 11.10 µV (tt), 10.49 µV (slow_cold), 12.25 µV (fast_hot) | schematic noise gain 1.2, CI run of 07105f9 |
+| noise_drawn, int1_noise_drawn at 1.08 V and 70 °C (same estimate) | ≤ 15 µV | 13.65 µV (tt), 13.56 µV (ss), 13.87 µV (ff) | noise gain 1.381 and kT/C from the extracted top plates, CI run of 07105f9 |
+| null_port, each slice's NULLB against the NULL_EN pin | ≤ 50 mV | 0.0035 mV (tt), 0.0009 mV (slow_cold), 0.0496 mV (fast_hot) | extracted int1 and a schematic slice, CI run of 07105f9 |
+| wake-up, int1_wake | ≤ 2 µs | 1.374 µs at every corner | schematic, CI run of 07105f9 |
+| ota1 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 73.1° to 76.2°, 79.0° to 84.0° (fast_hot worst) | schematic, CI run of 07105f9 |
+| ota2 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 89.5° to 102.3°, 85.8° to 90.2° | schematic, CI run of 07105f9 |
+| current ratio, adc_power (tt) | ≤ 0.70 (stretch 0.60) | 0.5651 (9.023 µA against 15.968 µA) | schematic, CI run of 07105f9; the schedule's weights were taken before the slice OTA's resize |
+| power, adc_power (tt) | ≤ 50 µW | 21.338 µW (13.490 µW analog, 7.848 µW controller) | analog on the schematic, controller from its routed netlist, same run |
+| controller testbench, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus and Verilator, CI run of 07105f9 |
+| controller flow, ctrl_flow | no violation, slack ≥ 0 | 0 violations, setup 432.637 ns, hold 0.1012 ns | routed layout, CI run of 07105f9 |
 
 On the extracted int1 the model's block runs also show the DAC charge 3.0 %
 above the input charge and a -2.39 mV input offset at tt (0.03 % and
@@ -118,9 +119,10 @@ The slow conversion (529 cycles, 4588 CPU s in its second try in the CI run of
 05f7e85) is the critical path of CI, so it starts first. CI runs are far over
 the 60 minutes required and the 30 aimed at: 6369 s for the CI run of
 6c44666, no end within the 7200 s limit for that of 27b08ba, before KLU
-and the glitch's reltol, and 6023 s and 45,448 CPU s for the clean-clone run of 512de55 on
-this machine's 8 cores, with four extracted conversions running beside it at
-the lowest priority. In that run signoff starts adc_power last, after the 36
+and the glitch's reltol, 6023 s and 45,448 CPU s for the clean-clone run of 512de55, and
+4757 s and 35,742 CPU s for that of 07105f9 on this machine's 8 cores, with
+other runs beside it at the lowest priority for its first hour. In that run
+signoff starts adc_power last, after the 36
 glitch samples, about 57 minutes in. The twelve DC conversions, the slow
 conversion and int1_glitch on the extraction take most of it. This is listed
 in signoff/pending (cpu_budget, ci_time).
