@@ -25,11 +25,10 @@ XM4 FP IB VDD VDD sg13_lv_pmos w=4.9u l=4.9u
 
 * cascodes
 * The PMOS cascodes share IB, so VSD of the sources is the difference of two VSG (0.17 V at
-* slow_cold). The cascodes' share of the room above the high output of the largest step is
-* least at 1.08 V and 70 C, so they are no wider than a W/L of 5.3. Narrower still, they starve
-* the sources and leave less current in the branches, and the output common mode of a waking
-* slice sits so far below VCM that closing its null ties moves it by more than 2 mV (int1_wake,
-* fast_hot).
+* slow_cold). The high output of the largest step leaves them least room at 1.08 V and 70 C,
+* and a W/L of 5.3 gives the cascodes more of it. A lower W/L starves the sources, and the
+* output common mode of a waking slice then sits so far below VCM that closing its null ties
+* moves it by more than 2 mV (int1_wake, fast_hot).
 XM5 OUTN IB FN VDD sg13_lv_pmos w=8u l=1.5u  $ VSG 0.30 V at 0.3 uA and 70 C, 12 um2 against 1/f
 XM6 OUTP IB FP VDD sg13_lv_pmos w=8u l=1.5u
 XM7 OUTN BC SN VSS sg13_lv_nmos w=4u l=1u  $ gm/ID 28 at 0.4 uA
