@@ -1417,7 +1417,8 @@ longest run keeps a whole core. With these fixes the CI run of 27b08ba still
 did not end within its 7200 s, after the slice OTA's resize and two more
 benches. int1_glitch then took KLU and reltol 1e-3 (Conversion runtime), and
 the clean-clone CI run of 512de55 ended in 6023 s (45,448 CPU s on 8 cores)
-with every bench run and every conversion through on its first try. signoff
-starts adc_power last, after the 36 glitch samples, about 57 minutes in. The
-clean-clone CI run of 07105f9 ended in 4757 s (35,742 CPU s), every
-conversion again through on its first try.
+with every bench run and every conversion through on its first try. In that
+run signoff started adc_power last, after the 36 glitch samples, about 57
+minutes in. The clean-clone CI run of 07105f9 ended in 4757 s (35,742 CPU s),
+and that of 5dbdf0a in 4775 s (36,606 CPU s, adc_power started 45 minutes
+in), every conversion again through on its first try.

@@ -37,8 +37,8 @@ runs in model_sndr, schematics elsewhere. It ended with exit 0 in 4757 s:
 SIGNOFF OPEN for signoff/dolmen_slice.toml, where only the glitch row is
 open and listed, with both planted faults caught, and SIGNOFF PASS for
 signoff/int1.toml (DRC, LVS, extraction, int1_step at three corners and at
-1.08 V and 70 °C with tt and ss transistors, both planted faults caught). Every conversion in it ran through on its first
-try. The datasheet (doc/datasheet.rst) has the same figures with the curves.
+1.08 V and 70 °C with tt and ss transistors, both planted faults caught).
+Every conversion in it ran through on its first try. The datasheet (doc/datasheet.rst) has the same figures with the curves.
 
 | row | limit | figure | source, run |
 |---|---|---|---|
@@ -101,9 +101,10 @@ the lowest priority (nice 19), so that it takes only cores that nothing else wan
 
 | run | CPU time |
 |---|---|
-| 10-cycle whole-circuit deck, slow_cold (`make time-deck`, commit 25f83f4, this tree; make extracted-agreement shared the cores) | 119.1 s, so 26.8 min per fast conversion against the 5 min bound |
+| 10-cycle whole-circuit deck, slow_cold (`make time-deck`, commit 5dbdf0a, this tree, in a fresh clone with an empty HOME, no other run on the machine) | 94.9 s, so 21.4 min per fast conversion against the 5 min bound |
+| the same deck on commit 25f83f4 (make extracted-agreement shared the cores) | 119.1 s, so 26.8 min per fast conversion |
 | the same deck on commit 72cfbbf (a CI run shared the cores) | 97.1 s, so 21.9 min per fast conversion |
-| the same deck whole-circuit deck, slow_cold (`make time-deck`, commit 2a416de, with the held null and the clock corners) | 77.4 s, so 17.4 min per fast conversion against the 5 min bound |
+| the same deck on commit 2a416de, with the held null and the clock corners | 77.4 s, so 17.4 min per fast conversion |
 | the same deck on commit acb83cd, before the held null (other runs sharing the cores) | 62.9 s (14.2 min per conversion) |
 | the same deck before the clock corners of the stop remedy (commit d4fc5fe) | 51.4 s to 60.2 s (11.6 to 13.6 min per conversion) |
 | one fast conversion at tt, deck settings (adc_dc, commit 734289b) | 1229 s to 1269 s |
@@ -119,11 +120,10 @@ The slow conversion (529 cycles, 4588 CPU s in its second try in the CI run of
 05f7e85) is the critical path of CI, so it starts first. CI runs are far over
 the 60 minutes required and the 30 aimed at: 6369 s for the CI run of
 6c44666, no end within the 7200 s limit for that of 27b08ba, before KLU
-and the glitch's reltol, 6023 s and 45,448 CPU s for the clean-clone run of 512de55, and
-4757 s and 35,742 CPU s for that of 07105f9 on this machine's 8 cores, with
-other runs beside it at the lowest priority for its first hour. In that run
-signoff starts adc_power last, after the 36
-glitch samples, about 57 minutes in. The twelve DC conversions, the slow
+and the glitch's reltol, 6023 s and 45,448 CPU s for the clean-clone run of
+512de55, 4757 s for that of 07105f9, and 4775 s and 36,606 CPU s for that of
+5dbdf0a on this machine's 8 cores with no other run beside it. signoff starts
+adc_power last, after the 36 glitch samples, 45 minutes into the run of 5dbdf0a. The twelve DC conversions, the slow
 conversion and int1_glitch on the extraction take most of it. This is listed
 in signoff/pending (cpu_budget, ci_time).
 
