@@ -124,7 +124,7 @@ XSERN OP XN SER SERB VDD VSS int1_tg
 * While NQ is high both virtual grounds sit on VCM and Cint is out, so the OTA integrates its
 * own offset on the hold capacitors, which hang on its outputs crossed onto the nulling pair.
 * The null is held between windows, so each window only corrects what has drifted since the
-* last one (tau 7 us, see sizing/nulling.py).
+* last one (tau 7.6 us to 9.2 us over the corners, see sizing/nulling.py).
 XNVP VGP VCM NQ NS VDD VSS int1_tg wn=2u wp=2u  $ Ron 8.5 kohm at slow_cold
 XNVN VGN VCM NQ NS VDD VSS int1_tg wn=2u wp=2u
 XCHP HP VSS cap_cmim w=32.5u l=32.5u  $ 1.60 pF, sets the null loop bandwidth with the pair's gm

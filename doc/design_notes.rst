@@ -806,8 +806,9 @@ Null held between windows
     woken slice has ten cycles for its bias before it nulls.
 
   The hold capacitors are 1.60 pF per side, so the loop time constant is
-  7.2 us to 8.3 us over the corners. After power-up the null converges over
-  about 25 conversions (exp(-1.4 us/7.6 us) per window), so the first few
+  7.6 us to 9.2 us over the corners (``python -m sizing.nulling`` on commit
+  3d60b27, schematic). After power-up the null reaches five time constants
+  over 27 to 33 conversions (exp(-1.4 us/tau) per window), so the first few
   milliseconds carry the raw slice offsets. The hold capacitors add
   12.8 pF to int1 (about 8,400 um2 of MIM). Leakage of the held voltage over
   a slow conversion is divided by r before it reaches the gates, and it is

@@ -120,7 +120,7 @@ covering bench or test does not exist or has not been run in CI.
        for a loop that settles in the two fast reset cycles.
      - The null is held on the hold capacitors from one window to the next,
        and Cint leaves the outputs while a slice nulls, so a window only
-       corrects drift and the loop can be slow (tau 7.2 us to 8.2 us).
+       corrects drift and the loop can be slow (tau 7.6 us to 9.2 us).
        int1_noise weights the held noise with the real windows, one per
        conversion (design notes, Noise row counted the null as a loop that
        never stops).
@@ -225,3 +225,8 @@ covering bench or test does not exist or has not been run in CI.
      - After the largest step at ss, 1.08 V, 70 C the high output crept into its cascode's triode region (0.078 %, 0.245 % with holds at 0.48 V).
      - Cascodes 8u/1.5u.
      - settling_low_hot: int1_step, extracted, tt and ss at 1.08 V, 70 C
+   * - P9
+     - minor
+     - The documents did not say how long the held null needs after power-up; until it converges, settling misses at ss, 1.08 V, 70 C.
+     - Datasheet and README state the start-up.
+     - settling_held_low, listed

@@ -160,6 +160,17 @@ the next channel settled by the falling edge of phi1 in the first integration
 cycle, which is R + 0.5 clock periods after drdy rises (3.3 µs fast, 12.9 µs
 slow), because that phi1 takes the first sample with the largest weight.
 
+While rst_n is low, ctrl holds int_reset and null_en high, so with the clock
+running every slice nulls without a break. After power-up the held null
+converges within about five loop time constants (7.6 µs to 9.2 µs each at
+tt, slow_cold and fast_hot, from `python -m sizing.nulling` on commit
+3d60b27, schematic), that is 40 to 49 clock periods with rst_n held low and
+the clock running, or else over 27 to 33 conversions. Until then,
+conversions carry the raw slice offsets, and at 1.08 V and 70 °C the first
+integrator misses the 0.1 % settling row (0.128 % with ss transistors and the
+hold capacitors at 0.48 V, int1_step on the extraction of commit 07105f9;
+settling_held_low in signoff/pending).
+
 ## Using it
 
 The sign-off tool `signoff` is needed to judge the design (it is installed on
