@@ -101,7 +101,8 @@ the lowest priority (nice 19), so that it takes only cores that nothing else wan
 
 | run | CPU time |
 |---|---|
-| 10-cycle whole-circuit deck, slow_cold (`make time-deck`, commit 5dbdf0a, this tree, in a fresh clone with an empty HOME, no other run on the machine) | 94.9 s, so 21.4 min per fast conversion against the 5 min bound |
+| 10-cycle whole-circuit deck, slow_cold (`make time-deck`, commit 75cd3f6, this tree's circuits, in its clean CI clone after the run, no other run on the machine) | 85.3 s, so 19.2 min per fast conversion against the 5 min bound |
+| the same deck on commit 5dbdf0a (the same circuits, in a fresh clone with an empty HOME, no other run on the machine) | 94.9 s, so 21.4 min per fast conversion against the 5 min bound |
 | the same deck on commit 25f83f4 (make extracted-agreement shared the cores) | 119.1 s, so 26.8 min per fast conversion |
 | the same deck on commit 72cfbbf (a CI run shared the cores) | 97.1 s, so 21.9 min per fast conversion |
 | the same deck on commit 2a416de, with the held null and the clock corners | 77.4 s, so 17.4 min per fast conversion |
