@@ -29,6 +29,7 @@ build/tables/.done: dolmen/sweep.py dolmen/kit.py $(VENV)/.done
 test: venv rtl model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s ctrl-sim
+	$(MAKE) -s int1-ties
 
 clean:
 	rm -rf build

@@ -227,5 +227,5 @@ the runs named under each.
 
 .. figure:: int1_layout.png
 
-   Layout of the first integrator, 479.6 um by 888.4 um, four slices
+   Layout of the first integrator, 479.6 um by 898.0 um, four slices
    interleaved about a shared core (``make int1-picture``).

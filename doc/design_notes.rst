@@ -1016,7 +1016,9 @@ plates and the outputs, the OTA as one block with its own rows and wiring,
 the DAC and the logic. The hold capacitors of the held null (1.60 pF per
 side) sit under the OTA block, and its hold, tie and Cint switches are drawn
 with the other switches. Nets run on Metal3 tracks in the channels and on
-Metal4 spines between them.
+Metal4 spines between them. Substrate and well ties close every row and
+recur about every 12 um, and ``make int1-ties`` measures the distance from
+every part of N+ active to the nearest substrate tie.
 
 The figures below come from ``signoff sim`` with signoff/int1.toml, which
 simulates int1 extracted (capacitance only) and the blocks around it as
@@ -1035,6 +1037,16 @@ Slivers of buried layer beside NWell ties
 Metal1 area at small source and drain contacts
   On narrow devices the contact strip plus a 0.29 um via pad came to
   0.063 um2 against 0.09 um2 (M1.d). The pads are now 0.45 um long.
+
+Nulling devices beyond the reach of their ties
+  The kit's latch-up rule LU.b allows at most 20 um from any part of N+
+  active to a substrate tie. Each row had ties only at its ends and about
+  every 12 um between devices, so the middle of an 80 um nulling device lay
+  23.1 um from the nearest tie (``python -m dolmen.tie_reach`` on the
+  drawing of commit 89b883d). The kit's DRC deck passed it, because it
+  only asks whether a shape touches the widened ties somewhere. A row of
+  ties now faces each nulling device across its channel, about every 12 um,
+  which adds 9.6 um to the height of int1.
 
 Extracted int1 settled to 32 %
   The P and N nets of a slice ran side by side on Metal3 and Metal4 for

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small
 ideal models, and reported only faults they could show. A second reading of the
 plan added two cases (R1 and R2), and the review of the first whole-circuit
-build added V1 to V9. P1 to P8 are faults that the project's own runs found
+build added V1 to V9. P1 to P10 are faults that the project's own runs found
 after that, P4 among them from the model's block runs. The table keeps each failing case, its
 severity, the fix and the bench or test that covers it. "Not run yet" means the
 covering bench or test does not exist or has not been run in CI.
@@ -230,3 +230,8 @@ covering bench or test does not exist or has not been run in CI.
      - The documents did not say how long the held null needs after power-up; until it converges, settling misses at ss, 1.08 V, 70 C.
      - Datasheet and README state the start-up.
      - settling_held_low, listed
+   * - P10
+     - serious
+     - The middle of each 80 um nulling device lay 23.1 um from a substrate tie, against the 20 um of the kit's latch-up rule LU.b, which the kit's deck checks only shape by shape.
+     - A row of ties faces each nulling device.
+     - make int1-ties in make test (dolmen/tie_reach.py)

@@ -1,5 +1,6 @@
 """Layout of the first integrator: four interleaved slices joined at X."""
 import argparse
+import math
 import os
 import re
 import sys
@@ -28,6 +29,7 @@ SIGNAL_PITCH = 1.8
 STUB_SPACE = 0.22
 CHANNEL_MARGIN = 0.8
 TAP_EVERY = 12.0
+GRID = 0.005
 
 # netlist
 
@@ -657,10 +659,32 @@ def group(devices, table, prefix=""):
     return groups
 
 
+def tie_row(kit, lower):
+    """Substrate ties facing a row, about every TAP_EVERY um along it."""
+    tap = kit.tap("ptap1")
+    width = tap.x1 - tap.x0
+    end = place_row(lower, 0.0)
+    count = max(2, math.ceil((end - width) / TAP_EVERY) + 1)
+    pitch = math.floor((end - width) / (count - 1) / GRID) * GRID
+    row = [Placed(tap, ["VSS"])]
+    for _ in range(count - 1):
+        row += [spacer(pitch - width - 1.2), Placed(tap, ["VSS"])]
+    return row
+
+
 def rows_of(kit, devices, items):
     upper = with_taps(kit, [d for d in devices if d.model == "sg13_lv_pmos"], items)
     lower = with_taps(kit, [d for d in devices if d.model == "sg13_lv_nmos"], items)
     lower += [Placed(items[d.path], d.nets) for d in devices if d.model == "cap_cmim"]
+
+    # The kit's latch-up rule wants every part of N+ active within 20 um of a tie, and the
+    # ties at the ends of an 80 um nulling device leave its middle 40 um away. A row of ties
+    # faces such a device across the channel.
+    longest = max((items[d.path].x1 - items[d.path].x0 for d in devices if d.model == "sg13_lv_nmos"), default=0.0)
+    if longest > 2 * TAP_EVERY:
+        if upper:
+            raise SystemExit(f"an NMOS {longest:.1f} um long faces PMOS, so it has no ties across the channel")
+        upper = tie_row(kit, lower)
     return lower, upper
 
 

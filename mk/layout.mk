@@ -8,7 +8,7 @@ LAYOUT_PYTHON := $(LAYOUT_VENV)/bin/python
 LAYOUT_BUILD := build/layout
 LAYOUT_SOURCES := layout/int1.py layout/pcell.py cells/int1.spice cells/int1_slice.spice cells/ota1.spice cells/refdac.spice
 
-.PHONY: int1-layout int1-slice-layout int1-picture
+.PHONY: int1-layout int1-slice-layout int1-picture int1-ties
 
 $(LAYOUT_VENV)/.done:
 	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
@@ -26,6 +26,11 @@ $(LAYOUT_BUILD)/int1.gds: $(LAYOUT_SOURCES) $(LAYOUT_VENV)/.done
 $(LAYOUT_BUILD)/int1_slice.gds: $(LAYOUT_SOURCES) $(LAYOUT_VENV)/.done
 	mkdir -p $(LAYOUT_BUILD)
 	$(LAYOUT_PYTHON) layout/int1.py --top int1_slice -o $@
+
+# The kit's deck checks LU.b only shape by shape, so the reach of every part is measured here.
+int1-ties: $(LAYOUT_BUILD)/int1.gds $(VENV)/.done
+	$(PYTHON) -m dolmen.tie_reach $< --top int1 > $(LAYOUT_BUILD)/int1_ties.txt; status=$$?; \
+	cat $(LAYOUT_BUILD)/int1_ties.txt; exit $$status
 
 # The picture is committed, so it is remade only on request.
 int1-picture: $(LAYOUT_BUILD)/int1.gds

@@ -74,11 +74,17 @@ phi1; signoff/pending, extracted_conversions).
 
 ### Layout of the first integrator
 
-int1 measures 479.6 µm by 888.4 µm with 756 devices. The four slices sit in
+int1 measures 479.6 µm by 898.0 µm with 756 devices. The four slices sit in
 strips, two above and two below a shared core, with their input pairs, Cs,
 Cd and Cint interleaved so that their offsets match. The kit's KLayout DRC
 deck finds no error, LVS matches, and the planted via and slew-boost faults
 are caught (signoff/int1.toml in the CI run).
+
+The kit's latch-up rule LU.b allows at most 20 µm from any part of N+ active
+to a substrate tie, and its DRC deck checks this only shape by shape. `make
+test` therefore measures the distance point by point on the drawing
+(`make int1-ties`, dolmen/tie_reach.py). The worst part of N+ active in int1
+lies 9.867 µm from a tie, in an input-pair half in the shared core.
 
 ![int1 layout](doc/int1_layout.png)
 
