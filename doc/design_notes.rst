@@ -1046,7 +1046,8 @@ Nulling devices beyond the reach of their ties
   drawing of commit 89b883d). The kit's DRC deck passed it, because it
   only asks whether a shape touches the widened ties somewhere. A row of
   ties now faces each nulling device across its channel, about every 12 um,
-  which adds 9.6 um to the height of int1.
+  which adds 9.6 um to the height of int1. The worst part of N+ active is
+  now 9.867 um from a tie (``make int1-ties`` on commit c997678).
 
 Extracted int1 settled to 32 %
   The P and N nets of a slice ran side by side on Metal3 and Metal4 for

@@ -84,7 +84,8 @@ The kit's latch-up rule LU.b allows at most 20 µm from any part of N+ active
 to a substrate tie, and its DRC deck checks this only shape by shape. `make
 test` therefore measures the distance point by point on the drawing
 (`make int1-ties`, dolmen/tie_reach.py). The worst part of N+ active in int1
-lies 9.867 µm from a tie, in an input-pair half in the shared core.
+lies 9.867 µm from a tie, in an input-pair half in the shared core (`make
+int1-ties` on commit c997678, drawn layout).
 
 ![int1 layout](doc/int1_layout.png)
 
