@@ -108,29 +108,11 @@ save v(xp) v(xn) v(xdut.xs0.hp) v(xdut.xs0.hn) v(xdut.xs1.hp) v(xdut.xs1.hn)
 + v(xdut.xs2.hp) v(xdut.xs2.hn) v(xdut.xs3.hp) v(xdut.xs3.hn)
 
 * every slice kept on
-* A run that stops with "timestep too small" is run again with the next output step, which
-* moves the time points and leaves the circuit and tolerances alone (design notes, Stops at the
-* clock edges). tries_on and tries_off print the try that ran through.
+* dolmen/glitch.py runs the deck again with another output step when a run stops with
+* "timestep too small"
 alterparam leave=0
-foreach try 1 2 3
-  if $try = 1
-    set step = 20n
-  end
-  if $try = 2
-    set step = 13n
-  end
-  if $try = 3
-    set step = 7n
-  end
-  reset
-  tran 2n 10.29u 0 $step
-  set tries_on = $try
-  let tend = time[length(time)-1]
-  if tend > 10.28u
-    break
-  end
-end
-echo "tries_on = $tries_on"
+reset
+tran 2n 10.29u 0 20n
 let vx = v(xp)-v(xn)
 meas tran a3 find vx at=8.281u
 meas tran a2 find vx at=9.233u
@@ -159,25 +141,8 @@ echo "held_max_mv = $&held_mv"
 
 * slices 3, 2 and 1 leave
 alterparam leave=1
-foreach try 1 2 3
-  if $try = 1
-    set step = 20n
-  end
-  if $try = 2
-    set step = 13n
-  end
-  if $try = 3
-    set step = 7n
-  end
-  reset
-  tran 2n 10.29u 0 $step
-  set tries_off = $try
-  let tend = time[length(time)-1]
-  if tend > 10.28u
-    break
-  end
-end
-echo "tries_off = $tries_off"
+reset
+tran 2n 10.29u 0 20n
 let vx = v(xp)-v(xn)
 meas tran b3 find vx at=8.281u
 meas tran b2 find vx at=9.233u
