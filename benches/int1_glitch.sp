@@ -108,8 +108,6 @@ save v(xp) v(xn) v(xdut.xs0.hp) v(xdut.xs0.hn) v(xdut.xs1.hp) v(xdut.xs1.hn)
 + v(xdut.xs2.hp) v(xdut.xs2.hn) v(xdut.xs3.hp) v(xdut.xs3.hn)
 
 * every slice kept on
-* dolmen/glitch.py runs the deck again with another output step when a run stops with
-* "timestep too small"
 alterparam leave=0
 reset
 tran 2n 10.29u 0 20n

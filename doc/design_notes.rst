@@ -723,13 +723,11 @@ Conversion runtime
   three by hand, and all 36 in the clean-clone CI run of 512de55. In the
   CI run of f250cd5, on the drawing with ties facing the nulling devices,
   sample 12 at tt stopped at 8.286 us on node refp in its run with every
-  slice on. signoff voids a deck run whose log shows a stop, even when a
-  second tran in the same deck goes through, so int1_glitch now runs under
-  dolmen/glitch.py as the conversions run under dolmen/conversion.py. It
-  runs the deck with an output step of 20 ns, then 13 ns, then 7 ns, until
-  one goes through, and prints tries. By hand on the deck of that run,
-  sample 12 ran through at 13 ns and gave 9.1406 mV (a step of 19 ns gave
-  9.1398 mV), and sample 1 gave its CI figure, 9.4329 mV, in one try.
+  slice on, so signoff has no value for it (the glitch row is listed). By
+  hand on the deck of that run, the same sample ran through with an output
+  step of 13 ns or 19 ns and gave 9.1406 mV or 9.1398 mV. A second try with
+  another step inside the deck, or in a command around it, does not serve,
+  because signoff voids a run whose log or output shows a stop.
   int1_glitch also took reltol 1e-3, as the conversions and the block runs
   have: on sample 1 at tt and
   slow_cold and sample 2 at fast_hot (KLU, by hand on the same decks) its
