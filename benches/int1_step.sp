@@ -94,8 +94,10 @@ XCWBIT cbit 0 cparasitic c=15f
 set num_threads=1
 save v(xp) v(xn) i(vdd1)
 
-* normal phi2, read as CLK starts to rise, before P2 falls
-tran 1n 2.9u
+* normal phi2, read as CLK starts to rise, before P2 falls. The step is at most 5 ns: against
+* 1 ns the error moved by under 1.1 % of itself at tt and slow_cold, for 40 % less CPU time
+* (design notes, Steps of 1 ns in the first-integrator benches).
+tran 1n 2.9u 0 5n
 let vx = v(xp)-v(xn)
 meas tran xs find vx at=2.861u
 meas tran ia avg i(vdd1) from=1.0u to=1.9u
@@ -106,7 +108,7 @@ set i_ua = $&i_ua
 * phi2 stretched by 3 us
 alterparam tlong=3u
 reset
-tran 1n 5.9u
+tran 1n 5.9u 0 5n
 let vx = v(xp)-v(xn)
 meas tran xl find vx at=5.861u
 let err = 100*abs(xl - $x_short)/abs(xl)

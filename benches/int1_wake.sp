@@ -91,12 +91,14 @@ XCWBIT cbit 0 cparasitic c=15f
 set num_threads=1
 save v(xdut.xota.bn) v(xdut.op) v(xdut.on) v(xdut.hp) v(xdut.hn)
 
-* held null, left by a disable
+* held null, left by a disable. The step is at most 5 ns: against 1 ns, wake_us, the final bias and
+* the final common mode were the same to the printed digits at tt, and wake_us at every corner,
+* for 29 % less CPU time (design notes, Steps of 1 ns in the first-integrator benches).
 alterparam vstart=0
 alterparam tnull=13.333u
 alterparam toff=14.285u
 reset
-tran 1n 16.2u
+tran 1n 16.2u 0 5n
 meas tran hp_end find v(xdut.hp) at=16.1u
 meas tran hn_end find v(xdut.hn) at=16.1u
 set hold_p_value = $&hp_end
@@ -110,7 +112,7 @@ set wake_val = 0
 foreach rail 0 1
   alterparam vstart=$rail
   reset
-  tran 1n 8.1u
+  tran 1n 8.1u 0 5n
   let cm = (v(xdut.op)+v(xdut.on))/2
   meas tran bn_end find v(xdut.xota.bn) at=8.089u
   meas tran cm_end find cm at=8.089u

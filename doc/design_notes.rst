@@ -1443,3 +1443,64 @@ run signoff started adc_power last, after the 36 glitch samples, about 57
 minutes in. The clean-clone CI run of 07105f9 ended in 4757 s (35,742 CPU s),
 and that of 5dbdf0a in 4775 s (36,606 CPU s, adc_power started 45 minutes
 in), every conversion again through on its first try.
+
+Steps of 1 ns in the first-integrator benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of f250cd5 ended in 7502 s and a CI run of 8109ff7
+did not end within its 7200 s, with the same benches as the runs
+that passed in 4757 s to 6187 s: CI had no margin left. int1_step and
+int1_wake gave the largest runs per simulated microsecond. Their ``tran``
+lines named a 1 ns print step and no maximum step, and ngspice then takes
+the print step as the maximum, so every phase that had settled was still
+walked in 1 ns steps. int1_step runs eleven times in CI (three corners in
+each configuration, the two corners at 1.08 V and 70 C, and the three of
+the slew-boost fault), int1_wake three times.
+
+Fix: both decks keep the 1 ns print step and bound the step at 5 ns. By
+hand on the decks of the clean-clone CI run of 42cd1c2 (the circuits of
+this drawing, extracted int1), one thread each with other runs beside
+them:
+
+==============================  ============  ============  ========  ========
+run                             1 ns          5 ns          CPU s     CPU s
+                                                            1 ns      5 ns
+==============================  ============  ============  ========  ========
+int1_step tt (%)                0.0167592     0.0167591     470       285
+int1_step slow_cold (%)         0.0041303     0.0040854     493       300
+int1_step fast_hot (%)          0.000850084   0.000827713             263
+int1_step tt, 1.08 V, 70 C      0.0578632     0.0577285               267
+int1_step ss, 1.08 V, 70 C      0.0327508     0.0326383               269
+int1_step tt, no slew boost     0.157295      0.158817                283
+int1_wake tt (us)               1.374         1.374         522       372
+==============================  ============  ============  ========  ========
+
+The 1 ns figures of fast_hot, of the two runs at 1.08 V and 70 C and of
+the fault come from that CI run, where the CPU time was not recorded.
+``signoff sim signoff/dolmen_slice.toml int1_wake`` with the 5 ns bound
+then gave 1.374 us at tt, slow_cold and fast_hot, as CI's runs of f250cd5
+did with 1 ns. A
+20 ns bound gave 0.0164904 % at tt and 0.0036812 % at slow_cold for 249
+and 272 CPU s, which moves the slow_cold figure by 11 %, so the decks take
+5 ns. The saving is about 2,000 CPU s of CI's 36,000 to 46,000; the rest
+of the CPU time is in the conversions, the glitch samples and the block
+runs, whose steps are set by the truncation error (Conversion runtime), so
+the ci_time row stays listed.
+
+The power pair started late in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff takes its runs in the order of the specification's rows, eight at
+a time in each configuration, and a command bench holds one place while it
+runs all its conversions. In the clean-clone CI run of 42cd1c2 the first
+eight were adc_dc at its three corners, adc_slow, model_sndr at its three
+corners and int1_step at tt; the 36 glitch samples then ran four at a time
+from 30 to 90 minutes in, and adc_power, whose rows come after them, had not
+started when the run was stopped at 86 minutes. It started 45 minutes into
+the run of 5dbdf0a and 57 minutes into that of 512de55. Its two fast conversions
+then ran at normal priority among 20 to 30 other runs, so the end of CI
+waited on them.
+
+Fix: the first tries of the power pair take the slow conversion's priority
+(nice -5 where the machine allows it), so from their late start they keep a
+core each; the twelve DC conversions at nice 5 still take what is left.

@@ -333,8 +333,11 @@ def bench_power():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(max_workers=1) as pool:
         controller = pool.submit(controller_power_uw, workdir)
+        # signoff reaches this bench late in its order, 45 to 57 minutes into a CI run, so both
+        # first tries take priority like the slow conversion's (design notes, The power pair
+        # started late in CI).
         results = run_parallel({"scheduled": (0.25, "fast", True), "all_on": (0.25, "fast", False)},
-                               corner, race=2)
+                               corner, niceness=CRITICAL_NICENESS, race=2)
         ctrl_uw = controller.result()
     sched, full = results["scheduled"], results["all_on"]
     check_code("scheduled", sched)
