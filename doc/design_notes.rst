@@ -1504,3 +1504,17 @@ waited on them.
 Fix: the first tries of the power pair take the slow conversion's priority
 (nice -5 where the machine allows it), so from their late start they keep a
 core each; the twelve DC conversions at nice 5 still take what is left.
+
+That was not enough. In the clean-clone CI run of dad7d3b (stopped at 72
+minutes) the pool was again held by adc_dc's three corners, whose
+conversions at nice 5 had 12.5 of their 20 or so CPU minutes after 58
+minutes, and by adc_slow, so the glitch samples ran four at a time: 23 had
+started after 60 minutes and 31 after 71, which put adc_power's start near
+80 minutes and the end of CI, with the planted faults run after every other
+check, near 120. The int1 configuration of that run passed in 36 minutes,
+with int1_step's figures equal to those of the hand runs above.
+
+Second fix: .ci/run gives the dolmen_slice configuration twelve places
+(``signoff run -j 12``), so that eight glitch samples run at once while the
+conversion benches hold theirs. The DC conversions stay at nice 5 and take
+the cores that the others leave.
