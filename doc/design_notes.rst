@@ -723,7 +723,8 @@ Conversion runtime
   three by hand, and all 36 in the clean-clone CI run of 512de55. In the
   CI run of f250cd5, on the drawing with ties facing the nulling devices,
   sample 12 at tt stopped at 8.286 us on node refp in its run with every
-  slice on, so signoff has no value for it (the glitch row is listed). By
+  slice on, and again in the CI run of 38413d9, so signoff has no value
+  for it (the glitch row is listed). By
   hand on the deck of that run, the same sample ran through with an output
   step of 13 ns or 19 ns and gave 9.1406 mV or 9.1398 mV. A second try with
   another step inside the deck, or in a command around it, does not serve,
@@ -1518,3 +1519,18 @@ Second fix: .ci/run gives the dolmen_slice configuration twelve places
 (``signoff run -j 12``), so that eight glitch samples run at once while the
 conversion benches hold theirs. The DC conversions stay at nice 5 and take
 the cores that the others leave.
+
+The clean-clone CI run of 38413d9 ended in 7221 s with exit 1. Its int1
+configuration passed 40 minutes in, the last glitch sample started about 60 minutes in and
+adc_power 67 minutes in, and the power pair ran through on its first try
+(current_ratio 0.5651, power 21.338 uW, as before). But every conversion
+took far more CPU time than in the runs that passed: the power pair about
+36 CPU minutes each (about 22 before), the slow conversion 96 CPU minutes
+after 103 minutes without ending (76 in the run of 05f7e85), and the twelve
+DC conversions 21 CPU minutes each after 103 minutes. signoff stopped the
+slow and the DC conversions at their 110-minute limit, with no simulator
+stop in their logs. make time-deck on the same circuits then gave 151.6 CPU
+s for its 10 cycles, against 77.4 to 97.1 CPU s on commits 2a416de,
+75cd3f6, 5dbdf0a and 72cfbbf, with the last six block runs of that CI run beside it. The order of the runs is no
+longer what bounds CI; the conversions' CPU time is (signoff/pending,
+cpu_budget and ci_time).

@@ -132,8 +132,16 @@ and the glitch's reltol, 6023 s and 45,448 CPU s for the clean-clone run of
 512de55, 4757 s for that of 07105f9, and 4775 s and 36,606 CPU s for that of
 5dbdf0a on this machine's 8 cores with no other run beside it. signoff starts
 adc_power last, after the 36 glitch samples, 45 minutes into the run of 5dbdf0a. The twelve DC conversions, the slow
-conversion and int1_glitch on the extraction take most of it. This is listed
-in signoff/pending (cpu_budget, ci_time).
+conversion and int1_glitch on the extraction take most of it. The clean-clone
+CI runs of f250cd5 and 38413d9 did not pass: signoff stopped the DC
+conversions and the slow conversion at their 110-minute limit. In the run of
+38413d9 (int1_step and int1_wake at a 5 ns step bound, the power pair at
+nice -5, twelve places for dolmen_slice) the int1 configuration passed and
+the power pair ran through, but each conversion took about 1.6 times the CPU
+time that the same circuits took in the earlier runs (make time-deck: 151.6
+CPU s for 10 cycles on 38413d9, against 77.4 to 97.1 CPU s on 2a416de,
+75cd3f6, 5dbdf0a and 72cfbbf). This is listed in
+signoff/pending (cpu_budget, ci_time).
 
 ## Interface
 
