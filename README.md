@@ -109,6 +109,7 @@ the lowest priority (nice 19), so that it takes only cores that nothing else wan
 | run | CPU time |
 |---|---|
 | 10-cycle whole-circuit deck, slow_cold (`make time-deck`, commit 75cd3f6, this tree's circuits, in its clean CI clone after the run, no other run on the machine) | 85.3 s, so 19.2 min per fast conversion against the 5 min bound |
+| the same deck (`make time-deck`, commit 38413d9, this tree's circuits, with the last six block runs of a CI run on the machine) | 151.6 s, so 34.1 min per fast conversion |
 | the same deck on commit 5dbdf0a (the same circuits, in a fresh clone with an empty HOME, no other run on the machine) | 94.9 s, so 21.4 min per fast conversion against the 5 min bound |
 | the same deck on commit 25f83f4 (make extracted-agreement shared the cores) | 119.1 s, so 26.8 min per fast conversion |
 | the same deck on commit 72cfbbf (a CI run shared the cores) | 97.1 s, so 21.9 min per fast conversion |
