@@ -1476,31 +1476,30 @@ int1_step tt, no slew boost     0.157295      0.158817                283
 int1_wake tt (us)               1.374         1.374         522       372
 ==============================  ============  ============  ========  ========
 
-The 1 ns figures of fast_hot, of the two runs at 1.08 V and 70 C and of
-the fault come from that CI run, where the CPU time was not recorded.
-``signoff sim signoff/dolmen_slice.toml int1_wake`` with the 5 ns bound
-then gave 1.374 us at tt, slow_cold and fast_hot, as CI's runs of f250cd5
-did with 1 ns. A
-20 ns bound gave 0.0164904 % at tt and 0.0036812 % at slow_cold for 249
-and 272 CPU s, which moves the slow_cold figure by 11 %, so the decks take
-5 ns. The saving is about 2,000 CPU s of CI's 36,000 to 46,000; the rest
-of the CPU time is in the conversions, the glitch samples and the block
+The 1 ns figures of fast_hot, of the two runs at 1.08 V and 70 C and of the
+fault come from that CI run, where the CPU time was not recorded. ``signoff
+sim signoff/dolmen_slice.toml int1_wake`` with the 5 ns bound then gave
+1.374 us at tt, slow_cold and fast_hot, as CI's runs of f250cd5 did with 1
+ns. A 20 ns bound gave 0.0164904 % at tt and 0.0036812 % at slow_cold for
+249 and 272 CPU s, which moves the slow_cold figure by 11 %, so the decks
+take 5 ns. The saving is about 2,000 CPU s of CI's 36,000 to 46,000; the
+rest of the CPU time is in the conversions, the glitch samples and the block
 runs, whose steps are set by the truncation error (Conversion runtime), so
 the ci_time row stays listed.
 
 The power pair started late in CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff takes its runs in the order of the specification's rows, eight at
-a time in each configuration, and a command bench holds one place while it
+signoff takes its runs in the order of the specification's rows, eight at a
+time in each configuration, and a command bench holds one place while it
 runs all its conversions. In the clean-clone CI run of 42cd1c2 the first
 eight were adc_dc at its three corners, adc_slow, model_sndr at its three
 corners and int1_step at tt; the 36 glitch samples then ran four at a time
 from 30 to 90 minutes in, and adc_power, whose rows come after them, had not
 started when the run was stopped at 86 minutes. It started 45 minutes into
-the run of 5dbdf0a and 57 minutes into that of 512de55. Its two fast conversions
-then ran at normal priority among 20 to 30 other runs, so the end of CI
-waited on them.
+the run of 5dbdf0a and 57 minutes into that of 512de55. Its two fast
+conversions then ran at normal priority among 20 to 30 other runs, so the
+end of CI waited on them.
 
 Fix: the first tries of the power pair take the slow conversion's priority
 (nice -5 where the machine allows it), so from their late start they keep a
@@ -1521,16 +1520,16 @@ conversion benches hold theirs. The DC conversions stay at nice 5 and take
 the cores that the others leave.
 
 The clean-clone CI run of 38413d9 ended in 7221 s with exit 1. Its int1
-configuration passed 40 minutes in, the last glitch sample started about 60 minutes in and
-adc_power 67 minutes in, and the power pair ran through on its first try
-(current_ratio 0.5651, power 21.338 uW, as before). But every conversion
-took far more CPU time than in the runs that passed: the power pair about
-36 CPU minutes each (about 22 before), the slow conversion 96 CPU minutes
-after 103 minutes without ending (76 in the run of 05f7e85), and the twelve
-DC conversions 21 CPU minutes each after 103 minutes. signoff stopped the
-slow and the DC conversions at their 110-minute limit, with no simulator
+configuration passed 40 minutes in, the last glitch sample started about 60
+minutes in and adc_power 67 minutes in, and the power pair ran through on
+its first try (current_ratio 0.5651, power 21.338 uW, as before). But every
+conversion took far more CPU time than in the runs that passed: the power
+pair about 36 CPU minutes each (about 22 before), the slow conversion 96 CPU
+minutes after 103 minutes without ending (76 in the run of 05f7e85), and the
+twelve DC conversions 21 CPU minutes each after 103 minutes. signoff stopped
+the slow and the DC conversions at their 110-minute limit, with no simulator
 stop in their logs. make time-deck on the same circuits then gave 151.6 CPU
-s for its 10 cycles, against 77.4 to 97.1 CPU s on commits 2a416de,
-75cd3f6, 5dbdf0a and 72cfbbf, with the last six block runs of that CI run beside it. The order of the runs is no
-longer what bounds CI; the conversions' CPU time is (signoff/pending,
-cpu_budget and ci_time).
+s for its 10 cycles, against 77.4 to 97.1 CPU s on commits 2a416de, 75cd3f6,
+5dbdf0a and 72cfbbf, with the last six block runs of that CI run beside it.
+The order of the runs is no longer what bounds CI; the conversions' CPU time
+is (signoff/pending, cpu_budget and ci_time).
