@@ -6,9 +6,12 @@ dolmen-slice conversion on transistors, controller co-simulated
 .param period={1/1.05e6} release={1.25*period}
 .csparam tstop={(speed*(13+512) + (1-speed)*(3+128) + 4)*period}
 
-* xtrtol=7 keeps the usual truncation tolerance, which the XSPICE devices would cut to 1. The
-* shunt gives every node a DC path through 100 Gohm.
-.option reltol=1e-3 xtrtol=7 rshunt=1e11
+* xtrtol sets the truncation tolerance, which the XSPICE devices would cut to 1. At 30 instead
+* of the usual 7, and with KLU instead of Sparse 1.3, a conversion takes about 27 % less CPU time,
+* since most time points are set by the clock corners, and x1 moves by at most 32 uV on the
+* 10-cycle deck (design notes, Conversion runtime). The shunt gives every node a DC path
+* through 100 Gohm.
+.option reltol=1e-3 xtrtol=30 klu rshunt=1e11
 
 * int1 enters as its schematic, because its extraction makes a conversion about twice as slow,
 * which does not fit CI (design notes, Conversions on the schematic of int1).

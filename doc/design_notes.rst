@@ -1434,8 +1434,8 @@ int1 part printed SIGNOFF PASS, and every bench that had ended met its rows
 Fixes: the block runs take normal priority and the conversions' solver
 options (Block runs held CI's job slots; Block runs at the conversions'
 solver options), model_sndr may take 60 minutes, and the first try of the
-slow conversion runs at nice -5 where the machine allows it, so that CI's
-longest run keeps a whole core. With these fixes the CI run of 27b08ba still
+slow conversion runs at nice -5 (now -10) where the machine allows it, so
+that CI's longest run keeps a whole core. With these fixes the CI run of 27b08ba still
 did not end within its 7200 s, after the slice OTA's resize and two more
 benches. int1_glitch then took KLU and reltol 1e-3 (Conversion runtime), and
 the clean-clone CI run of 512de55 ended in 6023 s (45,448 CPU s on 8 cores)
@@ -1502,8 +1502,8 @@ conversions then ran at normal priority among 20 to 30 other runs, so the
 end of CI waited on them.
 
 Fix: the first tries of the power pair take the slow conversion's priority
-(nice -5 where the machine allows it), so from their late start they keep a
-core each; the twelve DC conversions at nice 5 still take what is left.
+(nice -5, now -10, where the machine allows it), so from their late start
+they keep a core each; the twelve DC conversions at nice 5 still take what is left.
 
 That was not enough. In the clean-clone CI run of dad7d3b (stopped at 72
 minutes) the pool was again held by adc_dc's three corners, whose

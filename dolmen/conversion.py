@@ -82,7 +82,7 @@ SCHEMATIC_INT1 = """* int1 enters as its schematic, because its extraction makes
 .include $ROOT/cells/int1_slice.spice
 .include $ROOT/cells/int1.spice
 """
-OPTION_LINE = ".option reltol=1e-3 xtrtol=7 rshunt=1e11"
+OPTION_LINE = ".option reltol=1e-3 xtrtol=30 klu rshunt=1e11"
 HARNESS_LINE = ".include $ROOT/benches/ctrl_cosim.inc"
 
 
@@ -190,7 +190,9 @@ def _edge_times(count):
 # second try is printed in 'tries' and listed as a miss (design notes, Stops at the clock edges).
 OUTPUT_STEPS = ["20n", "13n", "7n"]
 BACKUP_NICENESS = 19
-CRITICAL_NICENESS = -5
+# The slow conversion is CI's critical path. At nice -5 it had 93 % of a core in the CI run of
+# 38413d9; -10 weighs it three times more against the runs at normal priority.
+CRITICAL_NICENESS = -10
 
 
 def _stopped_or_failed(proc, log_path):

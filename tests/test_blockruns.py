@@ -1,5 +1,7 @@
 """Block-run fits: known loops recovered, the glitch's sign and cycle, garbled inputs fail."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -148,3 +150,31 @@ def test_parameter_file_round_trip_and_garbled(tmp_path):
             blockruns.read_params(tmp_path / "bad.params")
     with pytest.raises(BlockRunError):
         blockruns.write_params(dict(params, a2=float("nan")), tmp_path / "nan.params", "test")
+
+
+def _extracted_netlist(tmp_path):
+    """A stand-in for the extracted int1: every flat net name that the deck probes."""
+    template = blockruns.TEMPLATE.read_text()
+    names = {f"{a}_{b}" for a, b in re.findall(r"xdut\.(xs\d)\.(\w+)", template)}
+    path = tmp_path / "cells.spice"
+    path.write_text("* extracted\n" + "\n".join(f"* net {name}" for name in sorted(names | {"xs0_mq"})) + "\n")
+    return path
+
+
+def test_klu_only_on_the_extracted_int1(tmp_path):
+    u, v = blockruns.stimulus(VREF)
+    corner = dict(vdd=1.2, vcm=0.6)
+    extracted = blockruns.deck(1, u, v, corner, "/h.spice", _extracted_netlist(tmp_path))
+    schematic = blockruns.deck(1, u, v, corner, "/h.spice", tmp_path / "cells.spice", int1_schematic=True)
+    assert f"{blockruns.OPTION_LINE} klu" in extracted.splitlines()
+    assert blockruns.OPTION_LINE in schematic.splitlines()
+    assert not [line for line in schematic.splitlines() if line.startswith(".option") and "klu" in line]
+
+
+def test_deck_without_its_option_line_fails(tmp_path, monkeypatch):
+    garbled = tmp_path / "loop_open.sp"
+    garbled.write_text(blockruns.TEMPLATE.read_text().replace(blockruns.OPTION_LINE, ".option reltol=1e-3"))
+    monkeypatch.setattr(blockruns, "TEMPLATE", garbled)
+    u, v = blockruns.stimulus(VREF)
+    with pytest.raises(BlockRunError):
+        blockruns.deck(1, u, v, dict(vdd=1.2, vcm=0.6), "/h.spice", _extracted_netlist(tmp_path))

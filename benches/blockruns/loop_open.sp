@@ -90,11 +90,13 @@ XCWBIT cbit 0 cparasitic c=15f
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
 * The solver options of the whole-circuit conversions (benches/adc_conversion.sp), which the
-* model is compared with. Against signoff's reltol 1e-4 they took 31 % fewer time points on the
-* extracted int1 at tt and moved the fitted gains by 1e-5, the offset by 22 uV, the feed-through
-* by 0.002 mV/V and each glitch by at most 2 uV (design notes, Block runs at the conversions'
-* solver options).
-.option reltol=1e-3 xtrtol=7 rshunt=1e11
+* model is compared with; trtol here is their xtrtol, since this deck has no XSPICE device.
+* Against signoff's reltol 1e-4 they took 31 % fewer time points on the extracted int1 at tt and
+* moved the fitted gains by 1e-5, the offset by 22 uV, the feed-through by 0.002 mV/V and each
+* glitch by at most 2 uV; trtol=30 against 7 moves x1, x2 and the sum by at most 23 uV and takes
+* 24 % less CPU time (design notes, Block runs at the conversions' solver options).
+* dolmen.blockruns adds KLU on the extracted int1 only (design notes, Conversion runtime).
+.option reltol=1e-3 trtol=30 rshunt=1e11
 
 .control
 set num_threads=1
