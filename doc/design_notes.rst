@@ -716,9 +716,10 @@ Conversion runtime
   of adc_dc, on the schematic int1, had taken 15 CPU min each after 39
   minutes and were still running, where one takes 199 CPU s with Sparse
   1.3, and the same block run by hand with KLU had taken 196 CPU s without
-  ending when it was stopped. KLU therefore stays in int1_glitch alone, and
-  every other deck keeps Sparse 1.3; the conversions, which would gain 5 %,
-  keep the solver whose stops have been counted. Every int1_glitch sample
+  ending when it was stopped. KLU therefore stayed in int1_glitch alone, and
+  the conversions, which would have gained 5 %, kept the solver whose stops
+  had been counted, until the machine became slower (Conversions past their
+  limit on a slower machine). Every int1_glitch sample
   that ran with KLU ran through: 7 and 8 at tt in the two stopped CI runs,
   three by hand, and all 36 in the clean-clone CI run of 512de55. In the
   CI run of f250cd5, on the drawing with ties facing the nulling devices,
@@ -1256,7 +1257,7 @@ Real-number model
 The model (model/, one module a block, built by ``make model`` in Verilator
 5.046) runs the loop equations of the plan around the real rtl/ctrl.sv. int1
 keeps a state s1 that each active slice steps in phi2 by
-s(e) = e (1 - lin - sq |e|), with e = a1_in (u + off1) - a1_dac[s] v Vr for s
+s(e) = e (1 - lin - sq abs(e)), with e = a1_in (u + off1) - a1_dac[s] v Vr for s
 active slices, a pole p1 for its finite gain, a per-cycle noise that scales as
 4/s, and a step of its own when each slice leaves. int2 integrates
 a2 (x1 + off2) with its own pole, the adder sums wu u + w1 x1 + w2 x2, and the
@@ -1283,14 +1284,14 @@ Model DC sweep and swings (D4, D5)
 ``make model-dc-sweep`` on the plan's ideal loop (tests/cases/model_ideal.params),
 161 inputs over +/-0.8 V at each speed, input offset -1, 0 and +1 mV:
 
-=========  ======  ============================  =========  =========
-speed      offset  largest |estimate - input|    x1 peak    x2 peak
-=========  ======  ============================  =========  =========
-fast       0       0.465 mV                      0.420 V    0.303 V
-slow       0       0.029 mV                      0.420 V    0.303 V
-fast       +/-1 mV 1.163 mV                      0.440 V    0.348 V
-slow       +/-1 mV 1.023 mV                      0.440 V    0.348 V
-=========  ======  ============================  =========  =========
+=========  =======  ==============================  =========  =========
+speed      offset   largest abs(estimate - input)   x1 peak    x2 peak
+=========  =======  ==============================  =========  =========
+fast       0        0.465 mV                        0.420 V    0.303 V
+slow       0        0.029 mV                        0.420 V    0.303 V
+fast       +/-1 mV  1.163 mV                        0.440 V    0.348 V
+slow       +/-1 mV  1.023 mV                        0.440 V    0.348 V
+=========  =======  ==============================  =========  =========
 
 Every point converged and the loop stayed bounded up to +/-0.8 V, with the
 offset moving each estimate by the offset itself (D4). x1 and x2 stay within
@@ -1415,6 +1416,8 @@ makes the agreement row compare like with like. With them ``signoff sim ... mode
 f1aec99 gave 87.57 dB and 70.74 dB (87.60 dB and 71.00 dB before) in about eight
 minutes, and a DC-conversion check of adc_dc's block runs on the schematic at tt
 (the transistor codes of commit 14c35d1) gave agreement_pct = 0.0 again.
+When the conversions took xtrtol=30, the block runs took trtol=30, the same
+truncation tolerance (Conversions past their limit on a slower machine).
 
 The slow conversion ran out of time in CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1533,3 +1536,70 @@ s for its 10 cycles, against 77.4 to 97.1 CPU s on commits 2a416de, 75cd3f6,
 5dbdf0a and 72cfbbf, with the last six block runs of that CI run beside it.
 The order of the runs is no longer what bounds CI; the conversions' CPU time
 is (signoff/pending, cpu_budget and ci_time).
+
+Conversions past their limit on a slower machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+make time-deck on commit 38413d9 then took 139.8 CPU s with nothing else
+running on the machine, so the machine itself had become about 1.6 times
+slower on these decks. At that speed the slow conversion needs about 125
+CPU minutes, more than its 110-minute limit even with a core to itself, and
+the whole CI run more CPU time than eight cores give in 7200 s (the killed
+conversions included, about 67,000 CPU s by the counts of that run).
+
+Cause: the CPU time of every transistor run grew with the machine, and the
+solver settings had been chosen when a conversion took 17 to 22 CPU minutes.
+A profile of the 10-cycle deck puts 54 % of the time in the kit's PSP 103
+evaluation, 10 % in its maths library and most of the rest in ngspice's
+matrix code. About 370 of the 436 time points of a cycle fall in the 30 ns
+after each clock edge, where the clock corners set them; the truncation
+error sets the rest.
+
+Levers measured on the 10-cycle deck at slow_cold, six at a time with two
+block runs beside them (CPU s, and how far x1 at the end of phi2 moved from
+the deck's settings over eight cycles):
+
+=================================  ======  ===========  ==================
+settings                           CPU s   time points  x1 moved by
+=================================  ======  ===========  ==================
+deck (gear, xtrtol=7, Sparse 1.3)  137.2   4,606        --
+KLU                                126.7   4,606        0.1 uV
+KLU, xtrtol=15                     114.3   4,191        12 uV
+KLU, xtrtol=30                     100.4   3,998        32 uV
+KLU, xtrtol=50                     108.7   3,906        48 uV
+KLU, xtrtol=100                    105.6   3,827        49 uV
+trap, KLU                          107.8   4,170        106 uV
+trap, KLU, xtrtol=15               99.4    3,934        183 uV
+=================================  ======  ===========  ==================
+
+The xtrtol=50 and 100 runs shared the machine with seven full conversions
+and five shorter runs. A kit model rebuilt for this processor with the
+machine's OpenVAF took about 7 % less CPU time on a 5-cycle deck; the decks keep
+the kit's build. Four full fast conversions with KLU and xtrtol=30, by hand
+on the decks that signoff wrote for 38413d9, beside three with the deck's
+settings: +0.25 V at tt (adc_power's scheduled run) gave dout 2150 and an
+int1 current of 9.022 uA (2150 and 9.023 uA in that CI run); -0.7 V at tt
+gave -6018 in 1392 CPU s against -6018 in 1877; -0.7 V at slow_cold -6020
+in 1412 CPU s against -6020 in 1798; +0.7 V at fast_hot 6020 in 1367 CPU s.
+x1 at the end of phi2 differs by up to 97 uV over the 128 cycles, with the
+same code.
+
+Fix: the conversions take KLU and xtrtol=30. The four conversions above ran
+through with KLU; the stops that first kept KLU out of the conversions came
+under Sparse 1.3 too, and the clock corners removed most of them (KLU stops
+where Sparse goes on; Stops at the clock edges). The model's block runs take
+trtol=30, the same truncation tolerance, since they have no XSPICE device:
+on the extracted int1 at tt a block run took 314 CPU s against 413 and
+moved x1, x2 and the sum by at most 23 uV; on the schematic 231 against 260
+CPU s, with x1 drifting by up to 38 uV over the 16 cycles and x2 by up to
+99 uV, an offset of about 20 uV at the first integrator's input, which the
+fit takes up as it did for reltol. KLU goes into the block runs on the
+extraction only (223 CPU s with trtol=30); on the schematic it had taken
+414 CPU s without ending where Sparse took 260, as in the CI run of 6cf939b.
+``signoff sim ... model_sndr --corner tt`` then gave sndr_slow 81.19 dB and
+sndr_fast 66.93 dB (81.20 and 67.07 dB in the CI run of f250cd5).
+int1_glitch takes trtol=30 as well: sample 1 at tt took 186 CPU s against
+228 with moves within 4 uV, and sample 8 at fast_hot 179 against 222 with
+moves within 6 uV (12.6016 against 12.6075 mV). The slow conversion and the
+power pair run at nice -10 instead of -5, since the slow conversion is the
+critical path of CI and had 93 % of a core at nice -5.

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small
 ideal models, and reported only faults they could show. A second reading of the
 plan added two cases (R1 and R2), and the review of the first whole-circuit
-build added V1 to V9. P1 to P10 are faults that the project's own runs found
+build added V1 to V9. P1 to P11 are faults that the project's own runs found
 after that, P4 among them from the model's block runs. The table keeps each failing case, its
 severity, the fix and the bench or test that covers it. "Not run yet" means the
 covering bench or test does not exist or has not been run in CI.
@@ -143,7 +143,7 @@ covering bench or test does not exist or has not been run in CI.
    * - V1
      - serious
      - A fast conversion cost 22 to 41 CPU min against the plan's 2.5 (bound 5 until reached), so the converter benches cannot fit in CI with corners and the extracted core.
-     - Conversions run with xtrtol=7 and a plain deck; every solver lever was measured on the 10-cycle deck (design notes, Conversion runtime). The clock corners that bound the steps (V2) cost about 15% more Newton iterations.
+     - Conversions run with xtrtol=30, KLU and a plain deck; every solver lever was measured on the 10-cycle deck (design notes, Conversion runtime). The clock corners that bound the steps (V2) cost about 15% more Newton iterations and set most of the time points.
      - make time-deck: 17.4 CPU min per fast conversion at slow_cold (schematic, commit 2a416de, with the held null). Not met; listed in signoff/pending (cpu_budget)
    * - V2
      - serious
@@ -153,7 +153,7 @@ covering bench or test does not exist or has not been run in CI.
    * - V3
      - serious
      - CI took about 100 of its 120 minutes.
-     - The slow conversion starts first and races two output steps, the DC conversions run at lower priority, both configurations are signed off at once, and the conversions take the schematic of int1 rather than its extraction. xtrtol=7 cuts the cost of a conversion by 1.5 where it is used. int1_glitch uses KLU (about 0.75 of Sparse 1.3's CPU time on the extraction) and the conversions' reltol of 1e-3.
+     - The slow conversion starts first and races two output steps, the DC conversions run at lower priority, both configurations are signed off at once, and the conversions take the schematic of int1 rather than its extraction. xtrtol=7 cut the cost of a conversion by 1.5 where it is used, and xtrtol=30 with KLU by about a quarter more (P11). int1_glitch uses KLU (about 0.75 of Sparse 1.3's CPU time on the extraction), the conversions' reltol of 1e-3 and trtol=30.
      - .ci/run on a clean clone of commit 512de55 took 6023 s (100.4 min) on 8 cores, after the CI run of 27b08ba had not ended within 7200 s. Not met (60 min); listed (ci_time)
    * - V4
      - serious
@@ -235,3 +235,8 @@ covering bench or test does not exist or has not been run in CI.
      - The middle of each 80 um nulling device lay 23.1 um from a substrate tie, against the 20 um of the kit's latch-up rule LU.b, which the kit's deck checks only shape by shape.
      - A row of ties faces each nulling device.
      - make int1-ties in make test (dolmen/tie_reach.py)
+   * - P11
+     - serious
+     - On this machine make time-deck took 139.8 CPU s with nothing else running, where the same circuits had taken 77.4 to 97.1 CPU s, so the slow conversion needed about 125 CPU min against its 110-minute limit, and CI as a whole more CPU time than 8 cores give in 7200 s (CI run of 38413d9).
+     - Conversions at xtrtol=30 with KLU (same codes, 21 to 26 % less CPU time on full conversions), the block runs and int1_glitch at trtol=30, KLU in the block runs on the extracted int1, and the slow conversion and the power pair at nice -10 (design notes, Conversions past their limit on a slower machine).
+     - The clean-clone CI run; listed while CI exceeds 60 minutes (ci_time, cpu_budget)
