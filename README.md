@@ -110,6 +110,12 @@ the lowest priority (nice 19), so that it takes only cores that nothing else wan
 |---|---|
 | 10-cycle whole-circuit deck, slow_cold (`make time-deck`, commit 75cd3f6, this tree's circuits, in its clean CI clone after the run, no other run on the machine) | 85.3 s, so 19.2 min per fast conversion against the 5 min bound |
 | the same deck (`make time-deck`, commit 38413d9, this tree's circuits, with the last six block runs of a CI run on the machine) | 151.6 s, so 34.1 min per fast conversion |
+| the same deck on commit 38413d9 with nothing else on the machine | 139.8 s, so 31.5 min per fast conversion |
+| the same deck with KLU and xtrtol=30 (now the deck's settings) and with the earlier xtrtol=7 and Sparse 1.3, by hand, six decks at once | 100.4 s and 137.2 s |
+| one fast conversion of -0.7 V at tt, KLU and xtrtol=30 against xtrtol=7 and Sparse 1.3 (by hand on the decks that adc_dc wrote for 38413d9, beside five other conversions and shorter runs) | 1392 s and 1877 s, dout -6018 in both |
+| the same at slow_cold | 1412 s and 1798 s, dout -6020 in both |
+| one int1_glitch sample (extracted, KLU, reltol 1e-3), trtol=30 and 7, tt sample 1 and fast_hot sample 8 (by hand, beside the conversions) | 186 s and 228 s; 179 s and 222 s |
+| one block run of the model, extracted int1, tt, at trtol 7, at trtol 30, and at trtol 30 with KLU (the same way) | 413 s, 314 s and 223 s |
 | the same deck on commit 5dbdf0a (the same circuits, in a fresh clone with an empty HOME, no other run on the machine) | 94.9 s, so 21.4 min per fast conversion against the 5 min bound |
 | the same deck on commit 25f83f4 (make extracted-agreement shared the cores) | 119.1 s, so 26.8 min per fast conversion |
 | the same deck on commit 72cfbbf (a CI run shared the cores) | 97.1 s, so 21.9 min per fast conversion |
@@ -119,7 +125,7 @@ the lowest priority (nice 19), so that it takes only cores that nothing else wan
 | one fast conversion at tt, deck settings (adc_dc, commit 734289b) | 1229 s to 1269 s |
 | one fast conversion at slow_cold, deck settings (adc_dc, commit 734289b) | 1009 s to 1057 s |
 | one fast conversion at tt, reltol 1e-4 and trtol 1 (reference run) | 2340 s |
-| one fast conversion at tt, deck settings, Sparse 1.3 and KLU (by hand on the deck that adc_dc wrote for commit 27b08ba, runs sharing the cores) | 1438 s and 1360 s; the conversions keep Sparse 1.3 |
+| one fast conversion at tt, deck settings, Sparse 1.3 and KLU (by hand on the deck that adc_dc wrote for commit 27b08ba, runs sharing the cores) | 1438 s and 1360 s; the conversions kept Sparse 1.3 until they took xtrtol=30 |
 | one int1_glitch sample at tt, extracted, reltol 1e-4, Sparse 1.3 and KLU run side by side (the same way) | 363 s and 274 s |
 | the same sample with KLU at reltol 1e-4 and 1e-3, run side by side in a later batch | 312 s and 211 s |
 
