@@ -112,7 +112,7 @@ the lowest priority (nice 19), so that it takes only cores that nothing else wan
 | the same deck (`make time-deck`, commit 38413d9, this tree's circuits, with the last six block runs of a CI run on the machine) | 151.6 s, so 34.1 min per fast conversion |
 | the same deck on commit 38413d9 with nothing else on the machine | 139.8 s, so 31.5 min per fast conversion |
 | the same deck with KLU and xtrtol=30 (now the deck's settings) and with the earlier xtrtol=7 and Sparse 1.3, by hand, six decks at once | 100.4 s and 137.2 s |
-| one fast conversion of -0.7 V at tt, KLU and xtrtol=30 against xtrtol=7 and Sparse 1.3 (by hand on the decks that adc_dc wrote for 38413d9, beside five other conversions and shorter runs) | 1392 s and 1877 s, dout -6018 in both |
+| one fast conversion of -0.7 V at tt, KLU and xtrtol=30 against xtrtol=7 and Sparse 1.3 (by hand on the decks that adc_dc wrote for 38413d9, beside six other conversions and shorter runs) | 1392 s and 1877 s, dout -6018 in both |
 | the same at slow_cold | 1412 s and 1798 s, dout -6020 in both |
 | one int1_glitch sample (extracted, KLU, reltol 1e-3), trtol=30 and 7, tt sample 1 and fast_hot sample 8 (by hand, beside the conversions) | 186 s and 228 s; 179 s and 222 s |
 | one block run of the model, extracted int1, tt, at trtol 7, at trtol 30, and at trtol 30 with KLU (the same way) | 413 s, 314 s and 223 s |
