@@ -1416,8 +1416,9 @@ makes the agreement row compare like with like. With them ``signoff sim ... mode
 f1aec99 gave 87.57 dB and 70.74 dB (87.60 dB and 71.00 dB before) in about eight
 minutes, and a DC-conversion check of adc_dc's block runs on the schematic at tt
 (the transistor codes of commit 14c35d1) gave agreement_pct = 0.0 again.
-When the conversions took xtrtol=30, the block runs took trtol=30, the same
-truncation tolerance (Conversions past their limit on a slower machine).
+When the conversions took xtrtol=30, the block runs on the extracted int1
+took trtol=30, the same truncation tolerance; those on the schematic keep
+trtol 7 (Conversions past their limit on a slower machine).
 
 The slow conversion ran out of time in CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1587,19 +1588,22 @@ same code.
 Fix: the conversions take KLU and xtrtol=30. The four conversions above ran
 through with KLU; the stops that first kept KLU out of the conversions came
 under Sparse 1.3 too, and the clock corners removed most of them (KLU stops
-where Sparse goes on; Stops at the clock edges). The model's block runs take
-trtol=30, the same truncation tolerance, since they have no XSPICE device:
-on the extracted int1 at tt a block run took 314 CPU s against 413 and
-moved x1, x2 and the sum by at most 23 uV; on the schematic 231 against 260
-CPU s, with x1 drifting by up to 38 uV over the 16 cycles and x2 by up to
-99 uV, an offset of about 20 uV at the first integrator's input, which the
-fit takes up as it did for reltol. KLU goes into the block runs on the
-extraction only (223 CPU s with trtol=30); on the schematic it had taken
-414 CPU s without ending where Sparse took 260, as in the CI run of 6cf939b.
-``signoff sim ... model_sndr --corner tt`` then gave sndr_slow 81.19 dB and
-sndr_fast 66.93 dB (81.20 and 67.07 dB in the CI run of f250cd5).
-int1_glitch takes trtol=30 as well: sample 1 at tt took 186 CPU s against
-228 with moves within 4 uV, and sample 8 at fast_hot 179 against 222 with
-moves within 6 uV (12.6016 against 12.6075 mV). The slow conversion and the
+where Sparse goes on; Stops at the clock edges). The model's block runs on
+the extracted int1 take trtol=30, the same truncation tolerance, since they
+have no XSPICE device, and KLU: at tt a block run took 223 CPU s with both,
+314 with trtol=30 alone and 413 with neither, and x1, x2 and the sum moved
+by at most 23 uV. ``signoff sim ... model_sndr --corner tt`` then gave
+sndr_slow 81.19 dB and sndr_fast 66.93 dB (81.20 and 67.07 dB in the CI run
+of f250cd5). The block runs on the schematic int1 (adc_dc) keep trtol 7 and
+Sparse 1.3. With trtol=30 the run with a slice leaving stopped at slow_cold
+with "timestep too small" at 13.05 us on node refp, in the clean-clone CI
+run of 287a123 and again by hand, so adc_dc gave no value there (with
+trtol 7 the same deck ran through by hand in 284 CPU s); at tt
+trtol=30 had taken 231 CPU s against 260 and moved x2 by up to 99 uV over
+the 16 cycles. KLU on the schematic had taken 414 CPU s without ending
+where Sparse took 260, as in the CI run of 6cf939b. int1_glitch takes
+trtol=30 as well: sample 1 at tt took 186 CPU s against 228 with moves
+within 4 uV, and sample 8 at fast_hot 179 against 222 with moves within
+6 uV (12.6016 against 12.6075 mV). The slow conversion and the
 power pair run at nice -10 instead of -5, since the slow conversion is the
 critical path of CI and had 93 % of a core at nice -5.

@@ -238,5 +238,5 @@ covering bench or test does not exist or has not been run in CI.
    * - P11
      - serious
      - On this machine make time-deck took 139.8 CPU s with nothing else running, where the same circuits had taken 77.4 to 97.1 CPU s, so the slow conversion needed about 125 CPU min against its 110-minute limit, and CI as a whole more CPU time than 8 cores give in 7200 s (CI run of 38413d9).
-     - Conversions at xtrtol=30 with KLU (same codes, 21 to 26 % less CPU time on full conversions), the block runs and int1_glitch at trtol=30, KLU in the block runs on the extracted int1, and the slow conversion and the power pair at nice -10 (design notes, Conversions past their limit on a slower machine).
+     - Conversions at xtrtol=30 with KLU (same codes, 21 to 26 % less CPU time on full conversions), the block runs on the extracted int1 at trtol=30 with KLU, int1_glitch at trtol=30, and the slow conversion and the power pair at nice -10 (design notes, Conversions past their limit on a slower machine).
      - The clean-clone CI run; listed while CI exceeds 60 minutes (ci_time, cpu_budget)

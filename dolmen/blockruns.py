@@ -35,7 +35,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "blockruns" / "loop_open.sp"
 PERIOD = 952e-9
 HALF = 476e-9
-OPTION_LINE = ".option reltol=1e-3 trtol=30 rshunt=1e11"
+OPTION_LINE = ".option reltol=1e-3 rshunt=1e11"
+EXTRACTED_OPTIONS = "trtol=30 klu"
 TPRE = 4e-6
 RESET_CYCLES = 3
 STEP_INPUTS = [0.7, -0.25, 0.25, -0.7]
@@ -124,11 +125,13 @@ def deck(leave, u, v, corner, header, netlist, int1_schematic=False):
                 .replace(".param leave=0", f".param leave={int(leave)}")
                 .replace("$ROOT", str(ROOT)))
     if not int1_schematic:
-        # KLU takes 29 % less CPU time than Sparse 1.3 on the extraction's larger matrix; on the
-        # schematic it ran far slower than Sparse (design notes, Conversion runtime)
+        # The conversions' truncation tolerance and KLU, on the extraction only: on the schematic
+        # trtol=30 stopped a run at slow_cold and KLU ran far slower than Sparse 1.3 (design
+        # notes, Conversions past their limit on a slower machine)
         if OPTION_LINE not in text:
             raise BlockRunError(f"{TEMPLATE} has lost its line '{OPTION_LINE}'")
-        text = extracted_names(text.replace(OPTION_LINE, f"{OPTION_LINE} klu"), Path(netlist).read_text())
+        text = extracted_names(text.replace(OPTION_LINE, f"{OPTION_LINE} {EXTRACTED_OPTIONS}"),
+                               Path(netlist).read_text())
     title, body = text.split("\n", 1)
     schematic = "".join(f".include {ROOT / 'cells' / name}\n" for name in ("int1_slice.spice", "int1.spice"))
     return (f"{title}, leave={int(leave)}\n.include {header}\n.include {netlist}\n"

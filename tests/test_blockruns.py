@@ -161,14 +161,15 @@ def _extracted_netlist(tmp_path):
     return path
 
 
-def test_klu_only_on_the_extracted_int1(tmp_path):
+def test_trtol_and_klu_only_on_the_extracted_int1(tmp_path):
     u, v = blockruns.stimulus(VREF)
     corner = dict(vdd=1.2, vcm=0.6)
     extracted = blockruns.deck(1, u, v, corner, "/h.spice", _extracted_netlist(tmp_path))
     schematic = blockruns.deck(1, u, v, corner, "/h.spice", tmp_path / "cells.spice", int1_schematic=True)
-    assert f"{blockruns.OPTION_LINE} klu" in extracted.splitlines()
+    assert f"{blockruns.OPTION_LINE} trtol=30 klu" in extracted.splitlines()
     assert blockruns.OPTION_LINE in schematic.splitlines()
-    assert not [line for line in schematic.splitlines() if line.startswith(".option") and "klu" in line]
+    assert not [line for line in schematic.splitlines()
+                if line.startswith(".option") and ("klu" in line or "trtol" in line)]
 
 
 def test_deck_without_its_option_line_fails(tmp_path, monkeypatch):

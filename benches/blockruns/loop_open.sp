@@ -89,14 +89,16 @@ XCWBIT cbit 0 cparasitic c=15f
 .ic v(xdut.xs3.nm)={vdd} v(xdut.xs3.nmb)=0 v(xdut.xs3.ns)=0 v(xdut.xs3.nq)={vdd}
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
-* The solver options of the whole-circuit conversions (benches/adc_conversion.sp), which the
-* model is compared with; trtol here is their xtrtol, since this deck has no XSPICE device.
-* Against signoff's reltol 1e-4 they took 31 % fewer time points on the extracted int1 at tt and
-* moved the fitted gains by 1e-5, the offset by 22 uV, the feed-through by 0.002 mV/V and each
-* glitch by at most 2 uV; trtol=30 against 7 moves x1, x2 and the sum by at most 23 uV and takes
-* 24 % less CPU time (design notes, Block runs at the conversions' solver options).
-* dolmen.blockruns adds KLU on the extracted int1 only (design notes, Conversion runtime).
-.option reltol=1e-3 trtol=30 rshunt=1e11
+* reltol 1e-3, as in the whole-circuit conversions (benches/adc_conversion.sp), which the model
+* is compared with. Against signoff's reltol 1e-4 it took 31 % fewer time points on the extracted
+* int1 at tt and moved the fitted gains by 1e-5, the offset by 22 uV, the feed-through by
+* 0.002 mV/V and each glitch by at most 2 uV (design notes, Block runs at the conversions' solver
+* options). On the extracted int1 dolmen.blockruns adds the conversions' truncation tolerance
+* (trtol=30, their xtrtol, as this deck has no XSPICE device) and KLU, which take 46 % less CPU
+* time and move x1, x2 and the sum by at most 23 uV. The schematic keeps trtol 7 and Sparse 1.3:
+* at trtol=30 its run with a slice leaving stopped at slow_cold, and KLU ran it far slower
+* (design notes, Conversions past their limit on a slower machine).
+.option reltol=1e-3 rshunt=1e11
 
 .control
 set num_threads=1
