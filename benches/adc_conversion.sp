@@ -7,10 +7,10 @@ dolmen-slice conversion on transistors, controller co-simulated
 .csparam tstop={(speed*(13+512) + (1-speed)*(3+128) + 4)*period}
 
 * xtrtol sets the truncation tolerance, which the XSPICE devices would cut to 1. At 30 instead
-* of the usual 7, and with KLU instead of Sparse 1.3, a conversion takes about 27 % less CPU time,
-* since most time points are set by the clock corners, and x1 moves by at most 32 uV on the
-* 10-cycle deck (design notes, Conversion runtime). The shunt gives every node a DC path
-* through 100 Gohm.
+* of the usual 7, and with KLU instead of Sparse 1.3, a fast conversion took 21 to 26 % less CPU
+* time with the same code, and x1 at the end of each phi2 moved by at most 97 uV; most time
+* points are set by the clock corners (design notes, Conversions past their limit on a slower
+* machine). The shunt gives every node a DC path through 100 Gohm.
 .option reltol=1e-3 xtrtol=30 klu rshunt=1e11
 
 * int1 enters as its schematic, because its extraction makes a conversion about twice as slow,

@@ -100,7 +100,8 @@ XCWBIT cbit 0 cparasitic c=15f
 * 1 at tt and slow_cold and 2 at fast_hot the moves differ from reltol 1e-4 by at most 4.4 uV,
 * and a sample takes about 40 % less CPU time than with Sparse 1.3 at reltol 1e-4. trtol=30, as
 * in the conversions, moves sample 1 at tt and sample 8 at fast_hot by at most 6 uV and takes 19 %
-* less CPU time than trtol 7 (design notes, Conversion runtime)
+* less CPU time than trtol 7 (design notes, Conversion runtime; Conversions past their limit on a
+* slower machine)
 .option rshunt=1e11 reltol=1e-3 klu trtol=30
 
 .control

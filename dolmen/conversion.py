@@ -191,7 +191,8 @@ def _edge_times(count):
 OUTPUT_STEPS = ["20n", "13n", "7n"]
 BACKUP_NICENESS = 19
 # The slow conversion is CI's critical path. At nice -5 it had 93 % of a core in the CI run of
-# 38413d9; -10 weighs it three times more against the runs at normal priority.
+# 38413d9; at -10 the scheduler weighs it about nine times a run at normal priority, against
+# three times at -5.
 CRITICAL_NICENESS = -10
 
 
