@@ -146,7 +146,7 @@ the table. Rows that miss are listed with their cause in the project's open
 items, and the glitch row misses on the extraction. ``make datasheet-table``
 writes the same table from a finished signoff run (its spec/values.csv).
 
-The figures come from the clean-clone CI run of commit 07105f9 (.ci/run with
+The figures come from the clean-clone CI run of commit 305c6cc (.ci/run with
 an empty HOME, SIGNOFF OPEN for signoff/dolmen_slice.toml with the glitch row
 open, SIGNOFF PASS for signoff/int1.toml), except where a cell names another
 run.
@@ -157,28 +157,28 @@ row (bench)            limit        tt            slow_cold     fast_hot      so
 inl (adc_dc)           <= 0.05 %FS  0.0046        0.0           0.0           schematic int1
 function (adc_dc)      <= 0.25 %FS  0.01453       0.0           0.0           schematic int1
 agreement (adc_dc)     <= 0.03 %FS  0.0           0.0           0.0           model, block runs on the schematic
-function_slow          <= 0.25 %FS  0.01462       not run       not run       schematic int1, tt only by the specification
+function_slow          <= 0.25 %FS  0.01553       not run       not run       schematic int1, tt only by the specification
 agreement, extracted   <= 0.03 %FS  0.02907 [4]_  not run       not run       model against the extracted int1
-sndr_slow              >= 80 dB     81.42         82.43         80.78         model, block runs on the extracted
-sndr_fast (stretch)    >= 70 dB     67.03 unmet   67.37 unmet   66.65 unmet   model, block runs on the extracted
-settling (int1_step)   <= 0.1 %     0.0166        0.0041        0.0007        extracted int1
+sndr_slow              >= 80 dB     81.19         82.32         80.39         model, block runs on the extracted
+sndr_fast (stretch)    >= 70 dB     66.93 unmet   67.66 unmet   66.90 unmet   model, block runs on the extracted
+settling (int1_step)   <= 0.1 %     0.0168        0.0041        0.0008        extracted int1
 settling, 1.08 V 70 C  <= 0.1 %     0.0577 [6]_   0.0326 [6]_   not run       extracted int1
-glitch, 12 seeds       <= 2 mV      9.25 unmet    6.53 unmet    12.30 unmet   extracted int1
+glitch, 12 seeds       <= 2 mV      9.75 unmet    7.10 unmet    12.60 unmet   extracted int1
 noise (int1_noise)     <= 15 uV     11.10         10.49         12.25         schematic, estimate
-noise_drawn, 1.08 V    <= 15 uV     13.65 [5]_    13.56 [5]_    13.87 [5]_    extracted top plates, estimate
+noise_drawn, 1.08 V    <= 15 uV     13.65 [5]_    13.57 [5]_    13.88 [5]_    extracted top plates, estimate
 wakeup (int1_wake)     <= 2 us      1.374         1.374         1.374         schematic
 ota1 phase margin      >= 60 deg    73.75         76.23         73.09         schematic
 ota1 CM margin         >= 45 deg    81.30         83.97         78.97         schematic
 ota2 phase margin      >= 60 deg    90.27         102.28        89.48         schematic
 ota2 CM margin         >= 45 deg    88.55         85.76         90.25         schematic
-current_ratio          <= 0.70      0.5651 [3]_   not run       not run       schematic
-power                  <= 50 uW     21.338 [3]_   not run       not run       schematic and routed controller
+current_ratio          <= 0.70      0.5650 [3]_   not run       not run       schematic
+power                  <= 50 uW     21.342 [3]_   not run       not run       schematic and routed controller
 null_port              <= 50 mV     0.0035        0.0009        0.0496        extracted int1 and a schematic slice
 ctrl_sim failures      0            0             (no corner)                 RTL
 ctrl_flow violations   0            0             (no corner)                 routed layout; setup 432.6 ns, hold 0.101 ns at the flow's corners
 =====================  ===========  ============  ============  ============  ==================================
 
-.. [3] 9.023 uA scheduled against 15.968 uA all on; 13.490 uW analog and 7.848 uW controller. The schedule's weights were taken before the slice OTA was resized (Slicing schedule).
+.. [3] 9.022 uA scheduled against 15.969 uA all on; 13.494 uW analog and 7.848 uW controller. The schedule's weights were taken before the slice OTA was resized (Slicing schedule).
 .. [4] The model with the DAC gain of each slice count and block runs on the extracted int1 against four fast conversions on the extracted int1 (``make extracted-agreement`` on commit 25f83f4: codes -5896, -2120, 2078 and 5850, each in one try). That run had the earlier 8u/1u cascodes in the slice OTA and was not repeated after their resize. On commit 24fc895, before the slice OTA's resize for noise, it gave 0.01453, and the model with one DAC gain 0.24709.
 .. [5] noise_drawn runs int1_noise at 1.08 V and 70 °C with the tt, ss and ff transistors of each column, with the noise gain (1.381) and kT/C of the extracted Cs top plates.
 .. [6] settling_low_hot of signoff/int1.toml: int1_step at 1.08 V and 70 °C with the tt and ss transistors (and wcs passives for ss).

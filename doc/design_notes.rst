@@ -1607,3 +1607,13 @@ within 4 uV, and sample 8 at fast_hot 179 against 222 with moves within
 6 uV (12.6016 against 12.6075 mV). The slow conversion and the
 power pair run at nice -10 instead of -5, since the slow conversion is the
 critical path of CI and had 93 % of a core at nice -5.
+
+With all of these the clean-clone CI run of 305c6cc ended with exit 0 in
+6351 s (46,146 CPU s, with a ``make adc-typical`` in another clone sharing
+the cores for its first 85 minutes): every conversion ran through on its
+first try, every row but the listed glitch gave the figure of the runs
+before within the tolerances above (function_slow 0.01553 % against
+0.01462 %, current_ratio 0.5650 against 0.5651), and int1_glitch's tt sample
+12, which had stopped at trtol 7, ran through (9.1303 mV). The CI run of
+287a123, with the schematic block runs at trtol=30, ended in 5865 s
+(43,921 CPU s) with the slow conversion in 5449 s.

@@ -154,7 +154,7 @@ covering bench or test does not exist or has not been run in CI.
      - serious
      - CI took about 100 of its 120 minutes.
      - The slow conversion starts first and races two output steps, the DC conversions run at lower priority, both configurations are signed off at once, and the conversions take the schematic of int1 rather than its extraction. xtrtol=7 cut the cost of a conversion by 1.5 where it is used, and xtrtol=30 with KLU by about a quarter more (P11). int1_glitch uses KLU (about 0.75 of Sparse 1.3's CPU time on the extraction), the conversions' reltol of 1e-3 and trtol=30.
-     - .ci/run on a clean clone of commit 512de55 took 6023 s (100.4 min) on 8 cores, after the CI run of 27b08ba had not ended within 7200 s. Not met (60 min); listed (ci_time)
+     - .ci/run on a clean clone of commit 512de55 took 6023 s (100.4 min) on 8 cores, after the CI run of 27b08ba had not ended within 7200 s; on the slower machine (P11) that of 305c6cc took 6351 s. Not met (60 min); listed (ci_time)
    * - V4
      - serious
      - On a fresh clone make test stopped with "No module named pytest".
@@ -239,4 +239,4 @@ covering bench or test does not exist or has not been run in CI.
      - serious
      - On this machine make time-deck took 139.8 CPU s with nothing else running, where the same circuits had taken 77.4 to 97.1 CPU s, so the slow conversion needed about 125 CPU min against its 110-minute limit, and CI as a whole more CPU time than 8 cores give in 7200 s (CI run of 38413d9).
      - Conversions at xtrtol=30 with KLU (same codes, 21 to 26 % less CPU time on full conversions), the block runs on the extracted int1 at trtol=30 with KLU, int1_glitch at trtol=30, and the slow conversion and the power pair at nice -10 (design notes, Conversions past their limit on a slower machine).
-     - The clean-clone CI run; listed while CI exceeds 60 minutes (ci_time, cpu_budget)
+     - The clean-clone CI run of 305c6cc: exit 0 in 6351 s, every conversion through on its first try, the slow conversion within its limit; listed while CI exceeds 60 minutes (ci_time, cpu_budget)

@@ -29,39 +29,43 @@ slices on (model_sndr's block runs at tt, commit a1277da).
 
 ## Results
 
-The figures below name their runs. "CI run of 07105f9" is `.ci/run` on a
-clean clone of commit 07105f9 with an empty HOME: every bench at tt,
+The figures below name their runs. "CI run of 305c6cc" is `.ci/run` on a
+clean clone of commit 305c6cc with an empty HOME: every bench at tt,
 slow_cold and fast_hot, int1 drawn and extracted (capacitance only) for
 int1_step, int1_glitch, int1_noise_drawn, null_port and the model's block
-runs in model_sndr, schematics elsewhere. It ended with exit 0 in 4757 s:
-SIGNOFF OPEN for signoff/dolmen_slice.toml, where only the glitch row is
-open and listed, with both planted faults caught, and SIGNOFF PASS for
-signoff/int1.toml (DRC, LVS, extraction, int1_step at three corners and at
-1.08 V and 70 °C with tt and ss transistors, both planted faults caught).
-Every conversion in it ran through on its first try. The datasheet (doc/datasheet.rst) has the same figures with the curves.
+runs in model_sndr, schematics elsewhere. It ended with exit 0 in 6351 s
+(46,146 CPU s on 8 cores, with `make adc-typical` in another clone
+sharing the cores for its first 85 minutes): SIGNOFF OPEN for signoff/dolmen_slice.toml,
+where only the glitch row is open and listed, with both planted faults
+caught, and SIGNOFF PASS for signoff/int1.toml (DRC, LVS, extraction,
+int1_step at three corners and at 1.08 V and 70 °C with tt and ss
+transistors, both planted faults caught). Every conversion in it ran through
+on its first try. The conversions ran with KLU and xtrtol=30 (design notes,
+Conversions past their limit on a slower machine). The datasheet
+(doc/datasheet.rst) has the same figures with the curves.
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| inl, adc_dc | ≤ 0.05 % FS | 0.0046 % (tt), 0.0 % (slow_cold, fast_hot) | schematic int1, CI run of 07105f9 |
-| function, adc_dc | ≤ 0.25 % FS | 0.01453 % (tt), 0.0 % (slow_cold, fast_hot); dout equal to the bits, tries 1 everywhere | schematic int1, CI run of 07105f9 |
-| agreement, adc_dc | ≤ 0.03 % FS | 0.0 % at each corner | model with block runs on the schematic int1 against the transistor codes, CI run of 07105f9 |
+| inl, adc_dc | ≤ 0.05 % FS | 0.0046 % (tt), 0.0 % (slow_cold, fast_hot) | schematic int1, CI run of 305c6cc |
+| function, adc_dc | ≤ 0.25 % FS | 0.01453 % (tt), 0.0 % (slow_cold, fast_hot); dout equal to the bits, tries 1 everywhere | schematic int1, CI run of 305c6cc |
+| agreement, adc_dc | ≤ 0.03 % FS | 0.0 % at each corner | model with block runs on the schematic int1 against the transistor codes, CI run of 305c6cc |
 | agreement on the extraction, adc_dc_extracted (tt) | ≤ 0.03 % FS | 0.02907 % (four code steps at +0.7 V; codes -5896, -2120, 2078, 5850) | model with the DAC gain of each slice count and block runs on the extracted int1 against four conversions on the extracted int1, each in one try, `make extracted-agreement` on commit 25f83f4, with the earlier 8u/1u cascodes of the slice OTA (not run again after their resize); on commit 24fc895, before the slice OTA's resize for noise, it gave 0.01453 %, and the model with one DAC gain 0.24709 % |
-| function_slow, adc_slow (tt) | ≤ 0.25 % FS | 0.01462 % FS (+0.789766 V for +0.79 V), first try | schematic, CI run of 07105f9 |
-| sndr_slow, model_sndr | ≥ 80 dB | 81.42 dB (tt), 82.43 dB (slow_cold), 80.78 dB (fast_hot) | model with the DAC gain of each slice count, block runs on the extracted int1, CI run of 07105f9 |
-| sndr_fast (stretch), model_sndr | ≥ 70 dB | 67.03 dB (tt), 67.37 dB (slow_cold), 66.65 dB (fast_hot); **unmet** | as sndr_slow |
-| settling, int1_step | ≤ 0.1 % | 0.0166 % (tt), 0.0041 % (slow_cold), 0.0007 % (fast_hot) | extracted int1, CI run of 07105f9 (both configurations) |
-| settling_low_hot, int1_step at 1.08 V and 70 °C | ≤ 0.1 % | 0.0577 % (tt), 0.0326 % (ss) | extracted int1, CI run of 07105f9 (signoff/int1.toml) |
-| glitch, int1_glitch, 12 seeds | ≤ 2 mV | 8.15 to 9.25 mV (tt), 5.39 to 6.53 mV (slow_cold), 11.23 to 12.30 mV (fast_hot) | extracted int1, CI run of 07105f9; **unmet** after three recorded attempts (design notes, Slices leave a step on the extracted X); the schematic gave at most 1.35 mV |
-| noise, int1_noise (estimate from .noise plus sampled kT/C) | ≤ 15 µV | 11.10 µV (tt), 10.49 µV (slow_cold), 12.25 µV (fast_hot) | schematic noise gain 1.2, CI run of 07105f9 |
-| noise_drawn, int1_noise_drawn at 1.08 V and 70 °C (same estimate) | ≤ 15 µV | 13.65 µV (tt), 13.56 µV (ss), 13.87 µV (ff) | noise gain 1.381 and kT/C from the extracted top plates, CI run of 07105f9 |
-| null_port, each slice's NULLB against the NULL_EN pin | ≤ 50 mV | 0.0035 mV (tt), 0.0009 mV (slow_cold), 0.0496 mV (fast_hot) | extracted int1 and a schematic slice, CI run of 07105f9 |
-| wake-up, int1_wake | ≤ 2 µs | 1.374 µs at every corner | schematic, CI run of 07105f9 |
-| ota1 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 73.1° to 76.2°, 79.0° to 84.0° (fast_hot worst) | schematic, CI run of 07105f9 |
-| ota2 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 89.5° to 102.3°, 85.8° to 90.2° | schematic, CI run of 07105f9 |
-| current ratio, adc_power (tt) | ≤ 0.70 (stretch 0.60) | 0.5651 (9.023 µA against 15.968 µA) | schematic, CI run of 07105f9; the schedule's weights were taken before the slice OTA's resize |
-| power, adc_power (tt) | ≤ 50 µW | 21.338 µW (13.490 µW analog, 7.848 µW controller) | analog on the schematic, controller from its routed netlist, same run |
-| controller testbench, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus and Verilator, CI run of 07105f9 |
-| controller flow, ctrl_flow | no violation, slack ≥ 0 | 0 violations, setup 432.637 ns, hold 0.1012 ns | routed layout, CI run of 07105f9 |
+| function_slow, adc_slow (tt) | ≤ 0.25 % FS | 0.01553 % FS (+0.789751 V for +0.79 V), first try | schematic, CI run of 305c6cc |
+| sndr_slow, model_sndr | ≥ 80 dB | 81.19 dB (tt), 82.32 dB (slow_cold), 80.39 dB (fast_hot) | model with the DAC gain of each slice count, block runs on the extracted int1, CI run of 305c6cc |
+| sndr_fast (stretch), model_sndr | ≥ 70 dB | 66.93 dB (tt), 67.66 dB (slow_cold), 66.90 dB (fast_hot); **unmet** | as sndr_slow |
+| settling, int1_step | ≤ 0.1 % | 0.0168 % (tt), 0.0041 % (slow_cold), 0.0008 % (fast_hot) | extracted int1, CI run of 305c6cc (both configurations) |
+| settling_low_hot, int1_step at 1.08 V and 70 °C | ≤ 0.1 % | 0.0577 % (tt), 0.0326 % (ss) | extracted int1, CI run of 305c6cc (signoff/int1.toml) |
+| glitch, int1_glitch, 12 seeds | ≤ 2 mV | 8.30 to 9.75 mV (tt), 5.50 to 7.10 mV (slow_cold), 11.32 to 12.60 mV (fast_hot) | extracted int1, CI run of 305c6cc; **unmet** after three recorded attempts (design notes, Slices leave a step on the extracted X); the schematic gave at most 1.35 mV |
+| noise, int1_noise (estimate from .noise plus sampled kT/C) | ≤ 15 µV | 11.10 µV (tt), 10.49 µV (slow_cold), 12.25 µV (fast_hot) | schematic noise gain 1.2, CI run of 305c6cc |
+| noise_drawn, int1_noise_drawn at 1.08 V and 70 °C (same estimate) | ≤ 15 µV | 13.65 µV (tt), 13.57 µV (ss), 13.88 µV (ff) | noise gain 1.381 and kT/C from the extracted top plates, CI run of 305c6cc |
+| null_port, each slice's NULLB against the NULL_EN pin | ≤ 50 mV | 0.0035 mV (tt), 0.0009 mV (slow_cold), 0.0496 mV (fast_hot) | extracted int1 and a schematic slice, CI run of 305c6cc |
+| wake-up, int1_wake | ≤ 2 µs | 1.374 µs at every corner | schematic, CI run of 305c6cc |
+| ota1 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 73.1° to 76.2°, 79.0° to 84.0° (fast_hot worst) | schematic, CI run of 305c6cc |
+| ota2 phase margin, common-mode margin | ≥ 60°, ≥ 45° | 89.5° to 102.3°, 85.8° to 90.2° | schematic, CI run of 305c6cc |
+| current ratio, adc_power (tt) | ≤ 0.70 (stretch 0.60) | 0.5650 (9.022 µA against 15.969 µA) | schematic, CI run of 305c6cc; the schedule's weights were taken before the slice OTA's resize |
+| power, adc_power (tt) | ≤ 50 µW | 21.342 µW (13.494 µW analog, 7.848 µW controller) | analog on the schematic, controller from its routed netlist, same run |
+| controller testbench, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus and Verilator, CI run of 305c6cc |
+| controller flow, ctrl_flow | no violation, slack ≥ 0 | 0 violations, setup 432.637 ns, hold 0.1012 ns | routed layout, CI run of 305c6cc |
 
 On the extracted int1 the model's block runs also show the DAC charge 3.0 %
 above the input charge and a -2.39 mV input offset at tt (0.03 % and
@@ -147,8 +151,16 @@ nice -5, twelve places for dolmen_slice) the int1 configuration passed and
 the power pair ran through, but each conversion took about 1.6 times the CPU
 time that the same circuits took in the earlier runs (make time-deck: 151.6
 CPU s for 10 cycles on 38413d9, against 77.4 to 97.1 CPU s on 2a416de,
-75cd3f6, 5dbdf0a and 72cfbbf). This is listed in
-signoff/pending (cpu_budget, ci_time).
+75cd3f6, 5dbdf0a and 72cfbbf), and 139.8 CPU s with nothing else on the
+machine. The conversions then took KLU and xtrtol=30, the block runs on the
+extracted int1 trtol=30 and KLU, int1_glitch trtol=30, and the slow
+conversion and the power pair nice -10 (design notes, Conversions past their
+limit on a slower machine). The clean-clone CI run of 287a123 ended in 5865 s
+(43,921 CPU s) with every conversion through on its first try (the slow one
+in 5449 s), but adc_dc gave no value at slow_cold, where its block run on the
+schematic stopped at trtol=30; with those block runs back at trtol 7, the CI
+run of 305c6cc ended with exit 0 in 6351 s. This is still far over the
+60 minutes, and listed in signoff/pending (cpu_budget, ci_time).
 
 ## Interface
 
