@@ -115,6 +115,7 @@ the lowest priority (nice 19), so that it takes only cores that nothing else wan
 | 10-cycle whole-circuit deck, slow_cold (`make time-deck`, commit 75cd3f6, this tree's circuits, in its clean CI clone after the run, no other run on the machine) | 85.3 s, so 19.2 min per fast conversion against the 5 min bound |
 | the same deck (`make time-deck`, commit 38413d9, this tree's circuits, with the last six block runs of a CI run on the machine) | 151.6 s, so 34.1 min per fast conversion |
 | the same deck on commit 38413d9 with nothing else on the machine | 139.8 s, so 31.5 min per fast conversion |
+| the same deck (`make time-deck`, commit caf5650, this tree's circuits and settings: KLU, xtrtol=30) with nothing else on the machine | 99.1 s, so 22.3 min per fast conversion against the 5 min bound |
 | the same deck with KLU and xtrtol=30 (now the deck's settings) and with the earlier xtrtol=7 and Sparse 1.3, by hand, six decks at once | 100.4 s and 137.2 s |
 | one fast conversion of -0.7 V at tt, KLU and xtrtol=30 against xtrtol=7 and Sparse 1.3 (by hand on the decks that adc_dc wrote for 38413d9, beside six other conversions and shorter runs) | 1392 s and 1877 s, dout -6018 in both |
 | the same at slow_cold | 1412 s and 1798 s, dout -6020 in both |
